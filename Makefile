@@ -25,10 +25,10 @@ $(LOGIC)/berga_logic_gates.sp: rtl/berga_logic.sv flow/synth.tcl berga/gates.py
 
 # Typical trim code
 trim: logic
-	$(PYTHON) -m berga.trim --folder build/trim/run --write bench/trim_code.sp
+	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/run --write bench/trim_code.sp
 
 build/trim/trim_code.sp: $(LOGIC)/berga_logic.vvp $(wildcard spice/*.sp) bench/beat_stimulus.sp berga/trim.py
-	$(PYTHON) -m berga.trim --folder build/trim/check --write $@
+	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/check --write $@
 
 # Tests and sign-off
 # pytest and the rebuilt trim code run side by side, then the sign-off run takes every core.

@@ -7,9 +7,12 @@
 
 * supplies
 * 0.5 Ohm of grid and bond wire in each rail
-vvdd vdd_src 0 {vdd}
+* Both rails ramp from 0 V with every node, so the run needs no operating point of the stopped rings and latches.
+vvdd vdd_src 0 pwl(0 0 0.5n {vdd})
 rvdd vdd_src vdd 0.5
-vvstr vstr_src 0 {vstress}
+* A deck can move VSTR to vstress_next during a stress interval from t_vstr on.
+.param t_vstr=1 vstress_next={vstress}
+vvstr vstr_src 0 pwl(0 0 0.5n {vstress} {t_vstr} {vstress} {t_vstr+50n} {vstress_next})
 rvstr vstr_src vstr 0.5
 
 * controller
@@ -17,11 +20,17 @@ rvstr vstr_src vstr 0.5
 * reset pulses low once the supplies are up, so the logic sees its falling edge
 vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})
 vmode_en en_src 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
-vmode_meas meas_src 0 pwl(0 0 {t_meas} 0 {t_meas+100p} {vdd})
+* MEAS rises at t_meas, and a deck can leave and enter again at t_exit, t_meas2, t_exit2 and t_meas3.
+.param t_exit=1 t_meas2=2 t_exit2=3 t_meas3=4
+vmode_meas meas_src 0 pwl(0 0 {t_meas} 0 {t_meas+100p} {vdd} {t_exit} {vdd} {t_exit+100p} 0
++ {t_meas2} 0 {t_meas2+100p} {vdd} {t_exit2} {vdd} {t_exit2+100p} 0 {t_meas3} 0 {t_meas3+100p} {vdd})
 rrst rst_src rst_n 1k
 ren en_src en 1k
 rmeas meas_src meas 1k
-rac ac 0 1k
+* AC rises at t_ac, for a deck that moves from DC to AC stress
+.param t_ac=1
+vmode_ac ac_src 0 pwl(0 0 {t_ac} 0 {t_ac+100p} {vdd})
+rac ac_src ac 1k
 vtrim4 trim4_src 0 {tb4*vdd}
 vtrim3 trim3_src 0 {tb3*vdd}
 vtrim2 trim2_src 0 {tb2*vdd}

@@ -1,96 +1,107 @@
-BERGA header mode steps
+BERGA header S mode changes
 .include ../spice/berga_header.sp
 .include ../spice/berga_lshift.sp
+.include ../spice/berga_vddlow.sp
+.include ../spice/berga_sense.sp
 .include ../spice/berga_ring.sp
+.include ../spice/berga_trim.sp
+.include berga_logic_cosim.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .param vdd=1.2 vstress=1.5
-.param edge=0.1n
 
-* supply the rails
-* 1 ohm stands for the grid from the pads to the macro.
-vdd_source vdd_pad 0 {vdd}
-rdd vdd_pad vdd 1
-vstr_source vstr_pad 0 {vstress}
-rstr vstr_pad vstr 1
+* supplies
+* VSTR comes up first, as the datasheet requires, and every node starts at 0 V.
+vvdd vdd_src 0 pwl(0 0 40n 0 60n {vdd})
+rvdd vdd_src vdd 0.5
+vvstr vstr_src 0 pwl(0 0 20n {vstress})
+rvstr vstr_src vstr 0.5
 
-* step the modes
-* Off, DC stress at 140 ns, measure at 440 ns, AC stress at 940 ns and off at 1240 ns.
-* Each old switch is released 40 ns before the new one is asserted.
-vzero_req zero_req 0 pwl(0 {vdd} 100n {vdd} '100n+edge' 0 1240n 0 '1240n+edge' {vdd})
-vstr_req str_req 0 pwl(0 0 140n 0 '140n+edge' {vdd} 400n {vdd} '400n+edge' 0 940n 0 '940n+edge' {vdd} 1200n {vdd} '1200n+edge' 0)
-vnom_req nom_req 0 pwl(0 0 440n 0 '440n+edge' {vdd} 900n {vdd} '900n+edge' 0)
-ven_req en_req 0 pwl(0 0 440n 0 '440n+edge' {vdd} 1200n {vdd} '1200n+edge' 0)
+* controller
+* Reset pulses low once VDD is up, so the logic sees its falling edge.
+* Twenty mode changes cover every ordered pair of off, DC stress, AC stress and measure:
+* off, DC, AC, measure, off, AC, DC, measure, AC, off, measure, DC, off, DC, measure, off,
+* AC, measure, DC, AC, off, one every 70 ns from 150 ns. MEAS and AC move only where they
+* are ignored (MEAS while EN is low, AC in measure), so each change is a single pin edge.
+vrst rst_src 0 pwl(0 {vdd} 70n {vdd} 70.1n 0 80n 0 80.1n {vdd})
+vmode_en en_src 0 pwl(0 0 150n 0 150.1n {vdd} 360n {vdd} 360.1n 0 430n 0 430.1n {vdd} 710n {vdd}
++ 710.1n 0 780n 0 780.1n {vdd} 920n {vdd} 920.1n 0 990n 0 990.1n {vdd} 1130n {vdd} 1130.1n 0
++ 1200n 0 1200.1n {vdd} 1480n {vdd} 1480.1n 0)
+vmode_meas meas_src 0 pwl(0 0 290n 0 290.1n {vdd} 395n {vdd} 395.1n 0 570n 0 570.1n {vdd} 640n {vdd}
++ 640.1n 0 745n 0 745.1n {vdd} 850n {vdd} 850.1n 0 1060n 0 1060.1n {vdd} 1165n {vdd} 1165.1n 0
++ 1270n 0 1270.1n {vdd} 1340n {vdd} 1340.1n 0)
+vmode_ac ac_src 0 pwl(0 0 220n 0 220.1n {vdd} 325n {vdd} 325.1n 0 395n 0 395.1n {vdd} 500n {vdd}
++ 500.1n 0 605n 0 605.1n {vdd} 745n {vdd} 745.1n 0 1165n 0 1165.1n {vdd} 1305n {vdd} 1305.1n 0
++ 1410n 0 1410.1n {vdd})
+rrst rst_src rst_n 1k
+ren en_src en 1k
+rmeas meas_src meas 1k
+rac ac_src ac 1k
+xbuf_en en_l en vdd 0 sg13g2_buf_1
+xbuf_meas meas_l meas vdd 0 sg13g2_buf_1
+xbuf_ac ac_l ac vdd 0 sg13g2_buf_1
+xbuf_rst rst_l rst_n vdd 0 sg13g2_buf_1
 
-* buffer the requests
-xbuf_zero zero_on zero_req vdd 0 sg13g2_buf_1
-xbuf_str str_on str_req vdd 0 sg13g2_buf_1
-xbuf_nom nom_on nom_req vdd 0 sg13g2_buf_1
-xbuf_en en_on en_req vdd 0 sg13g2_buf_1
+* logic
+* CLK_REF stays low without ring R, so MEAS_ACT follows EN and MEAS at once. Header R's
+* sensed gates are held as switched, so OEN waits for header S alone.
+xlogic 0 rst_l en_l meas_l ac_l 0 0 l_strb l_nomb l_zero 0 0
++ l_str_on l_nom_on l_zero_on l_nom_r_on l_zero_r_on l_ring_en l_ring_en_r l_ring_oen l_meas_act detect
++ n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 n_valid n_ovf
++ nsum14 nsum13 nsum12 nsum11 nsum10 nsum9 nsum8 nsum7 nsum6 nsum5 nsum4 nsum3 nsum2 nsum1 nsum0 n_done
++ vdd 0 berga_logic
 
-* shift the requests to VHI
-xls_zero vdd vhi 0 zero_on zero zero_unused berga_lshift
-xls_str vdd vhi 0 str_on str_unused strb berga_lshift
-xls_nom vdd vhi 0 nom_on nom_unused nomb berga_lshift
-xls_en vdd vhi 0 en_on en en_unused berga_lshift
+* logic outputs into the shifters
+xbuf_str str_on l_str_on vdd 0 sg13g2_buf_1
+xbuf_nom nom_on l_nom_on vdd 0 sg13g2_buf_1
+xinv_zero zero_off l_zero_on vdd 0 sg13g2_inv_1
+xbuf_en_ring ring_en l_ring_en vdd 0 sg13g2_buf_1
+xbuf_oen ring_oen l_ring_oen vdd 0 sg13g2_buf_1
 
-* load the header with a ring
-xdut vdd vstr 0 vvdd strb nomb zero vhi berga_header
-xring vvdd 0 en out outb outq tap berga_ring
-cout out 0 5f
-coutb outb 0 5f
-coutq outq 0 5f
+* level shifters and VDD detector
+xvddlow vdd vstr 0 vddlow berga_vddlow
+xls_str vdd vstr vstr 0 vddlow str_on ls_str strb berga_lshift
+xls_nom vdd vstr vstr 0 vddlow nom_on ls_nom nomb berga_lshift
+xls_zero vdd vstr vstr 0 vddlow zero_off ls_zerob zero berga_lshift
+xls_en vdd vstr vvdd 0 vddlow ring_en ring_en_out ls_enb berga_lshift
+xls_oen vdd vstr vvdd 0 vddlow ring_oen oen ls_oenb berga_lshift
 
-* guess the start-up state
-* The operating point fails at slow_cold without them, because most nodes move only by leakage there.
-.param vmax='max(vdd,vstress)'
-.nodeset v(vhi)={vmax} v(vvdd)=0 v(zero)={vmax} v(strb)={vmax} v(nomb)={vmax} v(en)=0
-.nodeset v(zero_on)={vdd} v(str_on)=0 v(nom_on)=0 v(en_on)=0
-.nodeset v(xls_zero.hold)={vmax} v(xls_zero.hold_b)=0 v(xls_str.hold)=0 v(xls_str.hold_b)={vmax}
-.nodeset v(xls_nom.hold)=0 v(xls_nom.hold_b)={vmax} v(xls_en.hold)=0 v(xls_en.hold_b)={vmax}
+* header S and its ring
+xdut vdd vstr vstr 0 vvdd strb nomb zero berga_header
+xring vvdd 0 ring_en_out oen out outb outq outqb tap berga_ring
+xtrim tap 0 0 0 0 0 0 berga_trim
 
-* watch the junctions
-* These only observe, so they load nothing in the circuit.
-bhigh high 0 v=max(max(v(vdd),v(vstr)),max(v(vvdd),max(max(v(strb),v(nomb)),max(v(zero),v(en)))))
-bhold hold 0 v=max(max(max(v(xls_zero.hold),v(xls_zero.hold_b)),max(v(xls_str.hold),v(xls_str.hold_b))),max(max(v(xls_nom.hold),v(xls_nom.hold_b)),max(v(xls_en.hold),v(xls_en.hold_b))))
-bforward forward 0 v=max(v(high),v(hold))-v(vhi)
-bforward_n forward_n 0 v=-min(min(v(vvdd),v(zero)),min(min(v(strb),v(nomb)),v(en)))
-bsag sag 0 v=max(v(vdd),v(vstr))-v(vhi)
-bstress_error stress_error 0 v=abs(v(vvdd)-v(vstr))/v(vstr)
-bnominal_error nominal_error 0 v=abs(v(vvdd)-v(vdd))/v(vdd)
-bzero_error zero_error 0 v=abs(v(vvdd))/v(vdd)
+* header gates into the logic
+xsense_strb vdd 0 strb sense_strb berga_sense
+xsense_nomb vdd 0 nomb sense_nomb berga_sense
+xsense_zero vdd 0 zero sense_zero berga_sense
+xinv_strb l_strb sense_strb vdd 0 sg13g2_inv_1
+xinv_nomb l_nomb sense_nomb vdd 0 sg13g2_inv_1
+xinv_zero_sense l_zero sense_zero vdd 0 sg13g2_inv_1
 
-.save v(vdd) v(vstr) v(vvdd) v(vhi) v(forward) v(forward_n) v(sag) v(stress_error) v(nominal_error) v(zero_error) i(vstr_source)
+* estimated wire loads
+* as in the macro, with each ring output carrying its wire and a comparator input
+xw_strb strb 0 cparasitic c=8f
+xw_nomb nomb 0 cparasitic c=8f
+xw_zero zero 0 cparasitic c=8f
+xw_en ring_en_out 0 cparasitic c=4f
+xw_oen oen 0 cparasitic c=4f
+xw_vvdd vvdd 0 cparasitic c=20f
+xw_tap tap 0 cparasitic c=1f
+xw_out out 0 cparasitic c=8f
+xw_outb outb 0 cparasitic c=8f
+xw_outq outq 0 cparasitic c=8f
+xw_outqb outqb 0 cparasitic c=8f
+
 .options method=gear reltol=1e-4
-.tran 20p 1400n
-
-* measure the drop and VSTR current
-.meas tran vdd_meas avg v(vdd) from=600n to=900n
-.meas tran vvdd_meas avg v(vvdd) from=600n to=900n
-.meas tran drop_pct param='100*(vdd_meas-vvdd_meas)/vdd_meas'
-.meas tran i_vstr_avg avg i(vstr_source) from=600n to=900n
-.meas tran i_vstr_meas_ua param='-1e6*i_vstr_avg'
-
-* measure the junction bias
-.meas tran forward_max max v(forward) from=0 to=1400n
-.meas tran fwd_mv param='1e3*forward_max'
-.meas tran forward_n_max max v(forward_n) from=0 to=1400n
-.meas tran fwd_n_mv param='1e3*forward_n_max'
-.meas tran sag_end avg v(sag) from=1350n to=1400n
-.meas tran vhi_sag_end_mv param='1e3*sag_end'
-
-* measure the switching times
-* Each time is counted from the request that turns the new switch on.
-.meas tran time_dc_stress when v(stress_error)=0.02 fall=1 from=140n
-.meas tran time_measure when v(nominal_error)=0.02 fall=1 from=440n
-.meas tran time_ac_stress when v(stress_error)=0.02 fall=1 from=940n
-.meas tran time_off when v(zero_error)=0.02 fall=1 from=1240n
-.meas tran t_dc_stress_ns param='1e9*(time_dc_stress-140n)'
-.meas tran t_measure_ns param='1e9*(time_measure-440n)'
-.meas tran t_ac_stress_ns param='1e9*(time_ac_stress-940n)'
-.meas tran t_off_ns param='1e9*(time_off-1240n)'
-.meas tran t_switch_ns param='max(max(t_dc_stress_ns,t_measure_ns),max(t_ac_stress_ns,t_off_ns))'
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en) v(meas) v(ac) v(vdd) v(vstr) v(vvdd) v(strb) v(nomb) v(zero)
+tran 50p 1550n 0 200p uic
+wrdata header.txt v(en) v(meas) v(ac) v(vdd) v(vstr) v(vvdd) v(strb) v(nomb) v(zero)
+.endc
 .end

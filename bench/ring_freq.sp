@@ -5,10 +5,11 @@ BERGA ring frequency
 .param vdd=1.2
 vdd vdd 0 {vdd}
 ren vdd en 1k
-xring vdd 0 en out outb outq tap berga_ring
+xring vdd 0 en vdd out outb outq outqb tap berga_ring
 cl1 out 0 5f
 cl2 outb 0 5f
 cl3 outq 0 5f
+cl4 outqb 0 5f
 .ic v(xring.n0)=0
 .options method=gear reltol=1e-4
 .tran 10p 120n 0 20p

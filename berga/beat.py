@@ -7,12 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from berga import measure
+from berga import logic_current, measure
 
 BUS = [f"v(n{bit})" for bit in range(11, -1, -1)]
 REFERENCE = "v(xdut.xmacro.out_r)"
 STRESSED = "v(xdut.xmacro.xcore.out_s)"
-COLUMNS = ["v(meas)", "v(detect)", *BUS, REFERENCE, STRESSED, "i(vvdd)", "i(vvstr)"]
+COLUMNS = ["v(meas)", "v(en)", "v(detect)", *BUS, REFERENCE, STRESSED, "i(vvdd)", "i(vvstr)"]
 
 # The N register is read this long after detect falls, well inside the next reference cycle.
 READ_DELAY = 0.5e-9
@@ -51,6 +51,16 @@ def analyse(waves, vdd, wanted, after=0.0):
         raise measure.MeasureError(f"MEAS rises {len(meas_rise)} times in the run")
     started = max(measure.rail_to_rail_start(time, waves[column], vdd, meas_rise[0]) for column in (REFERENCE, STRESSED))
 
+    # Peaks are read from the stress entry on, after the supplies' own ramp from 0 V.
+    en_rise = measure.crossings(time, waves["v(en)"], vdd / 2)
+    if len(en_rise) != 1 or en_rise[0] > meas_rise[0]:
+        raise measure.MeasureError("EN does not rise once before MEAS")
+    after_power_up = time >= en_rise[0] - 1e-9
+    stored = measure.crossings(time, waves["v(detect)"], vdd / 2)
+    stored = stored[stored > meas_rise[0]]
+    if len(stored) == 0:
+        raise measure.MeasureError("no reading was stored after MEAS")
+
     supply = -measure.average(time, waves["i(vvdd)"] + waves["i(vvstr)"], start, stop)
     # Current into the stress rail counts as much as current out of it, as when VSTR lies below VDD.
     stress_rail = abs(measure.average(time, waves["i(vvstr)"], start, stop))
@@ -62,7 +72,10 @@ def analyse(waves, vdd, wanted, after=0.0):
         "f_ref_mhz": measure.frequency(reference, start, stop) / 1e6,
         "f_stress_mhz": measure.frequency(stressed, start, stop) / 1e6,
         "t_start_ns": (started - meas_rise[0]) * 1e9,
-        "i_meas_ma": supply * 1e3,
+        "i_analog_ma": supply * 1e3,
+        "i_vdd_peak_ma": float(-waves["i(vvdd)"][after_power_up].min()) * 1e3,
+        "i_vstr_peak_ma": float(-waves["i(vvstr)"][after_power_up].min()) * 1e3,
+        "t_first_ns": (stored[0] - meas_rise[0]) * 1e9,
         "i_vstr_meas_ua": stress_rail * 1e6,
         "span_ns": (stop - start) * 1e9,
         "span_start": start,
@@ -72,7 +85,9 @@ def analyse(waves, vdd, wanted, after=0.0):
 def report(figures, stream=sys.stdout):
     for value in figures["n"]:
         print(f"n = {value}", file=stream)
-    for name in ("n_mean", "n_ideal", "n_gap", "f_ref_mhz", "f_stress_mhz", "t_start_ns", "i_meas_ma", "i_vstr_meas_ua", "span_ns"):
+    names = ("n_mean", "n_ideal", "n_gap", "f_ref_mhz", "f_stress_mhz", "t_start_ns", "t_first_ns", "i_analog_ma", "i_logic_ma",
+             "i_meas_ma", "i_vstr_meas_ua", "i_vdd_peak_ma", "i_vstr_peak_ma", "span_ns")
+    for name in (name for name in names if name in figures):
         print(f"{name} = {figures[name]:.6g}", file=stream)
 
 
@@ -92,6 +107,16 @@ def main(argv=None):
     except measure.MeasureError as error:
         print(f"Error: beat analysis: {error}")
         return 1
+    # Add the logic's own current, from its kit-cell transistors clocked at this run's frequencies.
+    try:
+        header = logic_current.header_of(path.parent / "run.sp")
+        count = int(round(figures["n_mean"]))
+        logic = logic_current.logic_current(path.parent / "logic", header, vdd, figures["f_ref_mhz"] * 1e6, count)
+    except (measure.MeasureError, logic_current.sim.SimulationError) as error:
+        print(f"Error: beat analysis: logic current: {error}")
+        return 1
+    figures["i_logic_ma"] = logic * 1e3
+    figures["i_meas_ma"] = figures["i_analog_ma"] + figures["i_logic_ma"]
     report(figures)
     return 0
 

@@ -66,7 +66,7 @@ class Search:
 
     def run_to(self, stop):
         first = self.now == 0.0
-        self.session.command("delete all", f"stop when time > {stop:.6g}", "tran 20p 6u" if first else "resume")
+        self.session.command("delete all", f"stop when time > {stop:.6g}", "tran 20p 6u 0 50p uic" if first else "resume")
         self.now = stop
 
     def frequencies(self, code):
@@ -134,7 +134,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     signoff = "SIGNOFF_HEADER" in os.environ
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build/trim")
-    vdd = float(os.environ.get("SIGNOFF_VDD", 1.2))
+    if "SIGNOFF_VDD" not in os.environ:
+        print("Error: trim: SIGNOFF_VDD is not set")
+        return 1
+    vdd = float(os.environ["SIGNOFF_VDD"])
     print(f"trim search in {folder}" + (" with the sign-off tool's corner and cells" if signoff else " at the typical corner"), flush=True)
     try:
         code, _, figures = trim(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), vdd)

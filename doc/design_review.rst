@@ -93,3 +93,35 @@ Cases of the second reading
      - major
      - The logic sums the first eight readings after entry into N_SUM, stores it once, raises N_DONE and holds both until the next entry.
      - Icarus testbench case for the sum of eight.
+
+Changes after the first cut
+---------------------------
+
+The review of the first cut (FC1 to FC12 below) changes the architecture in the following ways. This section was written before the changes were built, and was given with the specification to a reviewer who had no part in it.
+
+Well rail
+   The header PMOS wells, the level shifters and the stress switch gates sit on VSTR itself. The cross-coupled selector and its two 8 pF VHI plates are removed. The specification's ranges keep VDD - VSTR at or below 0.12 V (VDD 1.08 to 1.32 V, VSTR 1.2 to 1.5 V), so no junction is more than 0.12 V forward, under the 0.15 V of the header_forward row. VSTR must be powered no later than VDD, which the datasheet states as a supply condition. VHI no longer has a dead band or a slow refill, so it cannot droop over mode changes.
+
+Reference header
+   The reference header keeps the stress switch for an identical load on VVDD_R, but its source is tied to VVDD_R and its gate to VSTR, so it never holds a voltage. The header cell gets a separate well port (NW) for this.
+
+Ring enable and outputs
+   Each ring's EN comes from a level shifter whose output inverter (hv devices) runs on that ring's own VVDD, so EN high is exactly VVDD and no other rail is in the ring's path. A second shifter of the same kind makes OEN from MEAS_ACT. The ring's three tap stages become NAND2 gates of the ring node and OEN, so OUT, OUTB, OUTQ and OUTQB sit at 0 V outside measure mode and the comparators' lv inputs never see VSTR. OUTQB is made inside the ring as OUTB is, replacing the core's quadrature inverter.
+
+Header sensing
+   The logic senses the header gates (STRB_S, NOMB_S, ZERO_S, NOMB_R, ZERO_R) through hv-input inverters on VDD (berga_sense), each followed by a kit inverter, so no lv gate outside ring S holds VSTR.
+
+Level shifter
+   The lv pull-up assists are removed, because VSTR is now a stiff rail and they held up to 1.5 V across an lv gate in stress. The output stage's supply is a port, VSTR for header gates and VVDD for ring enables.
+
+Decoupling
+   VVDD carries one plate sized from the ring's own charge per edge rather than 16 pF, to cut the inrush when a header turns on.
+
+Start-up
+   Every macro run (beat, trim, drift, standby) starts from 0 V on every node (uic) and ramps VSTR and VDD together, so no operating point of the bistable nodes is needed at any corner. The logic is reset by its pulse on RST_N as before.
+
+Logic
+   Blanking after entry is 8 CLK_REF cycles instead of 32 (start-up takes about 17 ns, 2 to 3 reference cycles), which shortens every run and the time from MEAS to the first N.
+
+Measure current
+   The beat bench adds to the analog supply current the VDD current of the synthesised logic as kit-cell transistors, from a short deck run by its post script at the run's own reference and beat frequencies.

@@ -5,11 +5,11 @@ module berga_logic (
   input  logic clk_ref, rst_n, en, meas, ac, pc_i, pc_q,
   input  logic strb_s_hi, nomb_s_hi, zero_s_hi, nomb_r_hi, zero_r_hi,
   output logic str_s_on, nom_s_on, zero_s_on, nom_r_on, zero_r_on,
-  output logic ring_en_s, ring_en_r, meas_act, detect,
+  output logic ring_en_s, ring_en_r, ring_oen, meas_act, detect,
   output logic [11:0] n, output logic n_valid, n_ovf,
   output logic [14:0] n_sum, output logic n_done);
 
-  localparam int unsigned BLANK_CYCLES = 32;
+  localparam int unsigned BLANK_CYCLES = 8;
   localparam logic [11:0] COUNT_MAX = 12'hfff;
 
   logic meas_req;
@@ -57,6 +57,11 @@ module berga_logic (
   assign nom_r_on  =  meas_act & ~zero_r_hi;
   assign zero_r_on = ~meas_act &  nomb_r_hi;
   assign ring_en_r =  meas_act;
+
+  // Open the ring outputs
+  // Only once both VDD switches are sensed on, so ring S's outputs never
+  // carry VSTR into the comparators while its header changes over.
+  assign ring_oen  =  meas_act & ~nomb_s_hi & ~nomb_r_hi;
 
   // Vote over five samples of PC_I
   assign vote = (window[0] + window[1] + window[2] + window[3] + window[4]) >= 3'd3;

@@ -1,23 +1,30 @@
 * BERGA analog macro
 .subckt berga VDD VSTR VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ L_STR_S_ON L_NOM_S_ON L_ZERO_S_ON L_NOM_R_ON L_ZERO_R_ON L_RING_EN_S L_RING_EN_R L_MEAS_ACT
++ L_STR_S_ON L_NOM_S_ON L_ZERO_S_ON L_NOM_R_ON L_ZERO_R_ON L_RING_EN_S L_RING_EN_R L_RING_OEN L_MEAS_ACT
 + L_CLK_REF L_PC_I L_PC_Q L_STRB_S L_NOMB_S L_ZERO_S L_NOMB_R L_ZERO_R
 
 * core
-xcore VDD VSS vvdd_s vvdd_r en_s en_r t4 t3 t2 t1 t0 clkd rstb out_r pc_i pc_q berga_core
+xcore VDD VSS vvdd_s vvdd_r en_s en_r oen_s oen_r t4 t3 t2 t1 t0 clkd rstb out_r pc_i pc_q berga_core
 
 * headers
-xhead_s VDD VSTR VSS vvdd_s strb_s nomb_s zero_s vhi_s berga_header
-xhead_r VDD VSTR VSS vvdd_r vhi_r nomb_r zero_r vhi_r berga_header
+* Header R's stress switch has its source on VVDD_R and its gate on VSTR, so it never conducts.
+xhead_s VDD VSTR VSTR VSS vvdd_s strb_s nomb_s zero_s berga_header
+xhead_r VDD vvdd_r VSTR VSS vvdd_r VSTR nomb_r zero_r berga_header
 
 * level shifters
-xls_str_s VDD vhi_s VSS str_s_on ls_str_s strb_s berga_lshift
-xls_nom_s VDD vhi_s VSS nom_s_on ls_nom_s nomb_s berga_lshift
-xls_zero_s VDD vhi_s VSS zero_s_on zero_s ls_zerob_s berga_lshift
-xls_en_s VDD vhi_s VSS ring_en_s en_s ls_enb_s berga_lshift
-xls_nom_r VDD vhi_r VSS nom_r_on ls_nom_r nomb_r berga_lshift
-xls_zero_r VDD vhi_r VSS zero_r_on zero_r ls_zerob_r berga_lshift
-xls_en_r VDD vhi_r VSS ring_en_r en_r ls_enb_r berga_lshift
+* Every shifter clears to its low-input state while VDD is absent, so VVDD is clamped and the rings are off.
+* The clamps therefore take the inverted request and drive ZERO from OUTB.
+* Ring enables switch between 0 V and their own ring's VVDD.
+xvddlow VDD VSTR VSS vddlow berga_vddlow
+xls_str_s VDD VSTR VSTR VSS vddlow str_s_on ls_str_s strb_s berga_lshift
+xls_nom_s VDD VSTR VSTR VSS vddlow nom_s_on ls_nom_s nomb_s berga_lshift
+xls_zero_s VDD VSTR VSTR VSS vddlow zero_s_off ls_zerob_s zero_s berga_lshift
+xls_en_s VDD VSTR vvdd_s VSS vddlow ring_en_s en_s ls_enb_s berga_lshift
+xls_oen_s VDD VSTR vvdd_s VSS vddlow ring_oen oen_s ls_oenb_s berga_lshift
+xls_nom_r VDD VSTR VSTR VSS vddlow nom_r_on ls_nom_r nomb_r berga_lshift
+xls_zero_r VDD VSTR VSTR VSS vddlow zero_r_off ls_zerob_r zero_r berga_lshift
+xls_en_r VDD VSTR vvdd_r VSS vddlow ring_en_r en_r ls_enb_r berga_lshift
+xls_oen_r VDD VSTR vvdd_r VSS vddlow ring_oen oen_r ls_oenb_r berga_lshift
 
 * delay chain
 xdelay VDD VSS meas_act out_r clkd berga_delay
@@ -25,11 +32,12 @@ xdelay VDD VSS meas_act out_r clkd berga_delay
 * logic outputs into the analog blocks
 xbuf_str_s str_s_on L_STR_S_ON VDD VSS sg13g2_buf_1
 xbuf_nom_s nom_s_on L_NOM_S_ON VDD VSS sg13g2_buf_1
-xbuf_zero_s zero_s_on L_ZERO_S_ON VDD VSS sg13g2_buf_1
+xinv_zero_s_on zero_s_off L_ZERO_S_ON VDD VSS sg13g2_inv_1
 xbuf_nom_r nom_r_on L_NOM_R_ON VDD VSS sg13g2_buf_1
-xbuf_zero_r zero_r_on L_ZERO_R_ON VDD VSS sg13g2_buf_1
+xinv_zero_r_on zero_r_off L_ZERO_R_ON VDD VSS sg13g2_inv_1
 xbuf_en_s ring_en_s L_RING_EN_S VDD VSS sg13g2_buf_1
 xbuf_en_r ring_en_r L_RING_EN_R VDD VSS sg13g2_buf_1
+xbuf_oen ring_oen L_RING_OEN VDD VSS sg13g2_buf_1
 xbuf_meas meas_act L_MEAS_ACT VDD VSS sg13g2_buf_1
 xbuf_rstb rstb L_MEAS_ACT VDD VSS sg13g2_buf_1
 
@@ -41,15 +49,22 @@ xbuf_t1 t1 TRIM1 VDD VSS sg13g2_buf_1
 xbuf_t0 t0 TRIM0 VDD VSS sg13g2_buf_1
 
 * analog signals into the logic
-* a gate at VHI drives an lv input on VDD, which only turns its PMOS harder off
 xbuf_clk L_CLK_REF out_r VDD VSS sg13g2_buf_1
 xbuf_pc_i L_PC_I pc_i VDD VSS sg13g2_buf_1
 xbuf_pc_q L_PC_Q pc_q VDD VSS sg13g2_buf_1
-xbuf_strb_s L_STRB_S strb_s VDD VSS sg13g2_buf_1
-xbuf_nomb_s L_NOMB_S nomb_s VDD VSS sg13g2_buf_1
-xbuf_zero_s_hi L_ZERO_S zero_s VDD VSS sg13g2_buf_1
-xbuf_nomb_r L_NOMB_R nomb_r VDD VSS sg13g2_buf_1
-xbuf_zero_r_hi L_ZERO_R zero_r VDD VSS sg13g2_buf_1
+
+* header gates into the logic
+* each gate swings to VSTR, so an hv inverter on VDD senses it before the kit inverter
+xsense_strb_s VDD VSS strb_s sense_strb_s berga_sense
+xsense_nomb_s VDD VSS nomb_s sense_nomb_s berga_sense
+xsense_zero_s VDD VSS zero_s sense_zero_s berga_sense
+xsense_nomb_r VDD VSS nomb_r sense_nomb_r berga_sense
+xsense_zero_r VDD VSS zero_r sense_zero_r berga_sense
+xinv_strb_s L_STRB_S sense_strb_s VDD VSS sg13g2_inv_1
+xinv_nomb_s L_NOMB_S sense_nomb_s VDD VSS sg13g2_inv_1
+xinv_zero_s L_ZERO_S sense_zero_s VDD VSS sg13g2_inv_1
+xinv_nomb_r L_NOMB_R sense_nomb_r VDD VSS sg13g2_inv_1
+xinv_zero_r L_ZERO_R sense_zero_r VDD VSS sg13g2_inv_1
 
 * estimated wire loads
 * header controls run about 100 um from the shifters to the switch gates
@@ -60,6 +75,8 @@ xw_nomb_r nomb_r VSS cparasitic c=8f
 xw_zero_r zero_r VSS cparasitic c=8f
 xw_en_s en_s VSS cparasitic c=4f
 xw_en_r en_r VSS cparasitic c=4f
+xw_oen_s oen_s VSS cparasitic c=4f
+xw_oen_r oen_r VSS cparasitic c=4f
 xw_meas meas_act VSS cparasitic c=6f
 xw_rstb rstb VSS cparasitic c=6f
 xw_vvdd_s vvdd_s VSS cparasitic c=20f

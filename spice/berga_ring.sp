@@ -1,10 +1,10 @@
 * BERGA ring oscillator
-.subckt berga_ring VVDD VSS EN OUT OUTB OUTQ TAP
+.subckt berga_ring VVDD VSS EN OEN OUT OUTB OUTQ OUTQB TAP
 
 * enable NAND
 * NMOS half the inverter width in series keeps n14's gate load equal to the other stages
-xnand_na n0 EN nand_x VSS sg13_lv_nmos w=1.0u l=0.26u as=0.34p ad=0.19p ps=2.68u pd=1.38u
-xnand_nb nand_x n14 VSS VSS sg13_lv_nmos w=1.0u l=0.26u as=0.19p ad=0.34p ps=1.38u pd=2.68u
+xnand_na n0 EN nand_x VSS sg13_lv_nmos w=1.0u l=0.26u ad=0.34p as=0.095p pd=2.68u ps=0.19u
+xnand_nb nand_x n14 VSS VSS sg13_lv_nmos w=1.0u l=0.26u ad=0.095p as=0.34p pd=0.19u ps=2.68u
 xnand_pa n0 EN VVDD VVDD sg13_lv_pmos w=2.0u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnand_pb n0 n14 VVDD VVDD sg13_lv_pmos w=2.0u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -61,29 +61,34 @@ xw13 n13 VSS cparasitic c=2f
 xw14 n14 VSS cparasitic c=2f
 
 * output taps
-* small tap inverters keep the drivers' load off the ring nodes
-xt2 n2 t2 VVDD VSS berga_ring_tap
-xt3 n3 t3 VVDD VSS berga_ring_tap
-xt10 n10 t10 VVDD VSS berga_ring_tap
+* Small NAND taps keep the drivers' load off the ring nodes. With OEN low every output sits at 0 V,
+* so the comparators' lv inputs never see the stress rail.
+xt2 n2 OEN t2 VVDD VSS berga_ring_tap
+xt3 n3 OEN t3 VVDD VSS berga_ring_tap
+xt10 n10 OEN t10 VVDD VSS berga_ring_tap
+xt11 n11 OEN t11 VVDD VSS berga_ring_tap
 
 * output drivers
-* OUTB from n3 is one stage late, a fixed phase offset that the beat count ignores
+* OUTB and OUTQB are one stage late, a fixed phase offset that the beat count ignores
 * OUTQ from n10 lags OUT by 8 stages, about 96 degrees
 xo_out t2 OUT VVDD VSS berga_ring_driver
 xo_outb t3 OUTB VVDD VSS berga_ring_driver
 xo_outq t10 OUTQ VVDD VSS berga_ring_driver
+xo_outqb t11 OUTQB VVDD VSS berga_ring_driver
 .ends berga_ring
 
 .subckt berga_ring_stage A Y VVDD VSS
-* 1.0/2.0 um at L = 0.26 um gives about 130 MHz on 50 fF nodes
+* 1.0/2.0 um at L = 0.26 um gives about 130 MHz on 75 fF nodes
 xn Y A VSS VSS sg13_lv_nmos w=1.0u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp Y A VVDD VVDD sg13_lv_pmos w=2.0u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends berga_ring_stage
 
-.subckt berga_ring_tap A Y VVDD VSS
-* minimum-size input, about 1 fF on the ring node
-xn Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xp Y A VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+.subckt berga_ring_tap A OEN Y VVDD VSS
+* 0.6 um on each side puts about 2 fF of gate on the ring node
+xna Y A tap_x VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.057p pd=1.88u ps=0.19u
+xnb tap_x OEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.057p as=0.204p pd=0.19u ps=1.88u
+xpa Y A VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpb Y OEN VVDD VVDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends berga_ring_tap
 
 .subckt berga_ring_driver A Y VVDD VSS

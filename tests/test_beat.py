@@ -26,11 +26,12 @@ def synthetic_run(f_ref=125e6, f_stress=129e6, stop=1.2e-6, t_meas=60e-9, step=2
     waves = {
         "time": time,
         "v(meas)": np.where(time > t_meas, VDD, 0.0),
+        "v(en)": np.where(time > 5e-9, VDD, 0.0),
         "v(detect)": detect,
         beat.REFERENCE: VDD * (np.sin(2 * np.pi * f_ref * time - np.pi / 2) > 0) * (time > t_meas + 5e-9),
         beat.STRESSED: VDD * (np.sin(2 * np.pi * f_stress * time - np.pi / 2) > 0) * (time > t_meas + 2e-9),
-        "i(vvdd)": np.full_like(time, -0.3e-3),
-        "i(vvstr)": np.full_like(time, -1e-9),
+        "i(vvdd)": np.where((time > t_meas) & (time < t_meas + 1e-9), -2.5e-3, -0.3e-3),
+        "i(vvstr)": np.where((time > 5e-9) & (time < 6e-9), -4e-3, -1e-9),
     }
     for bit, name in enumerate(beat.BUS):
         waves[name] = bus[bit]
@@ -45,9 +46,31 @@ def test_known_beat():
     assert figures["n_gap"] < 1
     assert figures["f_ref_mhz"] == pytest.approx(125, rel=1e-3)
     assert figures["f_stress_mhz"] == pytest.approx(129, rel=1e-3)
-    assert figures["i_meas_ma"] == pytest.approx(0.300001, rel=1e-3)
+    assert figures["i_analog_ma"] == pytest.approx(0.300001, rel=1e-3)
+    assert figures["i_vdd_peak_ma"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["i_vstr_peak_ma"] == pytest.approx(4.0, rel=1e-3)
     assert figures["i_vstr_meas_ua"] == pytest.approx(0.001, rel=1e-3)
     assert figures["t_start_ns"] == pytest.approx(5, abs=4.1)
+
+
+def test_first_reading_time():
+    waves = synthetic_run()
+    figures = beat.analyse(waves, VDD, 2)
+    first = measure.crossings(waves["time"], waves["v(detect)"], VDD / 2)[0]
+    assert figures["t_first_ns"] == pytest.approx((first - 60e-9) * 1e9, abs=0.05)
+
+
+def test_power_up_surge_is_not_a_peak():
+    waves = synthetic_run()
+    waves["i(vvdd)"] = np.where(waves["time"] < 1e-9, -50e-3, waves["i(vvdd)"])
+    assert beat.analyse(waves, VDD, 2)["i_vdd_peak_ma"] == pytest.approx(2.5, rel=1e-3)
+
+
+def test_missing_enable_fails():
+    waves = synthetic_run()
+    waves["v(en)"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasureError):
+        beat.analyse(waves, VDD, 2)
 
 
 def test_other_ratio_is_not_mistaken():

@@ -1,7 +1,7 @@
 # Trim search
 import pytest
 
-from berga import trim
+from berga import drift, trim
 
 
 def linear(step, offset):
@@ -78,3 +78,13 @@ def test_expected_count_without_a_beat_fails():
     from berga.measure import MeasureError
     with pytest.raises(MeasureError):
         drift.expected_count(32, 0.04)
+
+
+def test_trim_without_vdd_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert trim.main(["--folder", str(tmp_path)]) == 1
+
+
+def test_drift_without_vdd_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert drift.main(["--folder", str(tmp_path)]) == 1

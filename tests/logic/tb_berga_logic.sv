@@ -24,7 +24,7 @@ module tb_berga_logic;
   logic pc_i = 1'b0, pc_q = 1'b0;
   wire  strb_s_hi, nomb_s_hi, zero_s_hi, nomb_r_hi, zero_r_hi;
   logic str_s_on, nom_s_on, zero_s_on, nom_r_on, zero_r_on;
-  logic ring_en_s, ring_en_r, meas_act, detect;
+  logic ring_en_s, ring_en_r, ring_oen, meas_act, detect;
   logic [11:0] n;
   logic n_valid, n_ovf;
   logic [14:0] n_sum;
@@ -151,14 +151,14 @@ module tb_berga_logic;
   end
 
   // Watch for unknown outputs
-  logic [38:0] unknown_seen = '0;
-  wire  [38:0] outputs_now = {str_s_on, nom_s_on, zero_s_on, nom_r_on, zero_r_on,
-                              ring_en_s, ring_en_r, meas_act, detect,
+  logic [39:0] unknown_seen = '0;
+  wire  [39:0] outputs_now = {str_s_on, nom_s_on, zero_s_on, nom_r_on, zero_r_on,
+                              ring_en_s, ring_en_r, ring_oen, meas_act, detect,
                               n, n_valid, n_ovf, n_sum, n_done};
 
   always @(outputs_now or posedge clk_ref or posedge reset_done)
     if (reset_done)
-      for (int i = 0; i < 39; i++)
+      for (int i = 0; i < 40; i++)
         if ($isunknown(outputs_now[i]))
           unknown_seen[i] = 1'b1;
 
@@ -171,6 +171,15 @@ module tb_berga_logic;
   always @(nomb_r_hi or zero_r_hi)
     if (reset_done)
       check(!((nomb_r_hi === 1'b0) && (zero_r_hi === 1'b1)), "two switches of header R on");
+
+  // Watch the ring outputs
+  // Ring S's outputs open only on VDD, never while its header still holds VSTR.
+  always @(ring_oen or nomb_s_hi or nomb_r_hi) begin
+    #0.001;
+    if (reset_done)
+      check(ring_oen !== 1'b1 || (nomb_s_hi === 1'b0 && nomb_r_hi === 1'b0 && meas_act === 1'b1),
+            "ring outputs open before both VDD switches are on");
+  end
 
   // Grants may cross within one time step of the zero-delay model, so they
   // are judged 1 ps after each change.
@@ -312,7 +321,7 @@ module tb_berga_logic;
     // Leave at every phase of the sequence
     // Each exit is followed by a full measurement, which must see a fresh entry.
     begin_case("exit_phases");
-    for (int k = 0; k < 32 + 3 * 34; k++) begin
+    for (int k = 0; k < 8 + 3 * 34; k++) begin
       runt_on_stop = k % 2;
       runt_delay = 0.3 + 0.11 * (k % 7);
       start_s = 4.0 + t_s * (k % 13) / 13.0;
@@ -324,7 +333,7 @@ module tb_berga_logic;
       measure(2, $sformatf("after exit at %0d", k));
       leave($sformatf("after exit at %0d", k));
       if (k % 20 == 0)
-        $display("  exit at %0d of %0d", k, 32 + 3 * 34);
+        $display("  exit at %0d of %0d", k, 8 + 3 * 34);
     end
     runt_on_stop = 1'b0;
     end_case("exit_phases");
@@ -337,7 +346,7 @@ module tb_berga_logic;
     meas = 1'b1;
     wait_refs(12.0);
     check(n_valid === 1'b0, "stuck high: old N still valid after entry");
-    wait_refs(32.0 + 4095.0 - 20.0);
+    wait_refs(8.0 + 4095.0 - 20.0);
     check(n_valid === 1'b0, "stuck high: reading before the overflow");
     wait_refs(40.0);
     check(n_valid === 1'b1 && n_ovf === 1'b1 && n == 12'hfff, "stuck high: no overflow reading");
@@ -346,7 +355,7 @@ module tb_berga_logic;
     meas = 1'b1;
     wait_refs(12.0);
     check(n_valid === 1'b0 && n_ovf === 1'b0, "stuck low: flags kept from the last run");
-    wait_refs(32.0 + 4095.0 + 10.0);
+    wait_refs(8.0 + 4095.0 + 10.0);
     check(n_valid === 1'b1 && n_ovf === 1'b1 && n == 12'hfff, "stuck low: no overflow reading");
     wait_refs(4095.0 + 10.0);
     check(n_valid === 1'b1 && n_ovf === 1'b1 && n == 12'hfff, "stuck low: no second overflow reading");

@@ -7,7 +7,7 @@ module tb_berga_logic_reset;
   logic pc_i = 1'b0, pc_q = 1'b0;
   wire  strb_s_hi, nomb_s_hi, zero_s_hi, nomb_r_hi, zero_r_hi;
   logic str_s_on, nom_s_on, zero_s_on, nom_r_on, zero_r_on;
-  logic ring_en_s, ring_en_r, meas_act, detect;
+  logic ring_en_s, ring_en_r, ring_oen, meas_act, detect;
   logic [11:0] n;
   logic n_valid, n_ovf;
   logic [14:0] n_sum;
@@ -22,16 +22,16 @@ module tb_berga_logic_reset;
   assign #(3.0, 1.5) nomb_r_hi = ~nom_r_on;
   assign #(1.5, 3.0) zero_r_hi =  zero_r_on;
 
-  wire [38:0] outputs_now = {str_s_on, nom_s_on, zero_s_on, nom_r_on, zero_r_on,
-                             ring_en_s, ring_en_r, meas_act, detect,
+  wire [39:0] outputs_now = {str_s_on, nom_s_on, zero_s_on, nom_r_on, zero_r_on,
+                             ring_en_s, ring_en_r, ring_oen, meas_act, detect,
                              n, n_valid, n_ovf, n_sum, n_done};
-  logic [38:0] unknown_seen = '0;
+  logic [39:0] unknown_seen = '0;
   int checks = 0;
 
   // Record unknown output bits
   task automatic sample(input string label);
-    logic [38:0] unknown_now;
-    for (int i = 0; i < 39; i++)
+    logic [39:0] unknown_now;
+    for (int i = 0; i < 40; i++)
       unknown_now[i] = $isunknown(outputs_now[i]);
     unknown_seen |= unknown_now;
     checks++;

@@ -1,0 +1,68 @@
+"""N_ideal of the ring pair in each measurement of a run, and their spread."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from berga import beat, measure
+
+COLUMNS = ["v(meas)", beat.REFERENCE, beat.STRESSED, "v(vstr)"]
+NAMES = ["n_ideal_off", "n_ideal_dc", "n_ideal_vstr"]
+
+# Each window starts this long after MEAS, once both rings run from VDD, and ends this long before MEAS falls.
+SETTLE = 80e-9
+GUARD = 10e-9
+
+
+def windows(time, meas, vdd):
+    """The spans of measure mode in a run, each less its settling time and guard."""
+    rises = measure.crossings(time, meas, vdd / 2, rising=True)
+    falls = measure.crossings(time, meas, vdd / 2, rising=False)
+    spans = []
+    for rise in rises:
+        later = falls[falls > rise]
+        end = (later[0] if len(later) else time[-1]) - GUARD
+        if end - (rise + SETTLE) < 100e-9:
+            raise measure.MeasureError(f"the measurement from {rise * 1e9:.4g} ns holds less than 100 ns after settling")
+        spans.append((rise + SETTLE, end))
+    return spans
+
+
+def spread(waves, vdd, wanted=3):
+    """N_ideal of each measurement, in order, and the largest difference between two of them."""
+    time = waves["time"]
+    spans = windows(time, waves["v(meas)"], vdd)
+    if len(spans) != wanted:
+        raise measure.MeasureError(f"{len(spans)} measurements in the run where it needs {wanted}")
+    reference = measure.crossings(time, waves[beat.REFERENCE], vdd / 2)
+    stressed = measure.crossings(time, waves[beat.STRESSED], vdd / 2)
+    ideals = [measure.beat_ratio(reference, stressed, start, stop) for start, stop in spans]
+    rails = [measure.average(time, waves["v(vstr)"], start, stop) for start, stop in spans]
+    return ideals, rails, max(ideals) - min(ideals)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--file", default="entry.txt", help="wrdata file, in $SIGNOFF_DIR unless a path is given")
+    arguments = parser.parse_args(argv)
+    if "SIGNOFF_VDD" not in os.environ:
+        print("Error: entry analysis: SIGNOFF_VDD is not set")
+        return 1
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.file
+    print(f"reading {path} at vdd = {vdd:g} V")
+    try:
+        ideals, rails, gap = spread(measure.read_wrdata(path, COLUMNS), vdd)
+    except measure.MeasureError as error:
+        print(f"Error: entry analysis: {error}")
+        return 1
+    for name, ideal, rail in zip(NAMES, ideals, rails):
+        print(f"{name} = {ideal:.6g}")
+        print(f"{name.replace('n_ideal', 'vstr')}_v = {rail:.4g}")
+    print(f"n_entry_spread = {gap:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,182 @@
+"""Ring pair against trim code, one mismatch sample."""
+
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from berga import measure, sim, trim
+
+TARGET = 32
+BITS = 5
+GRID = [0, 16, 31]
+CELLS = ["berga_ring", "berga_trim"]
+COLUMNS = ["v(out_s)", "v(out_r)"]
+PAIR = "bench/records/pair.sp"
+# Both rings oscillate rail to rail within about 10 ns of the start.
+WARM = 20e-9
+# The bank's bottom plates settle within a few ns of a code change; about 4 reference cycles are counted.
+SETTLE = 5e-9
+WINDOW = 30e-9
+# A 50 ps step limit moves both rings' frequency by 0.2 %, so the step is held at 20 ps.
+TMAX = 20e-12
+
+
+def count(f_ref, f_stress):
+    """N = f_ref/(f_stress - f_ref), infinite where the rings run at one frequency."""
+    if f_stress == f_ref:
+        return math.inf
+    return f_ref / (f_stress - f_ref)
+
+
+def mismatch(f_stress, f_ref):
+    """(f_S - f_R)/f of the pair, f the mean of both."""
+    return (f_stress - f_ref) / ((f_stress + f_ref) / 2)
+
+
+def inverse(f_stress, f_ref):
+    """1/N = f_S/f_R - 1, which has no pole where the rings cross."""
+    return trim.inverse_count(f_ref, f_stress)
+
+
+def fit(codes, inverse):
+    """Straight line through 1/N against code: step per LSB, offset at code 0, worst departure in LSB."""
+    codes, inverse = np.asarray(codes, float), np.asarray(inverse, float)
+    if len(codes) < 3 or len(set(codes.tolist())) != len(codes):
+        raise measure.MeasureError(f"a line needs three distinct codes, got {codes.tolist()}")
+    if not np.all(np.isfinite(inverse)):
+        raise measure.MeasureError("1/N is not finite at every code")
+    step, offset = np.polyfit(codes, inverse, 1)
+    if step <= 0:
+        raise measure.MeasureError(f"1/N does not rise with the code (step {step:.3g} per LSB)")
+    departure = float(np.max(np.abs(inverse - (offset + step * codes))) / step)
+    return float(step), float(offset), departure
+
+
+def candidates(step, offset, target=TARGET, bits=BITS):
+    """The two codes either side of the line's crossing of 1/target, held within the bank's range."""
+    top = (1 << bits) - 1
+    crossing = (1 / target - offset) / step
+    low = min(max(math.floor(crossing), 0), top)
+    return sorted({low, min(low + 1, top)})
+
+
+def nearest(readings, target=TARGET):
+    """The measured code whose N lies nearest target, from {code: (f_stress, f_ref)}."""
+    if not readings:
+        raise measure.MeasureError("no code was measured")
+    return min(sorted(readings), key=lambda code: abs(count(readings[code][1], readings[code][0]) - target))
+
+
+class Pair:
+    """One transient of the ring pair, with the code of ring R stepped at each stop."""
+
+    def __init__(self, session, folder, vdd):
+        self.session, self.folder, self.vdd = session, Path(folder), vdd
+        self.now, self.code = 0.0, 0
+
+    def set_code(self, code):
+        if not 0 <= code < 1 << BITS:
+            raise measure.MeasureError(f"code {code} is outside the bank's range")
+        self.session.command(*(f"alter vtrim{bit} dc={self.vdd * (code >> bit & 1):g}" for bit in reversed(range(BITS))))
+        self.code = code
+
+    def run_to(self, stop):
+        first = self.now == 0.0
+        self.session.command("delete all", f"stop when time > {stop:.6g}", f"tran 10p 2u 0 {TMAX:g}" if first else "resume")
+        self.now = stop
+
+    def frequencies(self, code):
+        """f_S and f_R over one window after the settling time, with ring R's bank at code."""
+        begin = WARM if self.now == 0.0 else self.now + SETTLE
+        self.set_code(code)
+        self.run_to(begin + WINDOW)
+        self.session.command("wrdata pair.txt " + " ".join(COLUMNS))
+        waves = measure.read_wrdata(self.folder / "pair.txt", COLUMNS)
+        stressed = measure.crossings(waves["time"], waves["v(out_s)"], self.vdd / 2)
+        reference = measure.crossings(waves["time"], waves["v(out_r)"], self.vdd / 2)
+        if len(stressed) < 2 or len(reference) < 2:
+            raise measure.MeasureError(f"a ring does not oscillate at code {code}")
+        stop = min(begin + WINDOW, stressed[-1], reference[-1])
+        return measure.frequency(stressed, begin, stop), measure.frequency(reference, begin, stop)
+
+
+def deck(folder, header=None, netlist=None):
+    """Models, cells and the pair, for one ngspice session."""
+    parts = ["BERGA ring pair against trim code"]
+    parts.append(f'.include "{header}"' if header else sim.typical_header())
+    if netlist:
+        parts.append(f'.include "{netlist}"')
+    else:
+        parts += [(sim.ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS]
+    parts += [(sim.ROOT / PAIR).read_text(), ".options method=gear reltol=1e-4", ".end"]
+    path = Path(folder) / "pair_deck.sp"
+    path.write_text("\n".join(parts) + "\n")
+    return path
+
+
+def sample(folder, header=None, netlist=None, vdd=1.2):
+    """The grid codes, then the two codes either side of N = TARGET on the grid's line, all on one draw."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    readings = {}
+    with sim.Session(deck(folder, header, netlist), folder / "ngspice.log") as session:
+        session.command("set wr_singlescale", "set wr_vecnames", "save " + " ".join(COLUMNS))
+        run = Pair(session, folder, vdd)
+
+        def read(code):
+            f_stress, f_ref = run.frequencies(code)
+            readings[code] = (f_stress, f_ref)
+            print(f"code {code:2d}: f_S {f_stress / 1e6:.4f} MHz, f_R {f_ref / 1e6:.4f} MHz, "
+                  f"N {count(f_ref, f_stress):.3f}", flush=True)
+
+        for code in GRID:
+            read(code)
+        step, offset, _ = fit(GRID, [inverse(*readings[code]) for code in GRID])
+        for code in candidates(step, offset):
+            if code not in readings:
+                read(code)
+
+    # Fit every measured code
+    codes = sorted(readings)
+    step, offset, departure = fit(codes, [inverse(*readings[code]) for code in codes])
+    chosen = nearest(readings)
+    f_stress, f_ref = readings[0]
+    return {
+        "readings": {str(code): list(readings[code]) for code in codes},
+        "f_s_mhz": f_stress / 1e6,
+        "f_r_mhz": f_ref / 1e6,
+        "mismatch_pct": 100 * mismatch(f_stress, f_ref),
+        "step_pct": 100 * step,
+        "offset_pct": 100 * offset,
+        "inl_lsb": departure,
+        "code": chosen,
+        "n_code": count(readings[chosen][1], readings[chosen][0]),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/pair)")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build/pair")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    print(f"ring pair in {folder}, seed {os.environ.get('SIGNOFF_SEED', 'typical')}", flush=True)
+    try:
+        figures = sample(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), vdd)
+    except (sim.SimulationError, measure.MeasureError) as error:
+        print(f"Error: pair: {error}")
+        return 1
+    (folder / "pair.json").write_text(json.dumps(figures, indent=1) + "\n")
+    for name, value in figures.items():
+        if name != "readings":
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+# Flattening the macro's devices, and the worst lv gate voltage
+import pytest
+
+from berga import measure, netlist, oxide
+
+DECK = """BERGA flattening case
+.subckt inverter A Y VDD VSS
+xn Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+xp Y A VDD VDD sg13_lv_pmos w=2u
++ l=0.13u
+.ends
+.subckt ring_like VVDD VSS EN
+xnand n0 EN VSS VSS sg13_lv_nmos w=1u l=0.26u
+xinv n0 n1 VVDD VSS inverter
+.ends
+* a comment line
+xdut.unused 0 0 0 0 sg13_hv_nmos w=1u l=0.45u
+xbuf a b vdd 0 inverter
+xring vstr 0 en ring_like
+"""
+
+
+def write(tmp_path, text=DECK):
+    path = tmp_path / "deck.sp"
+    path.write_text(text)
+    return path
+
+
+def test_flattened_names(tmp_path):
+    print("flattening a two-level deck")
+    found = {device[0]: device for device in netlist.devices(netlist.read_deck(write(tmp_path)))}
+    assert found["xbuf.xp"] == ("xbuf.xp", "sg13_lv_pmos", "b", "a", "vdd", "vdd")
+    assert found["xring.xinv.xn"] == ("xring.xinv.xn", "sg13_lv_nmos", "xring.n1", "xring.n0", "0", "0")
+    assert found["xring.xnand"][3] == "en"
+    assert len(found) == 6
+
+
+def test_includes_are_followed(tmp_path):
+    (tmp_path / "cells.sp").write_text(DECK.split("* a comment line")[0].split("\n", 1)[1])
+    deck = write(tmp_path, 'top\n.include "cells.sp"\nxbuf a b vdd 0 inverter\n')
+    assert len(netlist.devices(netlist.read_deck(deck))) == 2
+
+
+def test_wrong_port_count_fails(tmp_path):
+    deck = write(tmp_path, DECK + "xbad a b inverter\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices(netlist.read_deck(deck))
+
+
+def test_unclosed_subcircuit_fails(tmp_path):
+    deck = write(tmp_path, DECK.replace(".ends\n.subckt ring_like", ".subckt ring_like"))
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices(netlist.read_deck(deck))
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_deck(tmp_path / "absent.sp")
+
+
+def test_ring_s_is_left_out():
+    devices = [(oxide.RING_S + "xs1.xn", "sg13_lv_nmos", "d", "g", "s", "0"),
+               ("xdut.xmacro.xcore.xcomp_i.xin_p", "sg13_lv_nmos", "xp", "out_s", "tail", "0"),
+               ("xdut.xmacro.xls.xpull", "sg13_hv_nmos", "h", "in", "0", "0")]
+    assert set(oxide.pairs(devices)) == {("out_s", "xp"), ("out_s", "tail")}
+
+
+def test_worst_pair_in_both_orders():
+    found = {("a", "b"): "first", ("c", "0"): "second"}
+    assert oxide.worst(found, {"ox0": 1.5, "ox1": 1.1})[:2] == (1.5, "first")
+    assert oxide.worst(found, {"ox0": 1.1, "ox1": 1.5})[:2] == (1.5, "second")
+
+
+def test_missing_value_fails():
+    with pytest.raises(measure.MeasureError):
+        oxide.worst({("a", "b"): "first", ("c", "d"): "second"}, {"ox0": 1.0})
+
+
+def test_measure_lines_name_ground_once():
+    lines = oxide.measures({("a", "0"): "x", ("0", "b"): "y", ("a", "b"): "z"})
+    assert "abs(v(a))" in lines[0] and "abs(v(b))" in lines[2] and "abs(v(a)-v(b))" in lines[4]
+    assert lines[1].startswith(".meas tran ox0 max v(ox0_watch)")
