@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic
 
-.PHONY: all logic trim test pytest signoff pending clean
+.PHONY: all logic trim test pytest signoff signoff-core signoff-macro pending clean
 
 all: logic build/trim/trim_code.sp
 	$(SIGNOFF) sim signoff/berga.toml beat --corner tt | tee build/beat_tt.log
@@ -31,17 +31,26 @@ build/trim/trim_code.sp: $(LOGIC)/berga_logic.vvp $(wildcard spice/*.sp) bench/b
 	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/check --write $@
 
 # Tests and sign-off
-# pytest and the rebuilt trim code run side by side, then the sign-off run takes every core.
+# pytest, the rebuilt trim code and the core's sign-off run side by side, then the macro's sign-off
+# run takes every core. Every step runs even when an earlier one fails.
 test: logic
-	$(MAKE) -j2 pytest build/trim/trim_code.sp
-	$(MAKE) signoff
-	$(MAKE) pending
+	@status=0; \
+	$(MAKE) -k -j3 pytest build/trim/trim_code.sp signoff-core || status=1; \
+	$(MAKE) signoff-macro || status=1; \
+	$(MAKE) pending; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: logic build/trim/trim_code.sp
-	@status=0; for config in $(CONFIGS); do \
+signoff: signoff-core signoff-macro
+
+signoff-core: layout
+	@echo "== signoff run signoff/core.toml"
+	$(SIGNOFF) run signoff/core.toml
+
+signoff-macro: logic build/trim/trim_code.sp
+	@status=0; for config in $(filter-out signoff/core.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -52,3 +61,7 @@ pending:
 
 clean:
 	rm -rf build
+
+# Layout and records
+include layout/layout.mk
+include bench/records.mk

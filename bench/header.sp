@@ -3,6 +3,7 @@ BERGA header S mode changes
 .include ../spice/berga_lshift.sp
 .include ../spice/berga_vddlow.sp
 .include ../spice/berga_sense.sp
+.include ../spice/berga_sense_n.sp
 .include ../spice/berga_ring.sp
 .include ../spice/berga_trim.sp
 .include berga_logic_cosim.sp
@@ -77,7 +78,7 @@ xtrim tap 0 0 0 0 0 0 berga_trim
 * header gates into the logic
 xsense_strb vdd 0 strb sense_strb berga_sense
 xsense_nomb vdd 0 nomb sense_nomb berga_sense
-xsense_zero vdd 0 zero sense_zero berga_sense
+xsense_zero vdd 0 zero sense_zero berga_sense_n
 xinv_strb l_strb sense_strb vdd 0 sg13g2_inv_1
 xinv_nomb l_nomb sense_nomb vdd 0 sg13g2_inv_1
 xinv_zero_sense l_zero sense_zero vdd 0 sg13g2_inv_1

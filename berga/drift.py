@@ -7,8 +7,8 @@ from pathlib import Path
 
 from berga import beat, measure, sim
 
-# 6.6 fF on one node of 15 nodes of about 75 fF slows the ring by about 0.5 %.
-AGING_CAP = "cap_cmim w=2.05u l=2.05u"
+# 5.7 fF on one node of 15 nodes of about 75 fF slows the ring by about 0.5 %.
+AGING_CAP = "cap_cmim w=1.92u l=1.92u"
 AGED_NODE = "n5"
 SETTLE = 10e-9
 

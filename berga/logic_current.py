@@ -6,8 +6,9 @@ from berga import measure, sim
 
 GATES = "build/logic/berga_logic_gates.sp"
 
-# PC_I rises this many reference cycles after MEAS, once the synchroniser, blanking and arming have passed.
-FIRST_BEAT = 24
+# PC_I rises this many reference cycles after the clock starts, once the synchroniser, 8 cycles of blanking
+# and the vote have passed.
+FIRST_BEAT = 16
 
 STIMULUS = """
 * logic supply and input drivers
@@ -96,7 +97,7 @@ def logic_current(folder, header, vdd, f_ref, count):
     parts = ["BERGA logic current in measure mode", header,
              f'.include "{sim.KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"', f'.include "{gates}"',
              STIMULUS.format(**values), ".options method=gear reltol=1e-3",
-             f".tran 20p {stop + period:.6g} 0 100p uic",
+             f".tran 50p {stop + period:.6g} 0 200p uic",
              f".meas tran i_logic avg i(vlogic) from={start:.6g} to={stop:.6g}",
              f".meas tran detect_max max v(detect) from={start:.6g} to={stop + period:.6g}", ".end"]
     deck = folder / "logic.sp"

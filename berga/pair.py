@@ -17,10 +17,8 @@ GRID = [0, 16, 31]
 CELLS = ["berga_ring", "berga_trim"]
 COLUMNS = ["v(out_s)", "v(out_r)"]
 PAIR = "bench/records/pair.sp"
-# Both rings oscillate rail to rail within about 10 ns of the start.
-WARM = 20e-9
-# The bank's bottom plates settle within a few ns of a code change; about 4 reference cycles are counted.
-SETTLE = 5e-9
+# Both rings oscillate rail to rail within about 10 ns of the start, then about 4 cycles are counted.
+WARM = 15e-9
 WINDOW = 30e-9
 # A 50 ps step limit moves both rings' frequency by 0.2 %, so the step is held at 20 ps.
 TMAX = 20e-12
@@ -43,17 +41,17 @@ def inverse(f_stress, f_ref):
     return trim.inverse_count(f_ref, f_stress)
 
 
-def fit(codes, inverse):
+def fit(codes, values):
     """Straight line through 1/N against code: step per LSB, offset at code 0, worst departure in LSB."""
-    codes, inverse = np.asarray(codes, float), np.asarray(inverse, float)
+    codes, values = np.asarray(codes, float), np.asarray(values, float)
     if len(codes) < 3 or len(set(codes.tolist())) != len(codes):
         raise measure.MeasureError(f"a line needs three distinct codes, got {codes.tolist()}")
-    if not np.all(np.isfinite(inverse)):
+    if not np.all(np.isfinite(values)):
         raise measure.MeasureError("1/N is not finite at every code")
-    step, offset = np.polyfit(codes, inverse, 1)
+    step, offset = np.polyfit(codes, values, 1)
     if step <= 0:
         raise measure.MeasureError(f"1/N does not rise with the code (step {step:.3g} per LSB)")
-    departure = float(np.max(np.abs(inverse - (offset + step * codes))) / step)
+    departure = float(np.max(np.abs(values - (offset + step * codes))) / step)
     return float(step), float(offset), departure
 
 
@@ -73,36 +71,28 @@ def nearest(readings, target=TARGET):
 
 
 class Pair:
-    """One transient of the ring pair, with the code of ring R stepped at each stop."""
+    """One ngspice session of the ring pair, restarted from the same state at each code of ring R's bank.
+
+    Every code starts afresh because a bit turned off leaves its bottom plates floating with the charge of
+    the last code, which moves the next reading by up to half an LSB.
+    """
 
     def __init__(self, session, folder, vdd):
         self.session, self.folder, self.vdd = session, Path(folder), vdd
-        self.now, self.code = 0.0, 0
-
-    def set_code(self, code):
-        if not 0 <= code < 1 << BITS:
-            raise measure.MeasureError(f"code {code} is outside the bank's range")
-        self.session.command(*(f"alter vtrim{bit} dc={self.vdd * (code >> bit & 1):g}" for bit in reversed(range(BITS))))
-        self.code = code
-
-    def run_to(self, stop):
-        first = self.now == 0.0
-        self.session.command("delete all", f"stop when time > {stop:.6g}", f"tran 10p 2u 0 {TMAX:g}" if first else "resume")
-        self.now = stop
 
     def frequencies(self, code):
-        """f_S and f_R over one window after the settling time, with ring R's bank at code."""
-        begin = WARM if self.now == 0.0 else self.now + SETTLE
-        self.set_code(code)
-        self.run_to(begin + WINDOW)
+        """f_S and f_R over one window after the rings have started, with ring R's bank at code."""
+        if not 0 <= code < 1 << BITS:
+            raise measure.MeasureError(f"code {code} is outside the bank's range")
+        self.session.command(f"alterparam code={code}", "reset", f"tran 10p {WARM + WINDOW:.6g} 0 {TMAX:g}")
         self.session.command("wrdata pair.txt " + " ".join(COLUMNS))
         waves = measure.read_wrdata(self.folder / "pair.txt", COLUMNS)
         stressed = measure.crossings(waves["time"], waves["v(out_s)"], self.vdd / 2)
         reference = measure.crossings(waves["time"], waves["v(out_r)"], self.vdd / 2)
         if len(stressed) < 2 or len(reference) < 2:
             raise measure.MeasureError(f"a ring does not oscillate at code {code}")
-        stop = min(begin + WINDOW, stressed[-1], reference[-1])
-        return measure.frequency(stressed, begin, stop), measure.frequency(reference, begin, stop)
+        stop = min(WARM + WINDOW, stressed[-1], reference[-1])
+        return measure.frequency(stressed, WARM, stop), measure.frequency(reference, WARM, stop)
 
 
 def deck(folder, header=None, netlist=None):

@@ -106,7 +106,7 @@ Reference header
    The reference header keeps the stress switch for an identical load on VVDD_R, but its source is tied to VVDD_R and its gate to VSTR, so it never holds a voltage. The header cell gets a separate well port (NW) for this.
 
 Ring enable and outputs
-   Each ring's EN comes from a level shifter whose output inverter (hv devices) runs on that ring's own VVDD, so EN high is exactly VVDD and no other rail is in the ring's path. A second shifter of the same kind makes OEN from MEAS_ACT. The ring's three tap stages become NAND2 gates of the ring node and OEN, so OUT, OUTB, OUTQ and OUTQB sit at 0 V outside measure mode and the comparators' lv inputs never see VSTR. OUTQB is made inside the ring as OUTB is, replacing the core's quadrature inverter.
+   Each ring's EN comes from a level shifter whose output inverter (hv devices) runs on that ring's own VVDD, so EN high is exactly VVDD and no other rail is in the ring's path. A second shifter of the same kind makes OEN from MEAS_ACT (changed after review, see CR3). The ring's three tap stages become NAND2 gates of the ring node and OEN, so OUT, OUTB, OUTQ and OUTQB sit at 0 V outside measure mode and the comparators' lv inputs never see VSTR. OUTQB is made inside the ring as OUTB is, replacing the core's quadrature inverter.
 
 Header sensing
    The logic senses the header gates (STRB_S, NOMB_S, ZERO_S, NOMB_R, ZERO_R) through hv-input inverters on VDD (berga_sense), each followed by a kit inverter, so no lv gate outside ring S holds VSTR.

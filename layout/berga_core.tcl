@@ -51,7 +51,7 @@ proc stack {x y} {
 # ntap rail. Metal2 stubs take each terminal to its net's Metal3 track: the channel below the
 # NMOS for their drains and sources, the channel between the rows for gates, and the channel
 # above the PMOS for theirs. Metal4 links join a net's tracks across channels and groups.
-proc group {g y0 nb nm nt wn wp} {
+proc group {g y0 nb nm nt wn wp {pitch 0.5}} {
     global grp
     set grp($g,y0) $y0
     for {set i 0} {$i < $nb} {incr i} {set grp($g,B$i) [expr {$y0 + 0.4 + 0.5 * $i}]}
@@ -59,8 +59,8 @@ proc group {g y0 nb nm nt wn wp} {
     set grp($g,railn) [expr {$rail + 0.15}]
     set grp($g,yn) [expr {$rail + 0.3 + 0.6 + $wn / 2.0 + 0.095}]
     set gate [expr {$grp($g,yn) + $wn / 2.0 + 0.27}]
-    for {set i 0} {$i < $nm} {incr i} {set grp($g,M$i) [expr {$gate + 0.5 + 0.5 * $i}]}
-    set top [expr {$gate + 0.5 * $nm}]
+    for {set i 0} {$i < $nm} {incr i} {set grp($g,M$i) [expr {$gate + 0.5 + $pitch * $i}]}
+    set top [expr {$gate + 0.5 + $pitch * ($nm - 1)}]
     if {$wp > 0} {
         set grp($g,yp) [expr {$top + 0.5 + $wp / 2.0 + 0.27}]
         set grp($g,wellbottom) [expr {$grp($g,yp) + 0.095 - $wp / 2.0 - 0.31}]
@@ -110,15 +110,29 @@ set supplies {VDD VVDD_S VVDD_R}
 proc nfet {g x w l d gate s} {
     global grp
     set y $grp($g,yn)
-    place [devcell sg13_lv_nmos w $w l $l topc 1 botc 0 viagate 100] $x $y
+    # A device narrower than 0.6 um gets no Via1 on its diffusion, because the generator's pads
+    # there sit too close to its gate pad. Its drain reaches Metal2 through a Metal1 tail.
+    set narrow [expr {$w < 0.55}]
+    set vias [expr {$narrow ? 0 : 100}]
+    place [devcell sg13_lv_nmos w $w l $l topc 1 botc 0 viagate 100 viasrc $vias viadrn $vias] $x $y
     set dx [expr {$l / 2.0 + 0.19}]
     set ys [expr {$y - 0.095}]
+    set half [expr {$w < 0.4 ? 0.15 : 0.13}]
     foreach net [list $d $s] xt [list [expr {$x - $dx}] [expr {$x + $dx}]] {
         if {$net eq "VSS"} {
-            rect m1 [expr {$xt - 0.13}] [expr {$grp($g,railn) - 0.15}] [expr {$xt + 0.13}] $ys
+            rect m1 [expr {$xt - $half}] [expr {$grp($g,railn) - 0.15}] [expr {$xt + $half}] $ys
+            if {!$narrow} {
+                rect m2 [expr {$xt - 0.1}] [expr {$ys - 0.62}] [expr {$xt + 0.1}] [expr {$ys + 0.1}]
+            }
         } else {
             lassign [terminal $net B] net chan
-            stub $g $net $chan $xt $ys
+            if {$narrow} {
+                rect m1 [expr {$xt - $half}] [expr {$ys - 0.6}] [expr {$xt + $half}] $ys
+                via 1 $xt [expr {$ys - 0.45}]
+                stub $g $net $chan $xt [expr {$ys - 0.45}]
+            } else {
+                stub $g $net $chan $xt $ys
+            }
         }
     }
     lassign [terminal $gate M] net chan
@@ -128,15 +142,27 @@ proc nfet {g x w l d gate s} {
 proc pfet {g x w l d gate s} {
     global grp supplies
     set y $grp($g,yp)
-    place [devcell sg13_lv_pmos w $w l $l topc 0 botc 1 viagate 100] $x $y
+    set narrow [expr {$w < 0.55}]
+    set vias [expr {$narrow ? 0 : 100}]
+    place [devcell sg13_lv_pmos w $w l $l topc 0 botc 1 viagate 100 viasrc $vias viadrn $vias] $x $y
     set dx [expr {$l / 2.0 + 0.19}]
     set ys [expr {$y + 0.095}]
+    set half [expr {$w < 0.4 ? 0.15 : 0.13}]
     foreach net [list $d $s] xt [list [expr {$x - $dx}] [expr {$x + $dx}]] {
         if {$net in $supplies} {
-            rect m1 [expr {$xt - 0.13}] $ys [expr {$xt + 0.13}] [expr {$grp($g,railp) + 0.15}]
+            rect m1 [expr {$xt - $half}] $ys [expr {$xt + $half}] [expr {$grp($g,railp) + 0.15}]
+            if {!$narrow} {
+                rect m2 [expr {$xt - 0.1}] [expr {$ys - 0.1}] [expr {$xt + 0.1}] [expr {$ys + 0.62}]
+            }
         } else {
             lassign [terminal $net T] net chan
-            stub $g $net $chan $xt $ys
+            if {$narrow} {
+                rect m1 [expr {$xt - $half}] $ys [expr {$xt + $half}] [expr {$ys + 0.6}]
+                via 1 $xt [expr {$ys + 0.45}]
+                stub $g $net $chan $xt [expr {$ys + 0.45}]
+            } else {
+                stub $g $net $chan $xt $ys
+            }
         }
     }
     lassign [terminal $gate M] net chan
@@ -206,17 +232,21 @@ box values 0 0 0 0
 set x0 5.0
 set pitch 7.0
 set ring_y 0.0
-group ring $ring_y 2 9 4 1.0 2.0
-track ring M0 OEN_S
-track ring M1 OEN_R
-track ring M2 EN_S
-track ring M3 EN_R
+# The gate tracks of the rings are spread to 1 um, which halves the coupling between ring nodes.
+group ring $ring_y 2 9 4 1.0 2.0 1.0
+# Static tracks and the local track sit between ring S's tracks and ring R's. With the two rings'
+# chain and feedback tracks side by side, the extracted rings locked to one frequency.
+track ring M2 OEN_S
+track ring M3 EN_S
+track ring M5 EN_R
+track ring M6 OEN_R
 track ring T2 VVDD_S
 track ring T3 VVDD_R
-track ring M6 n14_S
-track ring M7 n14_R
+track ring M0 n14_S
+track ring M8 n14_R
 set outputs {2 {out_s OUT_R} 3 {outb_s outb_r} 10 {outq_s outq_r} 11 {outqb_s outqb_r}}
-set cap_y [expr {$ring_y + 7.0}]
+# The MIMs' VSS sheet covers every gate track, so that both rings' tracks see the same shield.
+set cap_y [expr {$grp(ring,M8) + 0.5 - 3.15}]
 set mim [devcell cap_cmim w 5.1 l 5.1]
 
 foreach ring {S R} side {0 1} {
@@ -227,7 +257,7 @@ foreach ring {S R} side {0 1} {
         set vdd VVDD_$ring
         track ring B0 $node tx${k}_$ring
         track ring B1 t${k}_$ring nx_$ring
-        track ring M[expr {4 + $side}] $node
+        if {$k < 14} {track ring M[expr {$side ? 7 : 1}] $node}
         track ring T0 $node
         track ring T1 t${k}_$ring
         set links [list {ring B} {ring T}]
@@ -251,8 +281,8 @@ foreach ring {S R} side {0 1} {
             set t t${k}_$ring
             track ring B0 $out
             track ring T0 $out
-            track ring M8 $t
-            set trk(ring,$node,L) $grp(ring,M8)
+            track ring M4 $t
+            set trk(ring,$node,L) $grp(ring,M4)
             nfet ring [expr {$xc - 0.75}] 0.6 0.13 $t $node/L tx${k}_$ring
             nfet ring [expr {$xc + 0.75}] 0.6 0.13 tx${k}_$ring OEN_$ring VSS
             pfet ring [expr {$xc - 0.75}] 0.6 0.13 $t $node/L $vdd
@@ -284,12 +314,196 @@ foreach ring {S R} side {0 1} {
 set ring_right [expr {$x0 + 30 * $pitch - 3.5}]
 ptap ring [expr {$x0 - 4.3}] $ring_right
 
+# Trim banks
+# Bank columns alternate between the two banks with a dummy column between each pair, so no top
+# plate of one bank faces the other's. Each bank column holds four units of one bit (the last holds
+# bits 1 and 0). Top plates join in Metal6 combs, ring S's bank from above and ring R's from below.
+# Dummy units have both plates on VSS.
+set bank_x 42.8
+set bank_y -5.5
+set bank_pitch 3.3
+set row_pitch 3.0
+# Draw each unit 1.14 by 1.145 um. A 1.14 um square is 1.2996 um2 and fails the deck's 1.30 um2
+# area rule (MIM.f), and the longer side stays within LVS's 1 % of the schematic's area. The
+# generator's 0.2 um contact surround is dropped so that one TopVia1 fits.
+set unit [devcell cap_cmim w 1.14 l 1.145 wmin 1.14 lmin 1.14 cap_surround 0]
+set bits {4 4 4 4 3 3 2 10}
+
+# Each column gets its own share of its bit's switch, right below it, to keep the bottom plates'
+# wiring short. The units of a bit that is off see that wiring in series, and with all switches in
+# one row it made N about 10 % higher.
+set unit_switch {4 1.2 3 1.2 2 1.2 1 0.6 0 0.3}
+set switch_y -25.5
+group switch $switch_y 6 6 0 1.2 0
+track switch M0 T4
+track switch M1 T3
+track switch M2 T2
+track switch M3 T1
+track switch M4 T0
+track switch M5 VSS
+foreach ring {S R} {
+    foreach b {0 1 2} {track switch B0 bot${b}_$ring}
+}
+# The banks' joining tracks keep a free track between them, because their coupling ties the taps.
+track switch B1 bot4_S
+track switch B2 bot3_S
+track switch B4 bot3_R
+track switch B5 bot4_R
+set bottom_row [expr {$bank_y - 3 * $row_pitch}]
+set tab_y [expr {$bottom_row - 1.6}]
+set bar_top [expr {$bank_y + 2.0}]
+
+# Keep each comb bar 3.3 um from the other bank's strip ends to hold the two taps' coupling down.
+set comb 5.72
+for {set j 0} {$j < 33} {incr j} {
+    set x [expr {$bank_x + $bank_pitch * $j}]
+
+    # edge dummies, tied down to the switches' VSS rail
+    if {$j == 0 || $j == 32} {
+        set out [expr {$j == 0 ? -1 : 1}]
+        set xv [expr {$x + 2.2 * $out}]
+        for {set r 0} {$r < 4} {incr r} {
+            set y [expr {$bank_y - $row_pitch * $r}]
+            place $unit $x $y
+            via 5 $xv $y
+        }
+        rect m6 [expr {min($x, $xv) - 0.82}] [expr {$bottom_row - 0.82}] [expr {max($x, $xv) + 0.82}] [expr {$bank_y + 0.82}]
+        rect m5 [expr {min($x - 1.17, $xv - 0.5)}] [expr {$tab_y - 0.4}] [expr {max($x + 1.17, $xv + 0.5)}] $bar_top
+        via 4 $xv $tab_y
+        link VSS $xv $tab_y {switch railn}
+        continue
+    }
+
+    # inner dummies, tied to VSS through the bar above the array
+    if {$j % 2 == 0} {
+        for {set r 0} {$r < 4} {incr r} {place $unit $x [expr {$bank_y - $row_pitch * $r}]}
+        rect m6 [expr {$x - 0.82}] [expr {$bottom_row - 0.82}] [expr {$x + 0.82}] [expr {$bank_y + 0.82}]
+        rect m5 [expr {$x - 1.17}] [expr {$bottom_row - 1.17}] [expr {$x + 1.17}] $bar_top
+        via 5 $x [expr {$bank_y - 1.5 * $row_pitch}]
+        continue
+    }
+
+    # bank columns
+    set k [expr {($j - 1) / 2}]
+    set ring [expr {$k % 2 ? "R" : "S"}]
+    set bit [lindex $bits [expr {$k / 2}]]
+    set pieces [expr {$bit eq "10" ? {1 {0 1} 0 {3}} : [list $bit {0 1 2 3}]}]
+    foreach {b rows} $pieces {
+        set xt [expr {$bit eq "10" ? $x + ($b == 1 ? -0.6 : 0.6) : $x}]
+        foreach r $rows {place $unit $x [expr {$bank_y - $row_pitch * $r}]}
+        set top [expr {$bank_y - $row_pitch * [lindex $rows 0]}]
+        set low [expr {$bank_y - $row_pitch * [lindex $rows end]}]
+        rect m5 [expr {$x - 1.17}] [expr {$low - 1.17}] [expr {$x + 1.17}] [expr {$top + 1.17}]
+        rect m5 [expr {$xt - 0.4}] [expr {$low - 2.0}] [expr {$xt + 0.4}] [expr {$low - 1.17}]
+        via 4 $xt [expr {$low - 1.6}]
+        link bot${b}_$ring $xt [expr {$low - 1.6}] {switch B}
+        set gate [expr {$ring eq "S" ? "VSS" : "T$b"}]
+        nfet switch [expr {$xt + 0.9}] [dict get $unit_switch $b] 0.13 bot${b}_$ring $gate VSS
+    }
+    if {$ring eq "S"} {
+        rect m6 [expr {$x - 0.82}] [expr {$bottom_row - 0.82}] [expr {$x + 0.82}] [expr {$bank_y + $comb}]
+    } else {
+        rect m6 [expr {$x - 0.82}] [expr {$bottom_row - $comb}] [expr {$x + 0.82}] [expr {$bank_y + 0.82}]
+    }
+}
+rect m5 [expr {$bank_x - 1.17}] [expr {$bar_top - 0.5}] [expr {$bank_x + 32 * $bank_pitch + 1.17}] $bar_top
+
+# comb bars and their drops to the ring taps
+# Ring S's drop runs down as far as ring R's, so both taps carry the same Metal4.
+set first [expr {$bank_x + $bank_pitch - 0.82}]
+set last [expr {$bank_x + 31 * $bank_pitch + 0.82}]
+set low_bar [expr {$bottom_row - $comb + 0.82}]
+foreach ring {S R} y [list [expr {$bank_y + $comb - 0.82}] $low_bar] {
+    rect m6 $first [expr {$y - 0.82}] $last [expr {$y + 0.82}]
+    set xd $node_x(tap_$ring)
+    rect m5 [expr {$xd - 0.6}] [expr {$y - 0.6}] [expr {$xd + 0.6}] [expr {$y + 0.6}]
+    via 5 $xd $y
+    via 4 $xd [expr {$y + ($ring eq "S" ? 0.35 : -0.35)}]
+    rect m4 [expr {$xd - 0.1}] [expr {$low_bar - 0.5}] [expr {$xd + 0.1}] $grp(ring,B0)
+}
+
+ptap switch [expr {$x0 - 4.3}] $ring_right
+
 # MIM bottom plates and the ring's VSS
-rect m5 [expr {$x0 - 4.3}] [expr {$cap_y - 3.15}] $ring_right [expr {$cap_y + 3.15}]
+rect m5 [expr {$x0 - 4.3}] [expr {$grp(ring,M0) - 0.5}] $ring_right [expr {$cap_y + 3.15}]
 set vss_x [expr {$x0 - 3.9}]
 via 4 $vss_x [expr {$cap_y - 2.5}]
 
-# Ring ports
+
+# Comparators
+# Each comparator is one row pair in netlist order, its PMOS offset by half a pitch so that no two
+# gate stubs share a column. The dummies sit on ring R's outputs with their clocks held at VSS.
+set comp_y -51.0
+group comp $comp_y 13 13 8 2.0 2.0
+set local_b {clkb g1 clki tail xp xn outp outn Q s1 qb r1 r2}
+set local_m {D DB clkb clki outp outn Q qb}
+set local_t {clkb clki outp outn xp xn Q qb}
+track comp M8 CLKD
+track comp M9 RSTB
+track comp M10 VSS
+# Ring S's quadrature outputs pass ring R's on their way to comparator Q, so it has its own input tracks.
+set comparators {
+    i 20.0 CLKD RSTB out_s outb_s PC_I 0
+    di 60.0 VSS VSS VSS outb_r dummy_i 0
+    q 118.0 CLKD RSTB outq_s outqb_s PC_Q 11
+    dq 150.0 VSS VSS outq_r outqb_r dummy_q 0
+}
+set nmos {
+    clkb CLK g1 0.6 | g1 RSTB VSS 0.6 | clki clkb VSS 1.0 | tail clki VSS 2.0 |
+    xp D tail 1.0 | xn DB tail 1.0 | xp clki tail 0.3 | xn clki tail 0.3 |
+    outp outn xp 1.0 | outn outp xn 1.0 | Q outp s1 0.6 | s1 qb VSS 0.6 |
+    qb outn r1 0.9 | r1 Q r2 0.9 | r2 RSTB VSS 0.9
+}
+set pmos {
+    clkb CLK VDD 0.6 | clkb RSTB VDD 0.6 | clki clkb VDD 2.0 | outp outn VDD 1.0 |
+    outn outp VDD 1.0 | outp clki VDD 0.5 | outn clki VDD 0.5 | xp clki VDD 0.5 |
+    xn clki VDD 0.5 | Q outp VDD 0.6 | Q qb VDD 0.6 | qb outn VDD 0.6 | qb Q VDD 0.6 |
+    qb RSTB VDD 0.6
+}
+foreach {name c clk rstb d db q input} $comparators {
+    set map [dict create CLK $clk RSTB $rstb D $d DB $db Q $q VSS VSS VDD VDD]
+    foreach net {clkb g1 clki tail xp xn outp outn s1 qb r1 r2} {dict set map $net ${net}_$name}
+    foreach chan {b m t} {
+        set i 0
+        foreach net [set local_$chan] {
+            set mapped [dict get $map $net]
+            if {$mapped ni {VSS CLKD RSTB}} {track comp [string toupper $chan]$i $mapped}
+            incr i
+        }
+    }
+    if {$d ne "VSS"} {track comp M$input $d}
+    track comp M[expr {$input + 1}] $db
+    set i 0
+    foreach device [split [string map {| ;} $nmos] ";"] {
+        lassign $device dn gn sn w
+        nfet comp [expr {$c + 1.6 * $i}] $w 0.13 [dict get $map $dn] [dict get $map $gn] [dict get $map $sn]
+        incr i
+    }
+    set i 0
+    foreach device [split [string map {| ;} $pmos] ";"] {
+        lassign $device dn gn sn w
+        pfet comp [expr {$c + 0.8 + 1.6 * $i}] $w 0.13 [dict get $map $dn] [dict get $map $gn] [dict get $map $sn]
+        incr i
+    }
+    set i 0
+    foreach net {clkb clki xp xn outp outn Q qb} {
+        set points {}
+        foreach chan {B M T} {
+            if {$net in [set local_[string tolower $chan]]} {lappend points [list comp $chan]}
+        }
+        set x [expr {$c + 23.6 + 0.6 * $i}]
+        link [dict get $map $net] $x {*}$points
+        set link_x([dict get $map $net]) $x
+        incr i
+    }
+}
+ntap comp 20.0 172.0 19.4 173.0 19.4 173.0
+ptap comp [expr {$x0 - 4.3}] $ring_right
+foreach out {out_s outb_s outq_s outqb_s outb_r outq_r outqb_r} {
+    link $out $output_x($out) {ring B} {comp M}
+}
+
+# Ports
 set left [expr {$x0 - 4.3}]
 foreach net {OEN_S OEN_R EN_S EN_R} {
     reach ring $net M $left
@@ -297,7 +511,30 @@ foreach net {OEN_S OEN_R EN_S EN_R} {
 foreach net {VVDD_S VVDD_R} {
     reach ring $net T $left
 }
+foreach net {T4 T3 T2 T1 T0} {
+    reach switch $net M $left
+}
+foreach net {CLKD RSTB} {
+    reach comp $net M $left
+}
+link VSS $vss_x {comp railn} {comp M} {switch railn} {switch M} {ring railn} [expr {$cap_y - 2.5}]
+
+# Draw every track, then label the ports
 tracks
+foreach net {CLKD RSTB} {
+    set y $trk(comp,$net,M)
+    pin $net m3 [expr {$left - 0.145}] [expr {$y - 0.1}] $left [expr {$y + 0.1}]
+}
+foreach net {PC_I PC_Q} {
+    set x $link_x($net)
+    set y $trk(comp,$net,B)
+    pin $net m4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+pin VDD m1 [expr {20.0 - 0.6}] [expr {$grp(comp,railp) - 0.15}] [expr {20.0 - 0.3}] [expr {$grp(comp,railp) + 0.15}]
+foreach net {T4 T3 T2 T1 T0} {
+    set y $trk(switch,$net,M)
+    pin $net m3 [expr {$left - 0.145}] [expr {$y - 0.1}] $left [expr {$y + 0.1}]
+}
 
 foreach net {OEN_S OEN_R EN_S EN_R} {
     set y $trk(ring,$net,M)
@@ -307,7 +544,6 @@ foreach net {VVDD_S VVDD_R} {
     set y $trk(ring,$net,T)
     pin $net m3 [expr {$left - 0.145}] [expr {$y - 0.1}] $left [expr {$y + 0.1}]
 }
-link VSS $vss_x {ring railn} [expr {$cap_y - 2.5}]
 pin VSS m1 [expr {$x0 - 4.3}] [expr {$grp(ring,railn) - 0.15}] [expr {$x0 - 4.0}] [expr {$grp(ring,railn) + 0.15}]
 
 set x $output_x(OUT_R)

@@ -13,15 +13,15 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.load_layout(gds, True)
-    layers = sys.argv[4] if len(sys.argv) > 4 else None
-    if layers:
-        view.load_layer_props(layers)
+    if len(sys.argv) > 4:
+        view.load_layer_props(sys.argv[4])
     view.max_hier()
-    view.zoom_fit()
 
     # write a small picture
-    box = view.box()
-    height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+    cellview = view.active_cellview()
+    box = cellview.layout().top_cell().dbbox().enlarged(2, 2)
+    view.zoom_box(box)
+    height = int(width * box.height() / box.width())
     view.save_image(png, width, height)
     print(f"picture: {png}, {width} x {height} pixels")
 

@@ -4,7 +4,7 @@
 + L_CLK_REF L_PC_I L_PC_Q L_STRB_S L_NOMB_S L_ZERO_S L_NOMB_R L_ZERO_R
 
 * core
-xcore VDD VSS vvdd_s vvdd_r en_s en_r oen_s oen_r t4 t3 t2 t1 t0 clkd rstb out_r pc_i pc_q berga_core
+xcore VDD VSS vvdd_s vvdd_r en_s en_r oen_s oen_r t4 t3 t2 t1 t0 hold_s clkd rstb out_r pc_i pc_q berga_core
 
 * headers
 * Header R's stress switch has its source on VVDD_R and its gate on VSTR, so it never conducts.
@@ -40,6 +40,7 @@ xbuf_en_r ring_en_r L_RING_EN_R VDD VSS sg13g2_buf_1
 xbuf_oen ring_oen L_RING_OEN VDD VSS sg13g2_buf_1
 xbuf_meas meas_act L_MEAS_ACT VDD VSS sg13g2_buf_1
 xbuf_rstb rstb L_MEAS_ACT VDD VSS sg13g2_buf_1
+xinv_hold hold_s L_MEAS_ACT VDD VSS sg13g2_inv_1
 
 * trim pins into the reference bank
 xbuf_t4 t4 TRIM4 VDD VSS sg13g2_buf_1
@@ -57,9 +58,9 @@ xbuf_pc_q L_PC_Q pc_q VDD VSS sg13g2_buf_1
 * each gate swings to VSTR, so an hv inverter on VDD senses it before the kit inverter
 xsense_strb_s VDD VSS strb_s sense_strb_s berga_sense
 xsense_nomb_s VDD VSS nomb_s sense_nomb_s berga_sense
-xsense_zero_s VDD VSS zero_s sense_zero_s berga_sense
+xsense_zero_s VDD VSS zero_s sense_zero_s berga_sense_n
 xsense_nomb_r VDD VSS nomb_r sense_nomb_r berga_sense
-xsense_zero_r VDD VSS zero_r sense_zero_r berga_sense
+xsense_zero_r VDD VSS zero_r sense_zero_r berga_sense_n
 xinv_strb_s L_STRB_S sense_strb_s VDD VSS sg13g2_inv_1
 xinv_nomb_s L_NOMB_S sense_nomb_s VDD VSS sg13g2_inv_1
 xinv_zero_s L_ZERO_S sense_zero_s VDD VSS sg13g2_inv_1

@@ -3,13 +3,13 @@
 
 * clock gate
 * RSTB forces precharge whatever CLK does, so a held reset leaves every gate input at a rail
-xg_na clkb CLK g1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
-xg_nb g1 RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xg_na clkb CLK g1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.057p pd=1.88u ps=0.19u
+xg_nb g1 RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.057p as=0.204p pd=0.19u ps=1.88u
 xg_pa clkb CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xg_pb clkb RSTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * clock driver
-* drives the tail and four precharge gates, about 6 fF
+* drives the tail and four precharge gates, about 9 fF
 xg_in clki clkb VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xg_ip clki clkb VDD VDD sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -41,24 +41,17 @@ xpre_xp xp clki VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 xpre_xn xn clki VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * set side, Q = NAND(outp, QB)
-xsr_na Q outp s1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.114p ps=1.88u pd=0.98u
-xsr_nb s1 qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
+xsr_na Q outp s1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.057p pd=1.88u ps=0.19u
+xsr_nb s1 qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.057p as=0.204p pd=0.19u ps=1.88u
 xsr_pa Q outp VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xsr_pb Q qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * reset side, QB = NAND(outn, Q, RSTB)
 * three in series, so 0.9 um keeps the pull-down near the set side's
-xrr_na qb outn r1 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.171p ps=2.48u pd=1.28u
-xrr_nb r1 Q r2 VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.171p ps=1.28u pd=1.28u
-xrr_nc r2 RSTB VSS VSS sg13_lv_nmos w=0.9u l=0.13u as=0.171p ad=0.306p ps=1.28u pd=2.48u
+xrr_na qb outn r1 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.306p as=0.086p pd=2.48u ps=0.19u
+xrr_nb r1 Q r2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.086p as=0.086p pd=0.19u ps=0.19u
+xrr_nc r2 RSTB VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.086p as=0.306p pd=0.19u ps=2.48u
 xrr_pa qb outn VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xrr_pb qb Q VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xrr_pc qb RSTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* estimated wire loads
-xw_clki clki VSS cparasitic c=1f
-xw_outp outp VSS cparasitic c=1f
-xw_outn outn VSS cparasitic c=1f
-xw_q Q VSS cparasitic c=1f
-xw_qb qb VSS cparasitic c=1f
 .ends berga_pcomp

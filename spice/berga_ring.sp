@@ -42,24 +42,6 @@ xc12 n12 VSS cap_cmim w=5.1u l=5.1u
 xc13 n13 VSS cap_cmim w=5.1u l=5.1u
 xc14 n14 VSS cap_cmim w=5.1u l=5.1u
 
-* estimated wire loads
-* about 25 um of Metal1 and Metal2 from each stage to its MIM and the next gate
-xw0 n0 VSS cparasitic c=2f
-xw1 n1 VSS cparasitic c=2f
-xw2 n2 VSS cparasitic c=2f
-xw3 n3 VSS cparasitic c=2f
-xw4 n4 VSS cparasitic c=2f
-xw5 n5 VSS cparasitic c=2f
-xw6 n6 VSS cparasitic c=2f
-xw7 TAP VSS cparasitic c=2f
-xw8 n8 VSS cparasitic c=2f
-xw9 n9 VSS cparasitic c=2f
-xw10 n10 VSS cparasitic c=2f
-xw11 n11 VSS cparasitic c=2f
-xw12 n12 VSS cparasitic c=2f
-xw13 n13 VSS cparasitic c=2f
-xw14 n14 VSS cparasitic c=2f
-
 * output taps
 * Small NAND taps keep the drivers' load off the ring nodes. With OEN low every output sits at 0 V,
 * so the comparators' lv inputs never see the stress rail.

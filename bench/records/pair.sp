@@ -10,12 +10,12 @@ roen_s vdd oen_s 1k
 roen_r vdd oen_r 1k
 
 * trim code of ring R
-* The bits are stepped with alter during one transient, so every code is read on the same draw.
-vtrim4 trim4 0 0
-vtrim3 trim3 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+.param code=0
+vtrim4 trim4 0 {vdd*floor(code/16)}
+vtrim3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vtrim2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vtrim1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vtrim0 trim0 0 {vdd*(code - 2*floor(code/2))}
 rtrim4 trim4 t4 1k
 rtrim3 trim3 t3 1k
 rtrim2 trim2 t2 1k
