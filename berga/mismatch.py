@@ -77,7 +77,7 @@ def report(nominal, figures, samples, table):
         "n_code": "N at that code, measured",
         "f_s_mhz": "f_S at code 0 (MHz)",
         "f_r_mhz": "f_R at code 0 (MHz)",
-        "codes_read": "Codes read a sample",
+        "codes_read": "Codes read in one sample",
         "f_s_drift_ppm": "f_S change over one sample's codes (ppm)",
     }
     for name, title in names.items():

@@ -74,7 +74,8 @@ class Pair:
     """One ngspice session of the ring pair, restarted from the same state at each code of ring R's bank.
 
     Every code starts afresh because a bit turned off leaves its bottom plates floating with the charge of
-    the last code, which moves the next reading by up to half an LSB.
+    the last code. In one run that stepped the code without a restart, the codes read after 31 sat up to
+    half an LSB off the line.
     """
 
     def __init__(self, session, folder, vdd):
@@ -124,6 +125,7 @@ def sample(folder, header=None, netlist=None, vdd=1.2):
             print(f"code {code:2d}: f_S {f_stress / 1e6:.4f} MHz, f_R {f_ref / 1e6:.4f} MHz, "
                   f"N {count(f_ref, f_stress):.3f}", flush=True)
 
+        # Read the grid, then both codes around N = TARGET
         for code in GRID:
             read(code)
         step, offset, _ = fit(GRID, [inverse(*readings[code]) for code in GRID])
@@ -131,7 +133,7 @@ def sample(folder, header=None, netlist=None, vdd=1.2):
             if code not in readings:
                 read(code)
 
-    # Fit every measured code
+    # Fit every code read
     codes = sorted(readings)
     step, offset, departure = fit(codes, [inverse(*readings[code]) for code in codes])
     chosen = nearest(readings)

@@ -125,3 +125,123 @@ Logic
 
 Measure current
    The beat bench adds to the analog supply current the VDD current of the synthesised logic as kit-cell transistors, from a short deck run by its post script at the run's own reference and beat frequencies.
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut, built as planned, was read against the specification: the netlists for circuit faults at corners, crossings and mode changes, the benches for figures that could pass without the circuit doing its job, and the waveforms of a CI rehearsal. Runs marked "by hand" were made with ``signoff sim`` at one corner, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - The whole macro had no operating point at slow_cold, so the beat, trim and drift runs gave no value there.
+     - critical
+     - Every macro run ramps VSTR and VDD from 0 V with every node at 0 V (``uic``). The well rail no longer refills slowly (FC2), so the power-up settles within the stress interval.
+     - Rows ``beat_corners``, ``startup``, ``n_corners``, ``vstr_measure`` and ``drift_tracking`` at all three corners. By hand: beat at slow_cold N = 31, n_gap 0.17.
+   * - FC2
+     - With VDD = VSTR the well selector had no drive, so VHI drooped over mode changes.
+     - major
+     - The wells sit on VSTR, and the selector and its plates are removed. The specification's ranges keep VDD - VSTR at or below 0.12 V.
+     - Header bench, 20 mode changes in every order the logic allows, rows ``header_forward`` and ``header_forward_crossings`` (worst 142.8 mV at VDD 1.32 V, VSTR 1.2 V, -40 C, by hand).
+   * - FC3
+     - The ring enables swung to VHI, so N moved by 0.79 count between VSTR 1.2 V and 1.5 V.
+     - major
+     - Each ring's EN and OEN come from a shifter whose output stage runs on that ring's own VVDD.
+     - Entry bench, row ``entry_spread`` (measurements entered from off, from DC stress, and at the other stress rail agree within 0.064 count at tt, by hand).
+   * - FC4
+     - lv gates held VSTR in stress: the header sense buffers, the quadrature inverter and comparator I's input.
+     - major
+     - hv sense inverters on VDD, OUTQB made inside the ring, ring outputs gated to 0 V by OEN outside measure mode, and bank S held on outside measure mode (see the design notes).
+     - Oxide bench, row ``lv_gate_stress``, which checks every lv device outside ring S of the flattened macro in settled DC and AC stress.
+   * - FC5
+     - Header R's stress switch held VSTR across it in stress.
+     - minor
+     - Its source is tied to VVDD_R and its gate to VSTR.
+     - Standby bench, rows ``standby_dc`` and ``standby_hot``.
+   * - FC6
+     - A comparator that never decides met the decision row.
+     - major
+     - Undecided cycles and cycles of the wrong polarity are counted, and a run in which no cycle decides fails.
+     - Rows ``comparator_undecided`` and ``comparator_polarity`` (0 and 0 at every corner, by hand); tests of ``berga.pcomp``.
+   * - FC7
+     - The measure current left out the logic.
+     - major
+     - The beat bench adds the VDD current of the synthesised logic as kit-cell transistors, clocked at the run's own reference and beat frequencies, at the typical corner where the row is judged.
+     - Row ``measure_current`` (0.20 mA of logic at tt, by hand).
+   * - FC8
+     - The drift shift was not held near 0.5 %, and was taken from a copy of ring S.
+     - major
+     - The shift is counted on the macro's own ring S over the span of each reading, and a project row holds it.
+     - Rows ``drift_tracking`` and ``drift_shift``.
+   * - FC9
+     - The delay bench aliased a delay of 1.3 T_ref to 0.3 T_ref.
+     - minor
+     - IN and CLK edges are paired one to one, and their counts must agree.
+     - Row ``delay_window``; tests of ``berga.delay``.
+   * - FC10
+     - Sizing comments did not match their numbers, and stacked devices gave the inner node the outer diffusion's area.
+     - minor
+     - Comments and junction areas corrected in the ring, comparator, delay chain and shifter.
+     - Reading of the netlists.
+   * - FC11
+     - CPU and CI time were over budget.
+     - major
+     - 8 cycles of blanking, a 50 ps step cap in place of 20 ps, the logic-current deck at the typical corner only, and the core's sign-off run beside the trim rebuild.
+     - The CI time that ``.ci/run`` prints, and the CPU time of each bench in the design notes.
+   * - FC12
+     - Entering measure and stress drew 4 to 6 mA peaks.
+     - minor
+     - VVDD carries one 2 pF plate in place of 16 pF. The beat bench prints the peaks.
+     - Beat bench figures ``i_vdd_peak_ma`` and ``i_vstr_peak_ma``.
+
+Findings of the review of the changes
+-------------------------------------
+
+The changes above were given, with the specification, to a reviewer who had no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - With VSTR up and VDD absent, the shifters' latches float, and at ff and 125 C the stress switch and the clamp were both on, 0.86 mA from VSTR.
+     - major
+     - A VDD-absent detector on VSTR (berga_vddlow) clears every shifter to its off state, and the clamps take the inverted request so that their off state clamps VVDD. The datasheet's supply condition is VSTR at or above VDD - 0.12 V at all times, ramps included.
+     - Power-up bench, row ``vstr_without_vdd`` (0.033 uA at fast_hot, by hand).
+   * - CR2
+     - Header gates on VSTR bring back DR2 at VDD 1.32 V, VSTR 1.2 V: the switches' off gates sit only 0.12 V above their sources.
+     - minor
+     - Accepted. The measure-mode VSTR current stays under its row (0.47 uA at fast_hot, by hand). Standby at that crossing is not a row of the specification.
+     - Row ``vstr_measure`` at fast_hot.
+   * - CR3
+     - OEN from MEAS_ACT opens ring S's outputs while its VVDD still holds VSTR.
+     - minor
+     - The logic opens the ring outputs (RING_OEN) only once both VDD switches are sensed on.
+     - Icarus testbench check on RING_OEN; oxide bench.
+   * - CR4
+     - The logic-current deck had no defined start and no corner models.
+     - major
+     - It starts from 0 V with its reset pulse and takes the corner's model lines from the sign-off run's own deck.
+     - Row ``measure_current``.
+   * - CR5
+     - Shorter blanking alone does not bring a beat run within its CPU budget.
+     - minor
+     - Not closed. The step cap and the restricted logic deck help; the CPU of each bench is recorded.
+     - Design notes, CPU table.
+   * - CR6
+     - Stale instances of the header and shifter could connect silently with the new port lists.
+     - minor
+     - Every instance was rewritten; the shifter's port count changed, so a stale instance fails to parse.
+     - Header, shifter and drift benches.

@@ -318,7 +318,9 @@ ptap ring [expr {$x0 - 4.3}] $ring_right
 # Bank columns alternate between the two banks with a dummy column between each pair, so no top
 # plate of one bank faces the other's. Each bank column holds four units of one bit (the last holds
 # bits 1 and 0). Top plates join in Metal6 combs, ring S's bank from above and ring R's from below.
-# Dummy units have both plates on VSS.
+# Dummy columns hold no units. Each is a Metal6 strip over a 0.6 um Metal5 strip, both on VSS,
+# because full dummy bottom plates beside a bank column add to the wiring that a bit's units see
+# in series when the bit is off. The narrow Metal5 still keeps the two banks' bottom plates apart.
 set bank_x 42.8
 set bank_y -5.5
 set bank_pitch 3.3
@@ -340,7 +342,7 @@ track switch M1 T3
 track switch M2 T2
 track switch M3 T1
 track switch M4 T0
-track switch M5 VSS
+track switch M5 HOLD_S
 foreach ring {S R} {
     foreach b {0 1 2} {track switch B0 bot${b}_$ring}
 }
@@ -358,27 +360,10 @@ set comb 5.72
 for {set j 0} {$j < 33} {incr j} {
     set x [expr {$bank_x + $bank_pitch * $j}]
 
-    # edge dummies, tied down to the switches' VSS rail
-    if {$j == 0 || $j == 32} {
-        set out [expr {$j == 0 ? -1 : 1}]
-        set xv [expr {$x + 2.2 * $out}]
-        for {set r 0} {$r < 4} {incr r} {
-            set y [expr {$bank_y - $row_pitch * $r}]
-            place $unit $x $y
-            via 5 $xv $y
-        }
-        rect m6 [expr {min($x, $xv) - 0.82}] [expr {$bottom_row - 0.82}] [expr {max($x, $xv) + 0.82}] [expr {$bank_y + 0.82}]
-        rect m5 [expr {min($x - 1.17, $xv - 0.5)}] [expr {$tab_y - 0.4}] [expr {max($x + 1.17, $xv + 0.5)}] $bar_top
-        via 4 $xv $tab_y
-        link VSS $xv $tab_y {switch railn}
-        continue
-    }
-
-    # inner dummies, tied to VSS through the bar above the array
+    # dummy columns
     if {$j % 2 == 0} {
-        for {set r 0} {$r < 4} {incr r} {place $unit $x [expr {$bank_y - $row_pitch * $r}]}
         rect m6 [expr {$x - 0.82}] [expr {$bottom_row - 0.82}] [expr {$x + 0.82}] [expr {$bank_y + 0.82}]
-        rect m5 [expr {$x - 1.17}] [expr {$bottom_row - 1.17}] [expr {$x + 1.17}] $bar_top
+        rect m5 [expr {$x - 0.3}] [expr {$bottom_row - 1.17}] [expr {$x + 0.3}] $bar_top
         via 5 $x [expr {$bank_y - 1.5 * $row_pitch}]
         continue
     }
@@ -397,7 +382,7 @@ for {set j 0} {$j < 33} {incr j} {
         rect m5 [expr {$xt - 0.4}] [expr {$low - 2.0}] [expr {$xt + 0.4}] [expr {$low - 1.17}]
         via 4 $xt [expr {$low - 1.6}]
         link bot${b}_$ring $xt [expr {$low - 1.6}] {switch B}
-        set gate [expr {$ring eq "S" ? "VSS" : "T$b"}]
+        set gate [expr {$ring eq "S" ? "HOLD_S" : "T$b"}]
         nfet switch [expr {$xt + 0.9}] [dict get $unit_switch $b] 0.13 bot${b}_$ring $gate VSS
     }
     if {$ring eq "S"} {
@@ -406,7 +391,15 @@ for {set j 0} {$j < 33} {incr j} {
         rect m6 [expr {$x - 0.82}] [expr {$bottom_row - $comb}] [expr {$x + 0.82}] [expr {$bank_y + 0.82}]
     }
 }
-rect m5 [expr {$bank_x - 1.17}] [expr {$bar_top - 0.5}] [expr {$bank_x + 32 * $bank_pitch + 1.17}] $bar_top
+
+# VSS bar above the array, tied down to the switches' VSS rail at both ends
+set bar_ends [list [expr {$bank_x - 2.2}] [expr {$bank_x + 32 * $bank_pitch + 2.2}]]
+rect m5 [expr {[lindex $bar_ends 0] - 0.5}] [expr {$bar_top - 0.5}] [expr {[lindex $bar_ends 1] + 0.5}] $bar_top
+foreach xv $bar_ends {
+    rect m5 [expr {$xv - 0.5}] [expr {$tab_y - 0.4}] [expr {$xv + 0.5}] $bar_top
+    via 4 $xv $tab_y
+    link VSS $xv $tab_y {switch railn}
+}
 
 # comb bars and their drops to the ring taps
 # Ring S's drop runs down as far as ring R's, so both taps carry the same Metal4.
@@ -511,13 +504,13 @@ foreach net {OEN_S OEN_R EN_S EN_R} {
 foreach net {VVDD_S VVDD_R} {
     reach ring $net T $left
 }
-foreach net {T4 T3 T2 T1 T0} {
+foreach net {T4 T3 T2 T1 T0 HOLD_S} {
     reach switch $net M $left
 }
 foreach net {CLKD RSTB} {
     reach comp $net M $left
 }
-link VSS $vss_x {comp railn} {comp M} {switch railn} {switch M} {ring railn} [expr {$cap_y - 2.5}]
+link VSS $vss_x {comp railn} {comp M} {switch railn} {ring railn} [expr {$cap_y - 2.5}]
 
 # Draw every track, then label the ports
 tracks
@@ -531,7 +524,7 @@ foreach net {PC_I PC_Q} {
     pin $net m4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 pin VDD m1 [expr {20.0 - 0.6}] [expr {$grp(comp,railp) - 0.15}] [expr {20.0 - 0.3}] [expr {$grp(comp,railp) + 0.15}]
-foreach net {T4 T3 T2 T1 T0} {
+foreach net {T4 T3 T2 T1 T0 HOLD_S} {
     set y $trk(switch,$net,M)
     pin $net m3 [expr {$left - 0.145}] [expr {$y - 0.1}] $left [expr {$y + 0.1}]
 }

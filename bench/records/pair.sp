@@ -39,17 +39,5 @@ xin_outb_r outb_r 0 cparasitic c=2f
 xin_outq_r outq_r 0 cparasitic c=2f
 xin_outqb_r outqb_r 0 cparasitic c=2f
 
-* estimated wire loads of the core
-xw_out_s out_s 0 cparasitic c=6f
-xw_outb_s outb_s 0 cparasitic c=6f
-xw_outq_s outq_s 0 cparasitic c=6f
-xw_outqb_s outqb_s 0 cparasitic c=6f
-xw_out_r out_r 0 cparasitic c=6f
-xw_outb_r outb_r 0 cparasitic c=6f
-xw_outq_r outq_r 0 cparasitic c=6f
-xw_outqb_r outqb_r 0 cparasitic c=6f
-xw_tap_s tap_s 0 cparasitic c=1f
-xw_tap_r tap_r 0 cparasitic c=1f
-
 * start both rings from a defined state
 .ic v(xring_s.n0)=0 v(xring_r.n0)=0
