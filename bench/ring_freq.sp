@@ -12,9 +12,10 @@ cl3 outq 0 5f
 cl4 outqb 0 5f
 .ic v(xring.n0)=0
 .options method=gear reltol=1e-4
-.tran 10p 120n 0 20p
+.tran 10p 200n 0 20p
 .meas tran t1 when v(out)='vdd/2' rise=4
 .meas tran t2 when v(out)='vdd/2' rise=12
 .meas tran f_mhz param='8/(t2-t1)/1e6'
-.meas tran i_ua avg i(vdd) from=40n to=110n
+.meas tran i_avg avg i(vdd) from=40n to=110n
+.meas tran i_ua param='-1e6*i_avg'
 .end

@@ -67,7 +67,8 @@ cn0 n0 0 10f
 .meas tran i_dd_off avg i(vvdd) from=7u to=8u
 .meas tran i_str_off avg i(vvstr) from=7u to=8u
 .meas tran vvdd_s_stress avg v(xdut.xmacro.vvdd_s) from=3u to=4u
-.meas tran i_standby_na param='-(i_dd_stress+i_str_stress)*1e9'
+* current pushed back into either rail counts as drawn, so the figure never gains from a path between them
+.meas tran i_standby_na param='(abs(i_dd_stress)+abs(i_str_stress))*1e9'
 .meas tran i_vstr_standby_na param='-i_str_stress*1e9'
-.meas tran i_off_na param='-(i_dd_off+i_str_off)*1e9'
+.meas tran i_off_na param='(abs(i_dd_off)+abs(i_str_off))*1e9'
 .end

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first cut of BERGA was built, with its cause and the fix. Figures name the bench and corner that made them. Runs marked "by hand" were made outside ``signoff run``, with ``signoff sim`` or plain ngspice, and are not part of CI.
+These notes keep each design failure met while BERGA was built, with its cause and the fix. The first cut's notes come first and are kept as they were written, so some describe parts that the second round replaced (the lv well selector, the VHI plates and the shifters' assists). Figures name the bench and corner that made them. Runs marked "by hand" were made outside ``signoff run``, with ``signoff sim`` or plain ngspice, and are not part of CI.
 
 Rings and trim bank
 -------------------
@@ -82,3 +82,157 @@ Logic
 -----
 
 The Icarus testbench found a reset that never fired (an initialised reset gives no falling edge), a false overlap of header grants from zero-delay ordering, and a comparator noise model too weak to fail a design without the vote. Each was fixed in the bench. Synthesis needed the Liberty read before elaboration to know the kit cells' pins, and an output that aliased another net needed a kit buffer.
+
+Second round: corners, stress and the drawn core
+================================================
+
+Start-up and simulation
+-----------------------
+
+No operating point at slow_cold
+   The whole macro's operating point failed at -40 C because the well selector's dead band and the bistable shifter latches left nodes held only by leakage. With the wells on VSTR and every macro run ramping both supplies from 0 V (``uic``), the beat run at slow_cold gives N = 31 with n_gap 0.17 (beat, slow_cold, by hand).
+
+Time reversal with a longer step
+   With the step cap raised from 20 ps to 50 ps, a rejected time step fell behind the Icarus shim's time and the run was voided. The d_cosim output delay is now 100 ps, about a kit flip-flop's clock to Q, and the runs are clean at every corner.
+
+Too many par() expressions
+   The first oxide deck measured each node pair with a ``par()`` expression, and ngspice stops after 99 of them. Each pair is now a behavioural source that only observes, with an ordinary ``.meas`` on its node.
+
+Mode-change kicks in the oxide figure
+   Every CMOS node overshoots its rail by tens of mV for a few ps when a mode changes (1.41 V on a buffer's inner node at VDD 1.32 V). The oxide bench judges each stress mode once it has settled, from 30 ns and from 280 ns.
+
+Logic-current deck
+   The gate-level logic deck takes about 7 CPU-minutes at tt for one beat of about 55 reference cycles, as much as the rest of a beat run. It runs only at the typical corner, where the measure-current row is judged, and other corners print the analog current alone.
+
+Stress and oxide
+----------------
+
+Bank S in AC stress
+   With bank S at code 0 its bottom plates float, and in AC stress at VSTR 1.5 V they followed ring S to 1.34 V across the switches' lv gates (oxide, tt, VDD 1.32 V, by hand). First attempt: HOLD_S, the inverse of MEAS_ACT, turns bank S's switches on outside measure mode, so the plates sit at ground. Second attempt, the figure after it: 1.337 V, now from dips of about 17 mV below ground on each ring S edge through the switches' on-resistance, against a gate at VDD. Every VDD node also reaches about 1.3212 V by supply ripple at VDD 1.32 V, so a limit of exactly the rail leaves no room. The row stays open.
+
+Sense trip point
+   The sense inverters first tripped near VDD/2, so the logic read the VDD switch as off while it still had about 0.47 V of drive, and the clamp and the VDD switch conducted together for about 2.7 ns on each measure-to-off change at fast_hot (header bench). The PMOS gate sense now has a strong PMOS and a weak, long NMOS (trip near VDD - 0.45 V), and the clamp gate sense the reverse (trip near 0.4 V). The overlap is 0 at fast_hot and at VDD 1.32 V, VSTR 1.2 V, at 27 C and -40 C (header, by hand).
+
+Power-up with VDD absent
+   With VSTR up and VDD at 0 V, the shifter latches had no driven input and at ff and 125 C settled with the stress switch and the clamp both on. The VDD-absent detector clears every shifter, so VSTR draws 0.033 uA at fast_hot and every header gate sits within a microvolt of VSTR (power-up bench, by hand).
+
+Forward bias at the supply crossing
+   At VDD 1.32 V, VSTR 1.2 V and -40 C the VDD switch's drain is 142.8 mV over its well: 120 mV of supply difference and a 21 mV kick on VVDD when NOMB rises and the switch's gate-drain capacitance lifts the briefly floating VVDD. It meets the 150 mV row with little margin.
+
+Benches
+-------
+
+Late comparator cycles
+   The late count measured Q's distance from either rail at the deadline, so a Q that had not moved counted as on time. Late is now measured against the rail that Q settles to by the next CLK edge.
+
+Delay bench counts
+   The ring kept running when EN fell, so the last IN edges had no CLK edge and a one-to-one pairing could never agree, and stopping the ring at a random phase made a short IN pulse that the chain passed at tt and swallowed at slow_cold. The run request is now released through a kit flip-flop clocked by the ring, so the ring stops just after an IN edge.
+
+Drift shift
+   The aging capacitor of 2.05 um gave a shift of 0.573 % at tt, near the top of the 0.4 to 0.6 % row, so it is now 1.92 um (about 0.5 %).
+
+Layout
+------
+
+MIM contact at the minimum unit
+   Magic's cap_cmim at 1.14 um draws no TopVia1, because its contact surround leaves no room for one. The script passes ``cap_surround 0`` and draws each unit 1.14 by 1.145 um for rule MIM.f, which LVS accepts against the 1.14 um schematic.
+
+Narrow transistors
+   For devices under 0.6 um wide the generator's diffusion Via1 pads sit too close to the gate pad (M2.b, V1.b). Those devices get a Metal1 tail with its own via.
+
+Rings locked together
+   With both rings' chain and feedback tracks side by side, the extracted rings ran at one frequency. Static tracks now sit between ring S's tracks and ring R's, at a 1 um pitch.
+
+Banks pulling the rings
+   Interleaved bank columns coupled tap_s to tap_r by 16 fF, which raised N to 60. A dummy column between each pair of bank columns brings the coupling to 2 fF.
+
+Bottom-plate wiring
+   The units of a bit that is off see their bottom-plate wiring in series, so a single row of switches gave N = 53. Each column now has its own share of its bit's switch right below it. The drawn trim step is still about 0.13 % per LSB against 0.20 % on the schematic.
+
+Uneven shield
+   The MIMs' VSS sheet covered ring S's gate tracks but not ring R's (11.9 against 6.3 fF on n14), giving N = 66. The sheet now covers every gate track.
+
+Extracted core at slow_cold
+   The extracted core stopped with "timestep too small" from its operating point. The core bench ramps its supplies from 0 V with ``uic``.
+
+CPU time of the benches
+-----------------------
+
+User CPU time of one run of each bench, from ``signoff sim`` by hand (one ngspice thread, other jobs sharing the machine). The trim bench runs at tt and for each of the 10 mismatch samples, so it is the largest share of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+   * - beat, analog part
+     - 6.9 min
+     - 14.5 min
+     - 16.0 min
+   * - beat, logic-current deck (tt only)
+     - about 7 min
+     - not run
+     - not run
+   * - entry
+     - 9.0 min
+     -
+     -
+   * - drift
+     - 8.6 min
+     -
+     -
+   * - trim (search and confirming reading)
+     - 8.3 min
+     -
+     -
+   * - standby (two runs: 27 C and 125 C)
+     - 13.8 min
+     -
+     -
+   * - oxide
+     - 2.6 min
+     -
+     -
+   * - header (20 mode changes)
+     - 3.3 min
+     -
+     -
+   * - comparator
+     - 2.3 min
+     -
+     -
+   * - delay chain
+     - 0.7 min
+     -
+     -
+   * - power-up, level shifter, ring
+     - under 0.2 min each
+     -
+     -
+
+Crossings
+---------
+
+``make crossings`` ran the ring, comparator, delay-chain, header, level-shifter and standby benches once at each crossing that the specification's ranges allow. Most runs used the netlists from before the estimated wire loads moved to the drawn core and before the clamp-gate sense was added, so they are a record of the second round's first netlists, and the header rows at ss and at ff with 1.08 V used the first sense inverters. The full table is written to ``build/records/crossings.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Result
+   * - ss, 1.08 V, -40 C
+     - Every row met, except that the ring bench's window was too short for the ring at 92 MHz and gave no frequency. The window is now 200 ns.
+   * - ff, 1.08 V, 125 C
+     - Every row met. standby_hot (stretch) reads 6614 nA.
+   * - tt, VDD 1.32 V, VSTR 1.2 V, -40 C
+     - The ring runs at 171 MHz, above the 100 to 150 MHz budget of the typical corner (listed as open). Header forward bias 141.5 mV against 150 mV.
+   * - tt, VDD = VSTR = 1.2 V, 27 C and -40 C
+     - Every row met.
+   * - ss with fast passives, -40 C
+     - Every row met. Header drop 0.92 % against 1 %.
+   * - ff with slow passives, 125 C
+     - Every row met. standby_hot (stretch) reads 9162 nA.
+
+The header's own overlap figure, which no row holds, read 3.9 to 4.5 ns at ff with VDD 1.32 V and VSTR 1.2 V with the first sense inverters. With the present sense inverters it reads 0 at fast_hot and at that crossing (header bench, by hand). The delay chain draws 78 to 90 nA with EN low at 125 C, where its block budget says zero when off (listed as open).

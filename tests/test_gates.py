@@ -17,7 +17,7 @@ CASES = ROOT / "tests" / "cases"
 SMALL = CASES / "gates_small.v"
 LOGIC_PORTS = (
     "CLK_REF RST_N EN MEAS AC PC_I PC_Q STRB_S_HI NOMB_S_HI ZERO_S_HI NOMB_R_HI ZERO_R_HI "
-    "STR_S_ON NOM_S_ON ZERO_S_ON NOM_R_ON ZERO_R_ON RING_EN_S RING_EN_R MEAS_ACT DETECT "
+    "STR_S_ON NOM_S_ON ZERO_S_ON NOM_R_ON ZERO_R_ON RING_EN_S RING_EN_R RING_OEN MEAS_ACT DETECT "
     + " ".join(f"N{i}" for i in range(11, -1, -1))
     + " N_VALID N_OVF "
     + " ".join(f"NSUM{i}" for i in range(14, -1, -1))

@@ -4,10 +4,12 @@ BERGA is an aging monitor macro for the digital controller of a power-management
 
 Both rings are 15-stage sg13_lv rings (a NAND enable and 14 inverters at L = 0.26 um) with a 40 fF cap_cmim on every node. In stress the stressed ring sits on the stress rail VSTR, stopped (DC stress) or running (AC stress), and the reference ring is unpowered. In measure mode both run from VDD. A 5-bit binary-weighted MIM bank slows the reference ring, a current-starved delay chain delays its output, and that delayed clock drives two precharged StrongARM comparators that sample the stressed ring. The beat logic cleans the comparator output with a 5-sample majority vote and stores the reference count of each beat as N.
 
+The header switches are hv devices whose wells sit on VSTR, and their level shifters run from VSTR. Each ring's enable and output enable come from shifters whose output stage runs on that ring's own virtual supply, so nothing but VVDD is in a ring's path, and the ring outputs sit at 0 V outside measure mode. The logic senses the header gates through hv inverters on VDD, and a VDD-absent detector on VSTR holds every shifter off while VDD is down.
+
 ```
- VSTR ──┬───────────────────────┐
- VDD  ──┼──┬────────────────────┼────────────────────────────────────────────────┐
-        │  │    VHI = max(VDD, VSTR), in each header                             │
+ VSTR ──┬─────────────────────────┐
+ VDD  ──┼──┬──────────────────────┼──────────────────────────────────────────────┐
+        │  │  wells and shifters on VSTR                                         │
  mode ──┴─►[level shifters]─►[header S]─VVDD_S─►[ring S]─OUT_S, OUTQ_S──►[comparators I, Q]─PC_I, PC_Q─►[beat logic]─► N, flags
            │               │                    │ tap                    ▲ CLKD                          ▲ CLK_REF
            │               │             [trim bank S, code 0]           │                               │
@@ -15,6 +17,10 @@ Both rings are 15-stage sg13_lv rings (a NAND enable and 14 inverters at L = 0.2
                                               │ tap                   └──────────────────────────────────┘
                                         [trim bank R]◄─ TRIM[4:0]
 ```
+
+### Supply conditions
+
+VSTR must stay at or above VDD - 0.12 V at all times, during power-up and power-down too, because the header wells sit on VSTR. The specification's ranges (VDD 1.08 to 1.32 V, VSTR 1.2 to 1.5 V) keep to this. Bring VSTR up no later than VDD. While VDD is absent the macro holds both virtual supplies at 0 V.
 
 ## Results
 
@@ -47,10 +53,13 @@ The table is the sign-off tool's specification table (spec/table.md) from a full
 
 ## Use
 
-You need the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice with d_cosim and Icarus Verilog, Yosys with read_slang, Python 3 with numpy, scipy, pytest and matplotlib, and the project's sign-off tool `signoff`, which the project needs and does not contain. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`.
+You need the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice with d_cosim and Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, Python 3 with numpy, scipy, pytest and matplotlib, and the project's sign-off tool `signoff`, which the project needs and does not contain. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`.
 
     make          # builds the logic and runs the beat bench at the typical corner, printing N
-    make test     # pytest, then signoff run on every configuration in signoff/
+    make test     # pytest, the rebuilt trim code and the core's sign-off run, then the macro's sign-off run
+    make layout   # draws the core with Magic into build/layout/, measures rules LU.b and the wide-metal spacing, and writes doc/berga_core_layout.png
+    make mismatch # 100 fixed-seed samples of the ring pair and its bank, outside CI
+    make crossings # each block's bench at the crossings of the supply, temperature and passive ranges, outside CI
 
 `make trim` runs the production trim at the typical corner and writes the typical code into `bench/trim_code.sp`, which the benches include. CI builds the same file again and the sign-off run compares the two.
 
@@ -75,11 +84,12 @@ Read N_SUM once N_DONE is high. It changes no more until the next measurement, s
 
 | Folder | Holds |
 |---|---|
-| spice/ | one block a file (ring, trim bank, header, level shifter, comparator, delay chain), the core and the analog macro |
+| spice/ | one block a file (ring, trim bank, header, level shifter, VDD-absent detector, header sense, comparator, delay chain), the core and the analog macro |
+| layout/ | the Magic script that draws the core, the rule measurements and the layout picture |
 | rtl/ | the beat logic in SystemVerilog |
-| bench/ | ngspice decks, the co-simulation wrapper of the logic and the generated trim code |
+| bench/ | ngspice decks, the co-simulation wrapper of the logic, the generated trim code, and the record runs outside CI (bench/records) |
 | berga/ | Python: waveform measurements, beat figures, trim search, drift, gate netlist generator |
 | flow/ | the Yosys synthesis script of the logic |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | pytest tests, the logic testbenches, tests/cases for own inputs |
-| doc/ | design review and design notes |
+| signoff/ | the sign-off configurations of the macro (berga.toml) and of the drawn core (core.toml), the locked limits and the list of open items |
+| tests/ | pytest tests, the logic testbenches, tests/cases for own inputs, tests/faults for the planted faults |
+| doc/ | design review, design notes and the layout picture |
