@@ -1,10 +1,7 @@
 """Header bench figures"""
 
-import argparse
 import itertools
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -128,23 +125,7 @@ def analyse(waves, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--file", default="header.txt", help="wrdata file, in $SIGNOFF_DIR unless a path is given")
-    arguments = parser.parse_args(argv)
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.file
-    if "SIGNOFF_VDD" not in os.environ:
-        print("Error: header analysis: SIGNOFF_VDD is not set")
-        return 1
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    print(f"header: reading {path} at vdd = {vdd:g} V")
-    try:
-        figures = analyse(measure.read_wrdata(path, COLUMNS), vdd)
-    except measure.MeasureError as error:
-        print(f"Error: header analysis: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.post_main(argv, __doc__, "header", "header.txt", COLUMNS, analyse)
 
 
 if __name__ == "__main__":

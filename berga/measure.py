@@ -1,6 +1,8 @@
 """Waveform measurements of the BERGA benches."""
 
+import argparse
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -139,3 +141,24 @@ def rail_to_rail_start(time, value, vdd, after, low=0.1, high=0.9):
         if all(reached[index:]):
             return float(marks[index][0])
     raise MeasureError("the waveform never swings rail to rail to the end of the run")
+
+
+def post_main(argv, doc, label, file_name, columns, analyse):
+    """The command line of a bench's post script: read its wrdata file at SIGNOFF_VDD and print every figure."""
+    parser = argparse.ArgumentParser(description=doc)
+    parser.add_argument("--file", default=file_name, help="wrdata file, in $SIGNOFF_DIR unless a path is given")
+    arguments = parser.parse_args(argv)
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.file
+    if "SIGNOFF_VDD" not in os.environ:
+        print(f"Error: {label} analysis: SIGNOFF_VDD is not set")
+        return 1
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    print(f"{label}: reading {path} at vdd = {vdd:g} V")
+    try:
+        figures = analyse(read_wrdata(path, columns), vdd)
+    except MeasureError as error:
+        print(f"Error: {label} analysis: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -236,3 +236,44 @@ Crossings
      - Every row met. standby_hot (stretch) reads 9162 nA.
 
 The header's own overlap figure, which no row holds, read 3.9 to 4.5 ns at ff with VDD 1.32 V and VSTR 1.2 V with the first sense inverters. With the present sense inverters it reads 0 at fast_hot and at that crossing (header bench, by hand). The delay chain draws 78 to 90 nA with EN low at 125 C, where its block budget says zero when off (listed as open).
+
+Ring pair mismatch
+------------------
+
+``make mismatch`` ran 100 fixed-seed mismatch samples (seeds 2 to 101) of the ring pair with its banks at tt, on the schematic with the present netlists, about 28 CPU-seconds a sample. Each sample reads f_S and f_R at codes 0, 16 and 31 and at the codes either side of N = 32, each code restarted from the same state, and measures N at the chosen code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - Pair mismatch (f_S - f_R)/f at code 0
+     - 0.017 %
+     - 0.430 %
+     - -1.09 %
+     - 1.14 %
+   * - Step of 1/N per LSB
+     - 0.2005 %
+     - 0.0020 %
+     - 0.197 %
+     - 0.207 %
+   * - Largest departure of 1/N from its line
+     - 0.29 LSB
+     - 0.03 LSB
+     - 0.21 LSB
+     - 0.33 LSB
+   * - Code whose N lies nearest 32
+     - 15.1
+     - 2.3
+     - 9
+     - 21
+   * - N at that code
+     - 31.92
+     - 0.56
+     - 30.91
+     - 33.01
+
+The pair's sigma of 0.43 % is within the 0.7 % budget, and the typical code (15) lies within 9 to 16. The trim range covers about 5 sigma below the typical code and 7 above it. The nominal step of 0.2004 % per LSB meets the 0.20 % floor by a hair, and the drawn core's step of about 0.13 % does not (listed as open). Stepping the code inside one transient left the codes read after code 31 0.4 to 0.6 LSB off the line, because bits switched off leave their bottom plates floating at the last level. The record restarts each code from the same state.
