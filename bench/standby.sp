@@ -27,9 +27,9 @@ BERGA standby: DC stress and off mode, logic as kit standard cells
 * supplies
 * the run powers up from 0 V, because a stopped ring and the logic's latches have no
 * operating point that ngspice finds at every corner
-vvdd vdd_src 0 pwl(0 0 0.5n {vdd})
+vvdd vdd_src 0 pwl(0 0 2n {vdd})
 rvdd vdd_src vdd 0.5
-vvstr vstr_src 0 pwl(0 0 0.5n {vstress})
+vvstr vstr_src 0 pwl(0 0 2n {vstress})
 rvstr vstr_src vstr 0.5
 
 * controller

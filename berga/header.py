@@ -15,7 +15,8 @@ MODES = ("off", "dc", "ac", "measure")
 BAND = 0.02
 
 # The drop is read in each measure mode from this long after the change to shortly before the next one.
-DROP_SETTLE = 30e-9
+# Entering measure from off takes up to 32 ns at slow_cold, so the window starts after 45 ns.
+DROP_SETTLE = 45e-9
 DROP_GUARD = 2e-9
 
 # A switch counts as on once its gate drive passes this, below the hv devices' threshold.

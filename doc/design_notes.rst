@@ -128,6 +128,12 @@ Late comparator cycles
 Delay bench counts
    The ring kept running when EN fell, so the last IN edges had no CLK edge and a one-to-one pairing could never agree, and stopping the ring at a random phase made a short IN pulse that the chain passed at tt and swallowed at slow_cold. The run request is now released through a kit flip-flop clocked by the ring, so the ring stops just after an IN edge.
 
+Header drop window
+   The first CI rehearsal of the second round read a 1.21 % drop at slow_cold against the 1 % row. The drop was averaged from 30 ns after each entry to measure mode, and entering from off takes up to 32 ns at slow_cold with the present sense inverters, so the window held the end of VVDD's rise. Averaged from 45 ns the drop reads 0.91 % (header, slow_cold, by hand), the same as after every other entry.
+
+Standby power-up at fast_hot
+   The standby deck's supplies ramped from 0 V in 0.5 ns, and at fast_hot and 125 C ngspice stopped with "timestep too small" on VDD, so standby_hot had no value there. The supplies now ramp in 2 ns, and the run gives 7837 nA (standby, fast_hot, by hand).
+
 Drift shift
    The aging capacitor of 2.05 um gave a shift of 0.573 % at tt, near the top of the 0.4 to 0.6 % row, so it is now 1.92 um (about 0.5 %).
 
