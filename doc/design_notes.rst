@@ -132,7 +132,7 @@ Header drop window
    The first CI rehearsal of the second round read a 1.21 % drop at slow_cold against the 1 % row. The drop was averaged from 30 ns after each entry to measure mode, and entering from off takes up to 32 ns at slow_cold with the present sense inverters, so the window held the end of VVDD's rise. Averaged from 45 ns the drop reads 0.91 % (header, slow_cold, by hand), the same as after every other entry.
 
 Standby power-up at fast_hot
-   The standby deck's supplies ramped from 0 V in 0.5 ns, and at fast_hot and 125 C ngspice stopped with "timestep too small" on VDD, so standby_hot had no value there. The supplies now ramp in 2 ns, and the run gives 7837 nA (standby, fast_hot, by hand).
+   The standby deck's supplies ramped from 0 V in 0.5 ns, and at fast_hot and 125 C ngspice stopped with "timestep too small" on VDD, so standby_hot had no value there. The supplies now ramp in 2 ns, and the run gives 7837 nA (standby, fast_hot, by hand). In the CI rehearsal that followed, the slow_cold run at 125 C stopped the same way at 1.75 ns, inside the new ramp, so the stretch row printed no value there. Not fixed yet.
 
 Drift shift
    The aging capacitor of 2.05 um gave a shift of 0.573 % at tt, near the top of the 0.4 to 0.6 % row, so it is now 1.92 um (about 0.5 %).
@@ -164,7 +164,7 @@ Extracted core at slow_cold
 CPU time of the benches
 -----------------------
 
-User CPU time of one run of each bench, from ``signoff sim`` by hand (one ngspice thread, other jobs sharing the machine). The trim bench runs at tt and for each of the 10 mismatch samples, so it is the largest share of CI.
+The clean-clone CI rehearsal of the second round took 53 min 42 s on 8 cores, of which the macro's sign-off run took 38 min for its rows and 7 min for the standby fault. The table gives the user CPU time of one run of each bench, from ``signoff sim`` by hand (one ngspice thread, other jobs sharing the machine). The trim bench runs at tt and for each of the 10 mismatch samples, so it is the largest share of CI.
 
 .. list-table::
    :header-rows: 1
