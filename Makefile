@@ -23,12 +23,21 @@ $(LOGIC)/berga_logic_gates.sp: rtl/berga_logic.sv flow/synth.tcl berga/gates.py
 	LOGIC_DIR=$(LOGIC) yosys -q -c flow/synth.tcl -l $(LOGIC)/synth.log
 	$(PYTHON) -m berga.gates $(LOGIC)/berga_logic_synth.v --subckt berga_logic -o $@
 
-# Typical trim code
-trim: logic
-	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/run --write bench/trim_code.sp
+# Typical trim code, searched on the extracted core
+LAYOUT_GDS := build/layout/berga_core.gds
+EXTRACTED_CORE := build/extracted/berga_core.spice
 
-build/trim/trim_code.sp: $(LOGIC)/berga_logic.vvp $(wildcard spice/*.sp) bench/beat_stimulus.sp berga/trim.py
-	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/check --write $@
+$(LAYOUT_GDS): $(wildcard layout/*)
+	$(MAKE) layout
+
+$(EXTRACTED_CORE): $(LAYOUT_GDS) $(wildcard spice/berga_core.sp spice/berga_ring.sp spice/berga_trim.sp spice/berga_pcomp.sp)
+	$(SIGNOFF) extract signoff/core.toml berga_core --to build/extracted
+
+trim: logic $(EXTRACTED_CORE)
+	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --core $(EXTRACTED_CORE) --folder build/trim/run --write bench/trim_code.sp
+
+build/trim/trim_code.sp: $(LOGIC)/berga_logic.vvp $(EXTRACTED_CORE) $(wildcard spice/*.sp) bench/beat_stimulus.sp berga/trim.py
+	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --core $(EXTRACTED_CORE) --folder build/trim/check --write $@
 
 # Tests and sign-off
 # pytest, the rebuilt trim code and the core's sign-off run side by side, then the macro's sign-off
@@ -45,7 +54,7 @@ pytest:
 
 signoff: signoff-core signoff-macro
 
-signoff-core: layout
+signoff-core: $(LAYOUT_GDS)
 	@echo "== signoff run signoff/core.toml"
 	$(SIGNOFF) run signoff/core.toml
 

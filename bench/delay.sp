@@ -1,7 +1,10 @@
 BERGA delay chain
 .include ../spice/berga_ring.sp
+.include ../spice/berga_trim.sp
 .include ../spice/berga_pcomp.sp
+.include ../spice/berga_core.sp
 .include ../spice/berga_delay.sp
+.include trim_code.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
@@ -9,9 +12,23 @@ BERGA delay chain
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .param vdd=1.2 vstress=1.5
 
+* trim bits from the typical code
+.param b4={floor(trim_code/16)}
+.param b3={floor(trim_code/8) - 2*floor(trim_code/16)}
+.param b2={floor(trim_code/4) - 2*floor(trim_code/8)}
+.param b1={floor(trim_code/2) - 2*floor(trim_code/4)}
+.param b0={trim_code - 2*floor(trim_code/2)}
+
 * power the chain alone
-vdd vdd 0 {vdd}
-vchain vchain 0 {vdd}
+* Every supply ramps from 0 V and the run starts from rest, because a stopped ring has no
+* operating point at slow_cold.
+vdd vdd 0 pwl(0 0 1n {vdd})
+vchain vchain 0 pwl(0 0 1n {vdd})
+vt4 t4 0 pwl(0 0 1n {vdd*b4})
+vt3 t3 0 pwl(0 0 1n {vdd*b3})
+vt2 t2 0 pwl(0 0 1n {vdd*b2})
+vt1 t1 0 pwl(0 0 1n {vdd*b1})
+vt0 t0 0 pwl(0 0 1n {vdd*b0})
 
 * sequence EN and the ring
 * the ring stops at least 10 ns before EN falls, so every IN rise of the first run has its CLK rise
@@ -24,28 +41,18 @@ xbuf_run run run_src vdd 0 sg13g2_buf_1
 * stop the first run on an OUTB fall
 * A stop while the enable NAND's output is low cuts its low phase short, and the chain can swallow
 * the short IN pulse that comes out. The ring is held on until OUTB falls, three stages after that output rises.
-xinv_outb outb_n outb vdd 0 sg13g2_inv_1
+xinv_outb outb_n xcore.outb_r vdd 0 sg13g2_inv_1
 xhold hold hold_n outb_n run en vdd 0 sg13g2_dfrbp_1
 xor_ring ring_en run hold vdd 0 sg13g2_or2_1
 
-* drive IN from a reference ring
-xring vdd 0 ring_en vdd in outb outq outqb tap berga_ring
-xw_in in 0 cparasitic c=6f
-xw_outb outb 0 cparasitic c=8f
-xw_outq outq 0 cparasitic c=8f
-xw_outqb outqb 0 cparasitic c=8f
-
-* help the operating point
-* a stopped ring has no operating point at slow_cold without this hint
-.nodeset v(xring.n0)={vdd}
+* drive IN from ring R of the core
+* Ring S stands still with its enable low, so comparator I sees D high and DB low as in a reset
+* measurement, and the comparators load CLK as they do in the macro.
+xcore vdd 0 vdd vdd 0 ring_en vdd vdd t4 t3 t2 t1 t0 0 clk en in pc_i pc_q berga_core
 
 * place the chain
 xdut vchain 0 en in clk berga_delay
 xw_clk clk 0 cparasitic c=4f
-
-* load it with two comparators
-xcomp_i vdd 0 clk en vdd 0 pc_i berga_pcomp
-xcomp_q vdd 0 clk en 0 vdd pc_q berga_pcomp
 xbuf_i pc_i_buf pc_i vdd 0 sg13g2_buf_1
 xbuf_q pc_q_buf pc_q vdd 0 sg13g2_buf_1
 
@@ -56,7 +63,7 @@ echo "delay: running EN on, ring on and off, EN off, ring on and off"
 set wr_singlescale
 set wr_vecnames
 save v(en) v(ring_en) v(in) v(clk) i(vchain)
-tran 5p 250n 0 20p
+tran 5p 250n 0 20p uic
 wrdata delay.txt v(en) v(ring_en) v(in) v(clk) i(vchain)
 .endc
 .end

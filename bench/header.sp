@@ -6,6 +6,8 @@ BERGA header S mode changes
 .include ../spice/berga_sense_n.sp
 .include ../spice/berga_ring.sp
 .include ../spice/berga_trim.sp
+.include ../spice/berga_pcomp.sp
+.include ../spice/berga_core.sp
 .include berga_logic_cosim.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -70,10 +72,11 @@ xls_zero vdd vstr vstr 0 vddlow zero_off ls_zerob zero berga_lshift
 xls_en vdd vstr vvdd 0 vddlow ring_en ring_en_out ls_enb berga_lshift
 xls_oen vdd vstr vvdd 0 vddlow ring_oen oen ls_oenb berga_lshift
 
-* header S and its ring
+* header S and ring S of the core
+* Ring R stays unpowered, and bank S is held on outside measure mode as in the macro.
 xdut vdd vstr vstr 0 vvdd strb nomb zero berga_header
-xring vvdd 0 ring_en_out oen out outb outq outqb tap berga_ring
-xtrim tap 0 0 0 0 0 0 berga_trim
+xcore vdd 0 vvdd 0 ring_en_out 0 oen 0 0 0 0 0 0 hold_s 0 0 out_r pc_i pc_q berga_core
+xinv_hold hold_s l_meas_act vdd 0 sg13g2_inv_1
 
 * header gates into the logic
 xsense_strb vdd 0 strb sense_strb berga_sense
@@ -84,18 +87,13 @@ xinv_nomb l_nomb sense_nomb vdd 0 sg13g2_inv_1
 xinv_zero_sense l_zero sense_zero vdd 0 sg13g2_inv_1
 
 * estimated wire loads
-* as in the macro, with each ring output carrying its wire and a comparator input
+* as in the macro, outside the drawn core
 xw_strb strb 0 cparasitic c=8f
 xw_nomb nomb 0 cparasitic c=8f
 xw_zero zero 0 cparasitic c=8f
 xw_en ring_en_out 0 cparasitic c=4f
 xw_oen oen 0 cparasitic c=4f
 xw_vvdd vvdd 0 cparasitic c=20f
-xw_tap tap 0 cparasitic c=1f
-xw_out out 0 cparasitic c=8f
-xw_outb outb 0 cparasitic c=8f
-xw_outq outq 0 cparasitic c=8f
-xw_outqb outqb 0 cparasitic c=8f
 
 .options method=gear reltol=1e-4
 .control

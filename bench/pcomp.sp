@@ -1,71 +1,63 @@
-BERGA phase comparator
+BERGA phase comparators in the drawn core
 .include ../spice/berga_ring.sp
+.include ../spice/berga_trim.sp
 .include ../spice/berga_pcomp.sp
+.include ../spice/berga_core.sp
+.include trim_code.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.param vdd=1.2 vstress=1.5
+.param vdd=1.2
 
-* set sweep timing
-* D edges come every tclk + tstep, so each cycle moves them tstep later against CLK
-.param tclk=7.84n tstep=10p ncycle=160
-.param tedge=100p tlag=0.26n
-.param tclk0=50n tphase0=-0.7n
-.param thalf={tclk + tstep}
-.param tend={tclk0 + (ncycle + 1)*tclk}
+* trim bits from the typical code
+.param b4={floor(trim_code/16)}
+.param b3={floor(trim_code/8) - 2*floor(trim_code/16)}
+.param b2={floor(trim_code/4) - 2*floor(trim_code/8)}
+.param b1={floor(trim_code/2) - 2*floor(trim_code/4)}
+.param b0={trim_code - 2*floor(trim_code/2)}
 
-* power each comparator alone
-vdd vdd 0 {vdd}
-vcomp1 vcomp1 0 {vdd}
-vcomp2 vcomp2 0 {vdd}
-vring vring 0 {vdd}
+* sweep timing
+* Both rings run at the typical code and CLK is ring R itself, so ring S's edges slip through
+* every phase of CLK once a beat. The sweep holds at least one beat at every corner.
+.param tend=760n
+
+* supplies
+* The comparators have a supply of their own, and the rings run from theirs as in measure mode.
+vdd vdd 0 pwl(0 0 1n {vdd})
+vcomp vcomp 0 pwl(0 0 1n {vdd})
+vvdd_s vvdd_s 0 pwl(0 0 1n {vdd})
+vvdd_r vvdd_r 0 pwl(0 0 1n {vdd})
+ven en_src 0 pwl(0 0 5n 0 5.1n {vdd})
+ren_s en_src en_s 1k
+ren_r en_src en_r 1k
+roen_s vdd oen_s 1k
+roen_r vdd oen_r 1k
+rhold hold_s 0 1k
+vt4 t4 0 pwl(0 0 1n {vdd*b4})
+vt3 t3 0 pwl(0 0 1n {vdd*b3})
+vt2 t2 0 pwl(0 0 1n {vdd*b2})
+vt1 t1 0 pwl(0 0 1n {vdd*b1})
+vt0 t0 0 pwl(0 0 1n {vdd*b0})
 
 * release reset at 45 ns and assert it again after the sweep with CLK running
 vrst_src rst_src 0 pwl(0 0 45n 0 45.1n {vdd} {tend} {vdd} {tend + 0.1n} 0)
 xbuf_rst rstb rst_src vdd 0 sg13g2_buf_1
 
-* drive the clock
-vclk_src clk_src 0 pulse(0 {vdd} {tclk0} 50p 50p {tclk/2 - 50p} {tclk})
-xbuf_clk clk clk_src vdd 0 sg13g2_buf_1
+* clock the comparators from ring R
+* a kit buffer stands in for the delay chain's output stage
+xbuf_clk clk rout vdd 0 sg13g2_buf_1
 xw_clk clk 0 cparasitic c=4f
 
-* drive D and DB
-* a 2 kOhm source with 100 ps ramps stands in for a ring output driver
-* DB is the complement of D one ring stage late, and pair 2 is pair 1 inverted
-vd1 d1_src 0 pulse(0 {vdd} {tclk0 + tphase0} {tedge} {tedge} {thalf - tedge} {2*thalf})
-vdb1 db1_src 0 pulse({vdd} 0 {tclk0 + tphase0 + tlag} {tedge} {tedge} {thalf - tedge} {2*thalf})
-vd2 d2_src 0 pulse({vdd} 0 {tclk0 + tphase0} {tedge} {tedge} {thalf - tedge} {2*thalf})
-vdb2 db2_src 0 pulse(0 {vdd} {tclk0 + tphase0 + tlag} {tedge} {tedge} {thalf - tedge} {2*thalf})
-rd1 d1_src d1 2k
-rdb1 db1_src db1 2k
-rd2 d2_src d2 2k
-rdb2 db2_src db2 2k
-xw_d1 d1 0 cparasitic c=6f
-xw_db1 db1 0 cparasitic c=6f
-xw_d2 d2 0 cparasitic c=6f
-xw_db2 db2 0 cparasitic c=6f
-
-* place two comparators on one clock
-xdut1 vcomp1 0 clk rstb d1 db1 q1 berga_pcomp
-xdut2 vcomp2 0 clk rstb d2 db2 q2 berga_pcomp
+xdut vcomp 0 vvdd_s vvdd_r en_s en_r oen_s oen_r t4 t3 t2 t1 t0 hold_s clk rstb rout q1 q2 berga_core
 xbuf_q1 q1_buf q1 vdd 0 sg13g2_buf_1
 xbuf_q2 q2_buf q2 vdd 0 sg13g2_buf_1
 
-* run a reference ring for T_ref
-* it is stopped at 150 ns to save run time
-vring_src ring_src 0 pwl(0 0 1n 0 1.1n {vdd} 150n {vdd} 150.1n 0)
-xbuf_ring ring_en ring_src vdd 0 sg13g2_buf_1
-xring vring 0 ring_en vring rout routb routq routqb rtap berga_ring
-xw_rout rout 0 cparasitic c=6f
-xw_routb routb 0 cparasitic c=8f
-xw_routq routq 0 cparasitic c=8f
-xw_routqb routqb 0 cparasitic c=8f
-
-* help the operating point
-* a stopped ring has no operating point at slow_cold without this hint
-.nodeset v(xring.n0)={vdd}
+* copy the comparators' inputs
+* Behavioural sources only watch the core's inner nets, under the names the figures use.
+bd1 d1 0 v=v(xdut.out_s)
+bdb1 db1 0 v=v(xdut.outb_s)
+bd2 d2 0 v=v(xdut.outq_s)
+bdb2 db2 0 v=v(xdut.outqb_s)
 
 .options method=gear reltol=1e-4
 
@@ -75,9 +67,9 @@ xw_routqb routqb 0 cparasitic c=8f
 echo "pcomp: running the sweep"
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(rstb) v(rout) v(d1) v(db1) v(q1) v(d2) v(db2) v(q2) i(vcomp1) i(vcomp2)
+save v(clk) v(rstb) v(rout) v(d1) v(db1) v(q1) v(d2) v(db2) v(q2) i(vcomp)
 let t_stop = tend_c + 40n
-tran 5p $&t_stop 0 20p
-wrdata pcomp.txt v(clk) v(rstb) v(rout) v(d1) v(db1) v(q1) v(d2) v(db2) v(q2) i(vcomp1) i(vcomp2)
+tran 5p $&t_stop 0 20p uic
+wrdata pcomp.txt v(clk) v(rstb) v(rout) v(d1) v(db1) v(q1) v(d2) v(db2) v(q2) i(vcomp)
 .endc
 .end

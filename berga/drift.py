@@ -40,7 +40,7 @@ def beat_readings(folder, header, netlist, vdd):
     """
     stimulus = (sim.ROOT / "bench/beat_stimulus.sp").read_text()
     extra = (sim.ROOT / "bench/trim_code.sp").read_text() + "\n.param t_en=5n t_meas=60n\n"
-    extra += AGING_SWITCH.format(node=f"xdut.xmacro.xcore.xring_s.{AGED_NODE}", cap=AGING_CAP, control="first", supply="vdd")
+    extra += AGING_SWITCH.format(node=sim.ring_s_node(AGED_NODE, netlist), cap=AGING_CAP, control="first", supply="vdd")
     columns = beat.COLUMNS + ["v(first)"]
     control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(columns) + " v(done3)",
                          "stop when v(done3) > 0.5", "tran 20p 6u 0 50p uic", "wrdata beat.txt " + " ".join(columns), ".endc"])

@@ -7,7 +7,11 @@ from pathlib import Path
 
 from berga import measure, netlist, sim
 
-RING_S = "xdut.xmacro.xcore.xring_s."
+CORE = "xdut.xmacro.xcore."
+RING_S = CORE + "xring_s."
+# The extracted core is flat, so its ring S devices are known by a drain or source on a ring S net.
+RING_S_FLAT = CORE + "xring_s_"
+RING_S_OUTPUTS = {CORE + name for name in ("tap_s", "out_s", "outb_s", "outq_s", "outqb_s")}
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # DC stress from 5 ns, AC stress from 250 ns. Each mode is judged once it has settled, from 30 ns and
@@ -24,11 +28,19 @@ def node(name):
     return "0" if name == "0" else f"v({name})"
 
 
+def in_ring_s(path, drain, source):
+    """Whether a device belongs to ring S, by its place in the schematic or by its nets in the extracted core."""
+    if path.startswith(RING_S):
+        return True
+    on_ring = any(node.startswith(RING_S_FLAT) or node in RING_S_OUTPUTS for node in (drain, source))
+    return path.startswith(CORE) and on_ring
+
+
 def pairs(devices):
     """The gate-to-source and gate-to-drain node pairs of every lv device outside ring S, each once, with a device of each."""
     found = {}
     for path, kind, drain, gate, source, _ in devices:
-        if kind not in LV or path.startswith(RING_S):
+        if kind not in LV or in_ring_s(path, drain, source):
             continue
         for other in (source, drain):
             if other != gate:

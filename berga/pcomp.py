@@ -7,7 +7,7 @@ import numpy as np
 from berga import measure
 
 PAIRS = (1, 2)
-COLUMNS = ["v(clk)", "v(rstb)", "v(rout)", *(f"v({node}{pair})" for pair in PAIRS for node in ("d", "db", "q")), "i(vcomp1)", "i(vcomp2)"]
+COLUMNS = ["v(clk)", "v(rstb)", "v(rout)", *(f"v({node}{pair})" for pair in PAIRS for node in ("d", "db", "q")), "i(vcomp)"]
 
 # Q is read this long before each CLK edge, before the comparator can move.
 PRE = 20e-12
@@ -133,7 +133,7 @@ def analyse(waves, vdd):
         raise measure.MeasureError("the run ends before the reset asserted after the sweep has settled")
     held = (time >= before) & (time <= after)
     rerun = time >= assertion + RESET_SETTLE
-    reset_current = max(-measure.average(time, waves[f"i(vcomp{pair})"], before, after) for pair in PAIRS)
+    reset_current = -measure.average(time, waves["i(vcomp)"], before, after)
     reset_level = max(float(np.max(waves[f"v(q{pair})"][mask])) for pair in PAIRS for mask in (held, rerun))
 
     worst_clear, worst_near = max(found["clear"]), max(found["near"])

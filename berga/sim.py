@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 LEAVES = ["berga_ring", "berga_trim", "berga_header", "berga_lshift", "berga_pcomp", "berga_delay", "berga_sense", "berga_sense_n", "berga_vddlow"]
-MACRO = ["spice/berga_core.sp", "spice/berga.sp", "bench/berga_logic_cosim.sp", "bench/berga_dut.sp",
-         "bench/readings_stop.sp"]
+CORE = "spice/berga_core.sp"
+MACRO = ["spice/berga.sp", "bench/berga_logic_cosim.sp", "bench/berga_dut.sp", "bench/readings_stop.sp"]
 COSIM = "build/logic/berga_logic.vvp"
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|"
                     r"Unable to open|Too (few|many) parameters for subcircuit|Undefined parameter", re.M)
@@ -60,17 +60,50 @@ def project_text(name, folder):
     return text
 
 
-def macro_deck(folder, title, stimulus, control="", header=None, netlist=None, extra=""):
-    """A deck of the whole macro: models, leaf cells, core, macro, logic, then the bench's own lines."""
+def defines(text, cell):
+    """Whether a netlist's text holds a subcircuit of that name."""
+    return re.search(rf"(?im)^\s*\.subckt\s+{re.escape(cell)}\s", text) is not None
+
+
+def core_source(netlist=None, core=None):
+    """The text of the berga_core that macro_deck takes for these arguments."""
+    if netlist:
+        text = Path(netlist).read_text(errors="replace")
+        if defines(text, "berga_core"):
+            return text
+    return Path(core).read_text() if core else (ROOT / CORE).read_text()
+
+
+def ring_s_node(node, netlist=None, core=None):
+    """A node of ring S by its macro path, in the schematic's hierarchy or the extracted layout's flat names."""
+    text = core_source(netlist, core)
+    flat = re.search(r"(?im)^\s*xring_s\s", text) is None
+    return f"xdut.xmacro.xcore.xring_s{'_' if flat else '.'}{node}"
+
+
+def macro_deck(folder, title, stimulus, control="", header=None, netlist=None, extra="", core=None):
+    """A deck of the whole macro: models, leaf cells, core, macro, logic, then the bench's own lines.
+
+    The core comes from the sign-off tool's netlist where it holds one (the extracted layout), else
+    from the netlist file named by core, else from its schematic.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     parts = [title]
     parts.append(f'.include "{header}"' if header else typical_header())
     if netlist:
         parts.append(f'.include "{netlist}"')
+        has_core = defines(Path(netlist).read_text(errors="replace"), "berga_core")
     else:
         parts.append(f'.include "{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"')
         parts += [(ROOT / "spice" / f"{leaf}.sp").read_text() for leaf in LEAVES]
+        has_core = False
+    if core:
+        if has_core:
+            raise SimulationError(f"the netlist {netlist} already holds berga_core, so {core} can't replace it")
+        parts.append(Path(core).read_text())
+    elif not has_core:
+        parts.append((ROOT / CORE).read_text())
     parts += [project_text(name, folder) for name in MACRO]
     parts += [extra, stimulus, ".options method=gear reltol=1e-3", control, ".end"]
     path = folder / "deck.sp"

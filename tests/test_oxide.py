@@ -65,6 +65,18 @@ def test_ring_s_is_left_out():
     assert set(oxide.pairs(devices)) == {("out_s", "xp"), ("out_s", "tail")}
 
 
+def test_ring_s_of_the_extracted_core_is_left_out():
+    core = oxide.CORE
+    devices = [(core + "x1", "sg13_lv_nmos", "0", core + "tap_s", core + "xring_s_n8", "0"),
+               (core + "x2", "sg13_lv_pmos", core + "out_s", core + "xring_s_t2", "xdut.xmacro.vvdd_s", "xdut.xmacro.vvdd_s"),
+               (core + "x3", "sg13_lv_nmos", core + "xcomp_i_xp", core + "out_s", core + "xcomp_i_tail", "0"),
+               (core + "x4", "sg13_lv_nmos", "0", "xdut.xmacro.hold_s", core + "xtrim_s_bot4", "0"),
+               (core + "x5", "sg13_lv_nmos", core + "xring_r_n8", core + "tap_r", "0", "0")]
+    found = oxide.pairs(devices)
+    assert set(found.values()) == {core + "x3", core + "x4", core + "x5"}
+    assert (core + "out_s", core + "xcomp_i_xp") in found
+
+
 def test_worst_pair_in_both_orders():
     found = {("a", "b"): "first", ("c", "0"): "second"}
     assert oxide.worst(found, {"ox0": 1.5, "ox1": 1.1})[:2] == (1.5, "first")

@@ -37,7 +37,7 @@ def square(time, first, half, ramp, start_high, stop=None):
 
 
 def sweep(cycles=160, slip=10e-12, decide=(0.4e-9, 0.4e-9), near_decide=0.6e-9, f_ref=125e6,
-          inverted=(False, False), stuck=(None, None), reset_current=(2e-9, 3e-9), step=5e-12):
+          inverted=(False, False), stuck=(None, None), reset_current=3e-9, step=5e-12):
     """The comparator bench with two ideal comparators that take D at the CLK edge."""
     half = TCLK + slip
     end = TCLK0 + (cycles + 1) * TCLK
@@ -70,8 +70,7 @@ def sweep(cycles=160, slip=10e-12, decide=(0.4e-9, 0.4e-9), near_decide=0.6e-9, 
         starts.append(end + 0.2e-9)
         levels.append(0.0)
         waves[f"v(q{pair})"] = ramps(time, starts, levels, 0.0, Q_RAMP)
-    for pair in pcomp.PAIRS:
-        waves[f"i(vcomp{pair})"] = np.full_like(time, -reset_current[pair - 1])
+    waves["i(vcomp)"] = np.full_like(time, -reset_current)
     return waves
 
 
@@ -113,9 +112,9 @@ def test_slower_comparator_sets_the_decision(decide):
     assert figures["t_decide_ns"] == pytest.approx(0.9, rel=1e-2)
 
 
-@pytest.mark.parametrize("current", [(2e-9, 5e-9), (5e-9, 2e-9)])
-def test_larger_reset_current_is_read(current):
-    figures = pcomp.analyse(sweep(reset_current=current), VDD)
+def test_reset_current_is_read_as_drawn():
+    print("a 5 nA draw from the comparators' supply in reset")
+    figures = pcomp.analyse(sweep(reset_current=5e-9), VDD)
     assert figures["i_reset_na"] == pytest.approx(5.0, rel=1e-6)
 
 
