@@ -65,7 +65,7 @@ def summary(results):
 
 def report(nominal, figures, samples, table):
     lines = ["BERGA ring pair mismatch record", "",
-             f"Samples: {samples} fixed-seed mismatch samples at tt (seeds 2 to {samples + 1}), schematic.",
+             f"Samples: {samples} fixed-seed mismatch samples at tt (seeds 2 to {samples + 1}), on the extracted core.",
              f"Nominal run: code {nominal['code']}, N {nominal['n_code']:.3f}, step {nominal['step_pct']:.4f} % per LSB, "
              f"f_S {nominal['f_s_mhz']:.3f} MHz, f_R {nominal['f_r_mhz']:.3f} MHz.", "",
              "| Figure | Mean | Sigma | Least | Greatest |", "|---|---|---|---|---|"]

@@ -1,4 +1,4 @@
-"""Ring pair against trim code, one mismatch sample."""
+"""Ring pair of the core against trim code, one mismatch sample."""
 
 import argparse
 import json
@@ -14,10 +14,10 @@ from berga import measure, sim, trim
 TARGET = 32
 BITS = 5
 GRID = [0, 16, 31]
-CELLS = ["berga_ring", "berga_trim"]
-COLUMNS = ["v(out_s)", "v(out_r)"]
-PAIR = "bench/records/pair.sp"
-# Both rings oscillate rail to rail within about 10 ns of the start, then about 4 cycles are counted.
+CELLS = ["berga_core", "berga_ring", "berga_trim", "berga_pcomp"]
+COLUMNS = ["v(xdut.out_s)", "v(out_r)"]
+PAIR = "bench/records/core_pair.sp"
+# The rings are enabled at 2 ns and oscillate rail to rail by about 12 ns, then about 4 cycles are counted.
 WARM = 15e-9
 WINDOW = 30e-9
 # A 50 ps step limit moves both rings' frequency by 0.2 %, so the step is held at 20 ps.
@@ -81,24 +81,27 @@ class Pair:
     def __init__(self, session, folder, vdd):
         self.session, self.folder, self.vdd = session, Path(folder), vdd
 
+    def frequency(self, code, ring, column):
+        """One ring's frequency over one window after it has started, the other ring held."""
+        self.session.command(f"alterparam code={code}", f"alterparam ring={ring}", "reset",
+                             f"tran 10p {WARM + WINDOW:.6g} 0 {TMAX:g} uic")
+        self.session.command(f"wrdata pair.txt {column}")
+        waves = measure.read_wrdata(self.folder / "pair.txt", [column])
+        edges = measure.crossings(waves["time"], waves[column], self.vdd / 2)
+        if len(edges) < 2:
+            raise measure.MeasureError(f"{column} does not oscillate at code {code}")
+        return measure.frequency(edges, WARM, min(WARM + WINDOW, edges[-1]))
+
     def frequencies(self, code):
-        """f_S and f_R over one window after the rings have started, with ring R's bank at code."""
+        """f_S and f_R with ring R's bank at code, each ring run alone."""
         if not 0 <= code < 1 << BITS:
             raise measure.MeasureError(f"code {code} is outside the bank's range")
-        self.session.command(f"alterparam code={code}", "reset", f"tran 10p {WARM + WINDOW:.6g} 0 {TMAX:g}")
-        self.session.command("wrdata pair.txt " + " ".join(COLUMNS))
-        waves = measure.read_wrdata(self.folder / "pair.txt", COLUMNS)
-        stressed = measure.crossings(waves["time"], waves["v(out_s)"], self.vdd / 2)
-        reference = measure.crossings(waves["time"], waves["v(out_r)"], self.vdd / 2)
-        if len(stressed) < 2 or len(reference) < 2:
-            raise measure.MeasureError(f"a ring does not oscillate at code {code}")
-        stop = min(WARM + WINDOW, stressed[-1], reference[-1])
-        return measure.frequency(stressed, WARM, stop), measure.frequency(reference, WARM, stop)
+        return self.frequency(code, 0, COLUMNS[0]), self.frequency(code, 1, COLUMNS[1])
 
 
 def deck(folder, header=None, netlist=None):
-    """Models, cells and the pair, for one ngspice session."""
-    parts = ["BERGA ring pair against trim code"]
+    """Models, the core and its pair bench, for one ngspice session."""
+    parts = ["BERGA core ring pair against trim code"]
     parts.append(f'.include "{header}"' if header else sim.typical_header())
     if netlist:
         parts.append(f'.include "{netlist}"')

@@ -233,7 +233,9 @@ set x0 5.0
 set pitch 7.0
 set ring_y 0.0
 # The gate tracks of the rings are spread to 1 um, which halves the coupling between ring nodes.
-group ring $ring_y 2 9 4 1.0 2.0 1.0
+set stage_wn 0.65
+set stage_wp 1.3
+group ring $ring_y 2 9 4 $stage_wn $stage_wp 1.0
 # Static tracks and the local track sit between ring S's tracks and ring R's. With the two rings'
 # chain and feedback tracks side by side, the extracted rings locked to one frequency.
 track ring M2 OEN_S
@@ -246,8 +248,10 @@ track ring M0 n14_S
 track ring M8 n14_R
 set outputs {2 {out_s OUT_R} 3 {outb_s outb_r} 10 {outq_s outq_r} 11 {outqb_s outqb_r}}
 # The MIMs' VSS sheet covers every gate track, so that both rings' tracks see the same shield.
-set cap_y [expr {$grp(ring,M8) + 0.5 - 3.15}]
-set mim [devcell cap_cmim w 5.1 l 5.1]
+set mim_size 3.1
+set mim_half [expr {$mim_size / 2.0}]
+set cap_y [expr {$grp(ring,M8) + 0.5 - $mim_half - 0.6}]
+set mim [devcell cap_cmim w $mim_size l $mim_size]
 
 foreach ring {S R} side {0 1} {
     for {set k 0} {$k < 15} {incr k} {
@@ -264,13 +268,13 @@ foreach ring {S R} side {0 1} {
 
         # stage
         if {$k == 0} {
-            nfet ring [expr {$xc - 2.25}] 1.0 0.26 $node EN_$ring nx_$ring
-            nfet ring [expr {$xc - 0.75}] 1.0 0.26 nx_$ring n14_$ring VSS
-            pfet ring [expr {$xc - 2.25}] 2.0 0.26 $node EN_$ring $vdd
-            pfet ring [expr {$xc - 0.75}] 2.0 0.26 $node n14_$ring $vdd
+            nfet ring [expr {$xc - 2.25}] $stage_wn 0.26 $node EN_$ring nx_$ring
+            nfet ring [expr {$xc - 0.75}] $stage_wn 0.26 nx_$ring n14_$ring VSS
+            pfet ring [expr {$xc - 2.25}] $stage_wp 0.26 $node EN_$ring $vdd
+            pfet ring [expr {$xc - 0.75}] $stage_wp 0.26 $node n14_$ring $vdd
         } else {
-            nfet ring [expr {$xc - 2.25}] 1.0 0.26 $node $prev VSS
-            pfet ring [expr {$xc - 2.25}] 2.0 0.26 $node $prev $vdd
+            nfet ring [expr {$xc - 2.25}] $stage_wn 0.26 $node $prev VSS
+            pfet ring [expr {$xc - 2.25}] $stage_wp 0.26 $node $prev $vdd
         }
         if {$k < 14} {lappend links {ring M}}
         if {$k == 14} {lappend links {ring M}}
@@ -296,13 +300,16 @@ foreach ring {S R} side {0 1} {
         }
 
         # node MIM, its top plate dropped to the node's link
+        # The TopMetal1 drop lies within the plate's TopMetal1, because an overhang at their joint makes
+        # a stub under 1.64 um (TM1.a). A Metal5 bar takes it across to the link.
         set xd [expr {$xc - 1.5}]
+        set xs [expr {$xc + 0.82 - $mim_half + 0.2}]
         place $mim $xc $cap_y
-        rect m6 [expr {$xd - 0.82}] [expr {$cap_y + 2.0}] [expr {$xd + 0.82}] [expr {$cap_y + 5.13}]
-        rect m5 [expr {$xd - 0.7}] [expr {$cap_y + 3.75}] [expr {$xd + 0.7}] [expr {$cap_y + 5.1}]
-        via 5 $xd [expr {$cap_y + 4.5}]
-        via 4 $xd [expr {$cap_y + 3.95}]
-        link $node $xd {*}$links [expr {$cap_y + 3.95}]
+        rect m6 [expr {$xs - 0.82}] [expr {$cap_y + $mim_half - 0.55}] [expr {$xs + 0.82}] [expr {$cap_y + $mim_half + 2.58}]
+        rect m5 [expr {$xd - 0.7}] [expr {$cap_y + $mim_half + 1.2}] [expr {$xs + 0.7}] [expr {$cap_y + $mim_half + 2.55}]
+        via 5 $xs [expr {$cap_y + $mim_half + 1.95}]
+        via 4 $xd [expr {$cap_y + $mim_half + 1.4}]
+        link $node $xd {*}$links [expr {$cap_y + $mim_half + 1.4}]
         set node_x($node) $xd
 
         # well and well tie
@@ -331,9 +338,9 @@ set row_pitch 3.0
 set unit [devcell cap_cmim w 1.14 l 1.145 wmin 1.14 lmin 1.14 cap_surround 0]
 set bits {4 4 4 4 3 3 2 10}
 
-# Each column gets its own share of its bit's switch, right below it, to keep the bottom plates'
-# wiring short. The units of a bit that is off see that wiring in series, and with all switches in
-# one row it made N about 10 % higher.
+# Each column has its own bottom plate and its own share of its bit's switch, right below it. The
+# units of a bit that is off see their plate's wiring to VSS in series, and with the columns of a bit
+# joined along the switch row that wiring kept a quarter of an off bit's capacitance.
 set unit_switch {4 1.2 3 1.2 2 1.2 1 0.6 0 0.3}
 set switch_y -25.5
 group switch $switch_y 6 6 0 1.2 0
@@ -343,14 +350,6 @@ track switch M2 T2
 track switch M3 T1
 track switch M4 T0
 track switch M5 HOLD_S
-foreach ring {S R} {
-    foreach b {0 1 2} {track switch B0 bot${b}_$ring}
-}
-# The banks' joining tracks keep a free track between them, because their coupling ties the taps.
-track switch B1 bot4_S
-track switch B2 bot3_S
-track switch B4 bot3_R
-track switch B5 bot4_R
 set bottom_row [expr {$bank_y - 3 * $row_pitch}]
 set tab_y [expr {$bottom_row - 1.6}]
 set bar_top [expr {$bank_y + 2.0}]
@@ -376,14 +375,16 @@ for {set j 0} {$j < 33} {incr j} {
     foreach {b rows} $pieces {
         set xt [expr {$bit eq "10" ? $x + ($b == 1 ? -0.6 : 0.6) : $x}]
         foreach r $rows {place $unit $x [expr {$bank_y - $row_pitch * $r}]}
+        set plate bot${b}_[incr plates($b,$ring)]_$ring
+        track switch B5 $plate
         set top [expr {$bank_y - $row_pitch * [lindex $rows 0]}]
         set low [expr {$bank_y - $row_pitch * [lindex $rows end]}]
         rect m5 [expr {$x - 1.17}] [expr {$low - 1.17}] [expr {$x + 1.17}] [expr {$top + 1.17}]
         rect m5 [expr {$xt - 0.4}] [expr {$low - 2.0}] [expr {$xt + 0.4}] [expr {$low - 1.17}]
         via 4 $xt [expr {$low - 1.6}]
-        link bot${b}_$ring $xt [expr {$low - 1.6}] {switch B}
+        link $plate $xt [expr {$low - 1.6}] {switch B}
         set gate [expr {$ring eq "S" ? "HOLD_S" : "T$b"}]
-        nfet switch [expr {$xt + 0.9}] [dict get $unit_switch $b] 0.13 bot${b}_$ring $gate VSS
+        nfet switch [expr {$xt + 0.9}] [dict get $unit_switch $b] 0.13 $plate $gate VSS
     }
     if {$ring eq "S"} {
         rect m6 [expr {$x - 0.82}] [expr {$bottom_row - 0.82}] [expr {$x + 0.82}] [expr {$bank_y + $comb}]
@@ -418,7 +419,7 @@ foreach ring {S R} y [list [expr {$bank_y + $comb - 0.82}] $low_bar] {
 ptap switch [expr {$x0 - 4.3}] $ring_right
 
 # MIM bottom plates and the ring's VSS
-rect m5 [expr {$x0 - 4.3}] [expr {$grp(ring,M0) - 0.5}] $ring_right [expr {$cap_y + 3.15}]
+rect m5 [expr {$x0 - 4.3}] [expr {$grp(ring,M0) - 0.5}] $ring_right [expr {$cap_y + $mim_half + 0.6}]
 set vss_x [expr {$x0 - 3.9}]
 via 4 $vss_x [expr {$cap_y - 2.5}]
 

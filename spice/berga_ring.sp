@@ -3,10 +3,10 @@
 
 * enable NAND
 * NMOS half the inverter width in series keeps n14's gate load equal to the other stages
-xnand_na n0 EN nand_x VSS sg13_lv_nmos w=1.0u l=0.26u ad=0.34p as=0.095p pd=2.68u ps=0.19u
-xnand_nb nand_x n14 VSS VSS sg13_lv_nmos w=1.0u l=0.26u ad=0.095p as=0.34p pd=0.19u ps=2.68u
-xnand_pa n0 EN VVDD VVDD sg13_lv_pmos w=2.0u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnand_pb n0 n14 VVDD VVDD sg13_lv_pmos w=2.0u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnand_na n0 EN nand_x VSS sg13_lv_nmos w=0.65u l=0.26u ad=0.221p as=0.062p pd=1.98u ps=0.19u
+xnand_nb nand_x n14 VSS VSS sg13_lv_nmos w=0.65u l=0.26u ad=0.062p as=0.221p pd=0.19u ps=1.98u
+xnand_pa n0 EN VVDD VVDD sg13_lv_pmos w=1.3u l=0.26u as=0.442p ad=0.442p ps=3.28u pd=3.28u
+xnand_pb n0 n14 VVDD VVDD sg13_lv_pmos w=1.3u l=0.26u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 
 * inverter stages
 xs1 n0 n1 VVDD VSS berga_ring_stage
@@ -25,22 +25,23 @@ xs13 n12 n13 VVDD VSS berga_ring_stage
 xs14 n13 n14 VVDD VSS berga_ring_stage
 
 * node loads
-* 5.1 um square MIM is 39 fF of area and 0.8 fF of fringe
-xc0 n0 VSS cap_cmim w=5.1u l=5.1u
-xc1 n1 VSS cap_cmim w=5.1u l=5.1u
-xc2 n2 VSS cap_cmim w=5.1u l=5.1u
-xc3 n3 VSS cap_cmim w=5.1u l=5.1u
-xc4 n4 VSS cap_cmim w=5.1u l=5.1u
-xc5 n5 VSS cap_cmim w=5.1u l=5.1u
-xc6 n6 VSS cap_cmim w=5.1u l=5.1u
-xc7 TAP VSS cap_cmim w=5.1u l=5.1u
-xc8 n8 VSS cap_cmim w=5.1u l=5.1u
-xc9 n9 VSS cap_cmim w=5.1u l=5.1u
-xc10 n10 VSS cap_cmim w=5.1u l=5.1u
-xc11 n11 VSS cap_cmim w=5.1u l=5.1u
-xc12 n12 VSS cap_cmim w=5.1u l=5.1u
-xc13 n13 VSS cap_cmim w=5.1u l=5.1u
-xc14 n14 VSS cap_cmim w=5.1u l=5.1u
+* 3.1 um square MIM is 14.4 fF of area and 0.5 fF of fringe, under a third of a drawn node's load.
+* The node total is held there because one minimum bank unit must move 1/N by about 0.25 %.
+xc0 n0 VSS cap_cmim w=3.1u l=3.1u
+xc1 n1 VSS cap_cmim w=3.1u l=3.1u
+xc2 n2 VSS cap_cmim w=3.1u l=3.1u
+xc3 n3 VSS cap_cmim w=3.1u l=3.1u
+xc4 n4 VSS cap_cmim w=3.1u l=3.1u
+xc5 n5 VSS cap_cmim w=3.1u l=3.1u
+xc6 n6 VSS cap_cmim w=3.1u l=3.1u
+xc7 TAP VSS cap_cmim w=3.1u l=3.1u
+xc8 n8 VSS cap_cmim w=3.1u l=3.1u
+xc9 n9 VSS cap_cmim w=3.1u l=3.1u
+xc10 n10 VSS cap_cmim w=3.1u l=3.1u
+xc11 n11 VSS cap_cmim w=3.1u l=3.1u
+xc12 n12 VSS cap_cmim w=3.1u l=3.1u
+xc13 n13 VSS cap_cmim w=3.1u l=3.1u
+xc14 n14 VSS cap_cmim w=3.1u l=3.1u
 
 * output taps
 * Small NAND taps keep the drivers' load off the ring nodes. With OEN low every output sits at 0 V,
@@ -60,9 +61,9 @@ xo_outqb t11 OUTQB VVDD VSS berga_ring_driver
 .ends berga_ring
 
 .subckt berga_ring_stage A Y VVDD VSS
-* 1.0/2.0 um at L = 0.26 um gives about 130 MHz on 75 fF nodes
-xn Y A VSS VSS sg13_lv_nmos w=1.0u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp Y A VVDD VVDD sg13_lv_pmos w=2.0u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.65/1.3 um at L = 0.26 um gives about 134 MHz on the drawn core's nodes
+xn Y A VSS VSS sg13_lv_nmos w=0.65u l=0.26u as=0.221p ad=0.221p ps=1.98u pd=1.98u
+xp Y A VVDD VVDD sg13_lv_pmos w=1.3u l=0.26u as=0.442p ad=0.442p ps=3.28u pd=3.28u
 .ends berga_ring_stage
 
 .subckt berga_ring_tap A OEN Y VVDD VSS

@@ -62,3 +62,60 @@ def test_nearest_picks_the_nearer_code_in_either_order():
 def test_nearest_needs_a_reading():
     with pytest.raises(measure.MeasureError):
         pair.nearest({})
+
+
+class FakeSession:
+    """Answers the pair's commands with a sine of a frequency that depends on the ring run."""
+
+    def __init__(self, folder, frequencies, text=None):
+        self.folder, self.frequencies, self.text, self.ring = folder, frequencies, text, None
+        self.sent = []
+
+    def command(self, *lines):
+        self.sent += lines
+        for line in lines:
+            if line.startswith("alterparam ring="):
+                self.ring = int(line.split("=")[1])
+            if line.startswith("wrdata") and self.text is not None:
+                (self.folder / "pair.txt").write_text(self.text)
+            elif line.startswith("wrdata"):
+                column = line.split()[2]
+                time = [index * 10e-12 for index in range(int((pair.WARM + pair.WINDOW) / 10e-12) + 1)]
+                frequency = self.frequencies[self.ring]
+                rows = [f"{t:.6e} {0.6 + 0.6 * math.sin(2 * math.pi * frequency * t):.6f}" for t in time]
+                (self.folder / "pair.txt").write_text(f"time {column}\n" + "\n".join(rows) + "\n")
+        return ""
+
+
+def test_frequencies_run_each_ring_alone(tmp_path):
+    print("ring S alone at 130 MHz, ring R alone at 125 MHz")
+    session = FakeSession(tmp_path, {0: 130e6, 1: 125e6})
+    f_stress, f_ref = pair.Pair(session, tmp_path, 1.2).frequencies(5)
+    assert f_stress == pytest.approx(130e6, rel=1e-4)
+    assert f_ref == pytest.approx(125e6, rel=1e-4)
+    assert "alterparam code=5" in session.sent
+    assert session.sent.index("alterparam ring=0") < session.sent.index("alterparam ring=1")
+
+
+def test_frequencies_refuse_a_bad_wave_or_code(tmp_path):
+    print("a flat wave, a garbled file, no file and a code out of range")
+    flat = "time v(xdut.out_s)\n0 0.0\n1e-9 0.0\n2e-9 0.0\n"
+    garbled = "time v(xdut.out_s)\n0 0.0\n1e-9 zero\n2e-9 1.2\n"
+    for text in (flat, garbled, ""):
+        with pytest.raises(measure.MeasureError):
+            pair.Pair(FakeSession(tmp_path, {0: 130e6, 1: 125e6}, text), tmp_path, 1.2).frequencies(0)
+    with pytest.raises(measure.MeasureError):
+        pair.Pair(FakeSession(tmp_path, {0: 130e6, 1: 125e6}), tmp_path, 1.2).frequencies(32)
+
+
+def test_deck_takes_the_extracted_core(tmp_path):
+    print("the pair deck on an extracted netlist and on the schematics")
+    netlist = tmp_path / "berga_core.spice"
+    netlist.write_text(".subckt berga_core VDD VSS\n.ends\n")
+    text = pair.deck(tmp_path, netlist=netlist).read_text()
+    assert f'.include "{netlist}"' in text
+    assert ".subckt berga_ring" not in text
+    assert "xdut vdd 0" in text
+    text = pair.deck(tmp_path).read_text()
+    for cell in pair.CELLS:
+        assert f".subckt {cell} " in text
