@@ -158,6 +158,12 @@ Bottom-plate wiring
 Uneven shield
    The MIMs' VSS sheet covered ring S's gate tracks but not ring R's (11.9 against 6.3 fF on n14), giving N = 66. The sheet now covers every gate track.
 
+Comparator wiring
+   The first drawn comparators put every net on a Metal3 track the whole length of the row, with the links at its end. outp and outn carried about 25 fF, clki 26 fF and clkb 19 fF, with 9.6 fF between the two clock nets. Inside the extracted core the comparators sampled about 0.5 ns after CLK and gave 0.159 T_ref and 4 wrong-polarity cycles at tt. The devices are now ordered so that each net's terminals sit together, the core is mirrored about its tail, the tracks share rows where they do not overlap with no two fast nets on neighbouring rows, and each link goes where it adds the least track. outp and outn now carry 8.8 and 8.9 fF, clki 8.8 fF and clkb 5.3 fF.
+
+Comparator clock path at slow_cold
+   With the shorter wiring, slow_cold still gave one wrong-polarity cycle, because clki rose 330 ps after CLK behind the clock gate's 0.6 um series pull-down. The pull-down devices are now 2.0 um, the driver's PMOS 3.0 um and the tail 3.0 um, and clki rises about 210 ps after CLK (pcomp, slow_cold, by hand). Decisions take 0.050 T_ref at tt, 0.058 at slow_cold and 0.042 at fast_hot, with no wrong-polarity cycle.
+
 Extracted core at slow_cold
    The extracted core stopped with "timestep too small" from its operating point. The core bench ramps its supplies from 0 V with ``uic``.
 

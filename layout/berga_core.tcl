@@ -424,73 +424,231 @@ via 4 $vss_x [expr {$cap_y - 2.5}]
 
 
 # Comparators
-# Each comparator is one row pair in netlist order, its PMOS offset by half a pitch so that no two
-# gate stubs share a column. The dummies sit on ring R's outputs with their clocks held at VSS.
-set comp_y -51.0
-group comp $comp_y 13 13 8 2.0 2.0
-set local_b {clkb g1 clki tail xp xn outp outn Q s1 qb r1 r2}
-set local_m {D DB clkb clki outp outn Q qb}
-set local_t {clkb clki outp outn xp xn Q qb}
-track comp M8 CLKD
-track comp M9 RSTB
-track comp M10 VSS
-# Ring S's quadrature outputs pass ring R's on their way to comparator Q, so it has its own input tracks.
+# Each comparator is one row pair at a 1.2 um pitch, its PMOS offset by half a pitch so that no two
+# gate stubs share a column. From the left come the clock gate and driver, the StrongARM core
+# mirrored about its tail, and the SR latch, so that each net's terminals sit together. The dummies
+# sit on ring R's outputs with their clocks held at VSS.
+set comp_pitch 1.2
+set comp_nmos {
+    VSS RSTB g1 2.0 | g1 CLK clkb 2.0 | VSS clkb clki 0.6 |
+    outp outn xp 1.0 | xp D tail 1.0 | xp clki tail 0.3 | tail clki VSS 3.0 |
+    tail clki xn 0.3 | tail DB xn 1.0 | xn outp outn 1.0 |
+    qb outn r1 0.9 | s1 outp Q 0.6 | VSS qb s1 0.6 | r1 Q r2 0.9 | r2 RSTB VSS 0.9
+}
+set comp_pmos {
+    VDD RSTB clkb 0.6 | clkb CLK VDD 0.6 | VDD clkb clki 3.0 |
+    VDD outn outp 1.0 | outp clki VDD 0.5 | xp clki VDD 0.5 |
+    VDD clki xn 0.5 | VDD clki outn 0.5 | outn outp VDD 1.0 |
+    VDD outp Q 0.6 | Q qb VDD 0.6 | VDD outn qb 0.6 | qb Q VDD 0.6 | qb RSTB VDD 0.6
+}
+set comp_local {clkb g1 clki tail xp xn outp outn Q s1 qb r1 r2}
+set comp_fast {clkb clki xp xn outp outn}
+
+# Place comparator Q 112 um right of comparator I, where ring S's quadrature outputs sit in the same
+# place against it as the in-phase ones against comparator I. Each dummy's far input lands where
+# the real ones' near inputs do. The last two columns pick the shared input row of D and of DB,
+# and dummy Q's D has a row of its own because it passes over comparator Q.
 set comparators {
-    i 20.0 CLKD RSTB out_s outb_s PC_I 0
-    di 60.0 VSS VSS VSS outb_r dummy_i 0
-    q 118.0 CLKD RSTB outq_s outqb_s PC_Q 11
-    dq 150.0 VSS VSS outq_r outqb_r dummy_q 0
+    i 35.8 CLKD RSTB out_s outb_s PC_I 0 0
+    di 56.8 VSS VSS VSS outb_r dummy_i 0 0
+    q 147.8 CLKD RSTB outq_s outqb_s PC_Q 0 0
+    dq 168.8 VSS VSS outq_r outqb_r dummy_q 1 0
 }
-set nmos {
-    clkb CLK g1 0.6 | g1 RSTB VSS 0.6 | clki clkb VSS 1.0 | tail clki VSS 2.0 |
-    xp D tail 1.0 | xn DB tail 1.0 | xp clki tail 0.3 | xn clki tail 0.3 |
-    outp outn xp 1.0 | outn outp xn 1.0 | Q outp s1 0.6 | s1 qb VSS 0.6 |
-    qb outn r1 0.9 | r1 Q r2 0.9 | r2 RSTB VSS 0.9
+set comp_ring_x {}
+foreach {name c clk rstb d db q rd rdb} $comparators {
+    foreach net [list $d $db] {
+        if {[info exists output_x($net)]} {lappend comp_ring_x $output_x($net)}
+    }
 }
-set pmos {
-    clkb CLK VDD 0.6 | clkb RSTB VDD 0.6 | clki clkb VDD 2.0 | outp outn VDD 1.0 |
-    outn outp VDD 1.0 | outp clki VDD 0.5 | outn clki VDD 0.5 | xp clki VDD 0.5 |
-    xn clki VDD 0.5 | Q outp VDD 0.6 | Q qb VDD 0.6 | qb outn VDD 0.6 | qb Q VDD 0.6 |
-    qb RSTB VDD 0.6
+
+proc comp_devices {list} {
+    return [split [string map {| ;} $list] ";"]
 }
-foreach {name c clk rstb d db q input} $comparators {
+
+proc comp_span {net chan x} {
+    global span
+    if {[info exists span($net,$chan)]} {
+        lassign $span($net,$chan) a b
+        set span($net,$chan) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        set span($net,$chan) [list $x $x]
+    }
+}
+
+# Collect each local net's terminals by channel
+foreach row {nmos pmos} sd {B T} offset {0.0 0.6} {
+    set i 0
+    foreach device [comp_devices [set comp_$row]] {
+        lassign $device dn gn sn w
+        set x [expr {$offset + $comp_pitch * $i}]
+        if {$dn in $comp_local} {comp_span $dn $sd [expr {$x - 0.255}]}
+        if {$sn in $comp_local} {comp_span $sn $sd [expr {$x + 0.255}]}
+        if {$gn in $comp_local} {comp_span $gn M $x}
+        incr i
+    }
+}
+
+# Choose the links
+# Each net's Metal4 link goes where it adds the least track. The core's pairs get links mirrored
+# about the tail. Links keep 0.6 um from each other, 1.2 um between two fast nets, and 0.8 um from
+# the ring outputs' links, which pass every comparator at the same places.
+set comp_axis [expr {2 * 6 * $comp_pitch}]
+set blocked {}
+foreach x $comp_ring_x {
+    foreach {name c clk rstb d db q rd rdb} $comparators {
+        set offset [expr {$x - $c}]
+        if {$offset > -1.0 && $offset < 18.0} {lappend blocked [list $offset 0.8 {}]}
+    }
+}
+
+proc comp_cost {net x} {
+    global span
+    set cost 0.0
+    foreach chan {B M T} {
+        if {![info exists span($net,$chan)]} continue
+        lassign $span($net,$chan) a b
+        set cost [expr {$cost + max(0.0, $a - $x) + max(0.0, $x - $b)}]
+    }
+    return $cost
+}
+
+proc comp_free {net x} {
+    global blocked comp_fast
+    foreach item $blocked {
+        lassign $item other gap owner
+        if {$net in $comp_fast && $owner in $comp_fast} {set gap 1.2}
+        if {abs($x - $other) < $gap - 1e-6} {return 0}
+    }
+    return 1
+}
+
+foreach nets {clki clkb {outp outn} {xp xn} Q qb} {
+    set best {}
+    for {set k -6} {$k <= 120} {incr k} {
+        set xs [lrange [list [expr {0.15 * $k}] [expr {$comp_axis - 0.15 * $k}]] 0 [llength $nets]-1]
+        set cost 0.0
+        set free 1
+        foreach net $nets x $xs {
+            set cost [expr {$cost + [comp_cost $net $x]}]
+            if {![comp_free $net $x]} {set free 0}
+        }
+        if {[llength $xs] == 2 && abs([lindex $xs 0] - [lindex $xs 1]) < 1.2} {set free 0}
+        if {$free && ($best eq "" || $cost < [lindex $best 0] - 1e-6)} {set best [list $cost $xs]}
+    }
+    foreach net $nets x [lindex $best 1] {
+        set comp_link($net) $x
+        lappend blocked [list $x 0.6 $net]
+        foreach chan {B M T} {
+            if {[info exists span($net,$chan)]} {comp_span $net $chan $x}
+        }
+    }
+}
+
+# Lengthen short tracks to the Metal3 minimum area
+foreach key [array names span] {
+    lassign $span($key) a b
+    if {$b - $a < 0.45} {set span($key) [list $a [expr {$a + 0.45}]]}
+}
+
+# Pack each channel's tracks
+# Nets are taken from the left and each goes on the first row where it fits. Two fast nets never
+# run side by side on neighbouring rows, because their coupling slows the decision.
+proc comp_pack {chan} {
+    global span comp_local comp_fast
+    set nets {}
+    foreach net $comp_local {
+        if {[info exists span($net,$chan)]} {lappend nets [list [lindex $span($net,$chan) 0] $net]}
+    }
+    set rows {}
+    set result [dict create]
+    foreach item [lsort -real -index 0 $nets] {
+        set net [lindex $item 1]
+        lassign $span($net,$chan) a b
+        for {set r 0} {1} {incr r} {
+            if {$r >= [llength $rows]} {lappend rows {}}
+            set fits 1
+            foreach other [lindex $rows $r] {
+                lassign $span($other,$chan) a2 b2
+                if {$a < $b2 + 0.6 && $b > $a2 - 0.6} {set fits 0}
+            }
+            foreach near [list [expr {$r - 1}] [expr {$r + 1}]] {
+                if {$near < 0 || $near >= [llength $rows] || $net ni $comp_fast} continue
+                foreach other [lindex $rows $near] {
+                    lassign $span($other,$chan) a2 b2
+                    if {$other in $comp_fast && $a < $b2 + 0.3 && $b > $a2 - 0.3} {set fits 0}
+                }
+            }
+            if {$fits} break
+        }
+        lset rows $r [concat [lindex $rows $r] [list $net]]
+        dict set result $net $r
+    }
+    return [list [llength $rows] $result]
+}
+lassign [comp_pack B] comp_nb comp_rows(B)
+lassign [comp_pack M] comp_nm comp_rows(M)
+lassign [comp_pack T] comp_nt comp_rows(T)
+
+# Shared rows above the gate nets
+# A free row sets them off from the local tracks. RSTB and VSS stay quiet, so they keep the clock
+# off the inputs.
+set comp_shared {RSTB in0 VSS CLKD in1}
+group comp 0.0 $comp_nb [expr {$comp_nm + 6}] $comp_nt 3.0 3.0
+set comp_y [expr {-26.07 - $grp(comp,top)}]
+group comp $comp_y $comp_nb [expr {$comp_nm + 6}] $comp_nt 3.0 3.0
+set i [expr {$comp_nm + 1}]
+foreach net $comp_shared {
+    set comp_row($net) M$i
+    incr i
+}
+track comp $comp_row(CLKD) CLKD
+track comp $comp_row(RSTB) RSTB
+track comp $comp_row(VSS) VSS
+
+foreach {name c clk rstb d db q rd rdb} $comparators {
     set map [dict create CLK $clk RSTB $rstb D $d DB $db Q $q VSS VSS VDD VDD]
     foreach net {clkb g1 clki tail xp xn outp outn s1 qb r1 r2} {dict set map $net ${net}_$name}
-    foreach chan {b m t} {
-        set i 0
-        foreach net [set local_$chan] {
+
+    # tracks
+    foreach chan {B M T} {
+        dict for {net r} $comp_rows($chan) {
+            set index [expr {$chan eq "B" ? $comp_nb - 1 - $r : $r}]
             set mapped [dict get $map $net]
-            if {$mapped ni {VSS CLKD RSTB}} {track comp [string toupper $chan]$i $mapped}
-            incr i
+            track comp $chan$index $mapped
+            foreach x $span($net,$chan) {reach comp $mapped [string index $chan 0] [expr {$c + $x}]}
         }
     }
-    if {$d ne "VSS"} {track comp M$input $d}
-    track comp M[expr {$input + 1}] $db
+    if {$d ne "VSS"} {track comp $comp_row(in$rd) $d}
+    track comp $comp_row(in$rdb) $db
+
+    # devices
     set i 0
-    foreach device [split [string map {| ;} $nmos] ";"] {
+    foreach device [comp_devices $comp_nmos] {
         lassign $device dn gn sn w
-        nfet comp [expr {$c + 1.6 * $i}] $w 0.13 [dict get $map $dn] [dict get $map $gn] [dict get $map $sn]
+        nfet comp [expr {$c + $comp_pitch * $i}] $w 0.13 [dict get $map $dn] [dict get $map $gn] [dict get $map $sn]
         incr i
     }
     set i 0
-    foreach device [split [string map {| ;} $pmos] ";"] {
+    foreach device [comp_devices $comp_pmos] {
         lassign $device dn gn sn w
-        pfet comp [expr {$c + 0.8 + 1.6 * $i}] $w 0.13 [dict get $map $dn] [dict get $map $gn] [dict get $map $sn]
+        pfet comp [expr {$c + 0.6 + $comp_pitch * $i}] $w 0.13 [dict get $map $dn] [dict get $map $gn] [dict get $map $sn]
         incr i
     }
-    set i 0
-    foreach net {clkb clki xp xn outp outn Q qb} {
+
+    # links
+    foreach net [array names comp_link] {
         set points {}
         foreach chan {B M T} {
-            if {$net in [set local_[string tolower $chan]]} {lappend points [list comp $chan]}
+            if {[info exists span($net,$chan)]} {lappend points [list comp $chan]}
         }
-        set x [expr {$c + 23.6 + 0.6 * $i}]
+        set x [expr {$c + $comp_link($net)}]
         link [dict get $map $net] $x {*}$points
         set link_x([dict get $map $net]) $x
-        incr i
     }
 }
-ntap comp 20.0 172.0 19.4 173.0 19.4 173.0
+set comp_left [expr {[lindex $comparators 1] - 1.0}]
+set comp_right [expr {[lindex $comparators end-7] + 18.0}]
+ntap comp [expr {$comp_left + 0.6}] [expr {$comp_right - 0.6}] $comp_left $comp_right $comp_left $comp_right
 ptap comp [expr {$x0 - 4.3}] $ring_right
 foreach out {out_s outb_s outq_s outqb_s outb_r outq_r outqb_r} {
     link $out $output_x($out) {ring B} {comp M}
@@ -523,7 +681,7 @@ foreach net {PC_I PC_Q} {
     set y $trk(comp,$net,B)
     pin $net m4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
-pin VDD m1 [expr {20.0 - 0.6}] [expr {$grp(comp,railp) - 0.15}] [expr {20.0 - 0.3}] [expr {$grp(comp,railp) + 0.15}]
+pin VDD m1 $comp_left [expr {$grp(comp,railp) - 0.15}] [expr {$comp_left + 0.3}] [expr {$grp(comp,railp) + 0.15}]
 foreach net {T4 T3 T2 T1 T0 HOLD_S} {
     set y $trk(switch,$net,M)
     pin $net m3 [expr {$left - 0.145}] [expr {$y - 0.1}] $left [expr {$y + 0.1}]

@@ -2,19 +2,22 @@
 .subckt berga_pcomp VDD VSS CLK RSTB D DB Q
 
 * clock gate
-* RSTB forces precharge whatever CLK does, so a held reset leaves every gate input at a rail
-xg_na clkb CLK g1 VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.057p pd=1.88u ps=0.19u
-xg_nb g1 RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.057p as=0.204p pd=0.19u ps=1.88u
+* RSTB forces precharge whatever CLK does, so a held reset leaves every gate input at a rail.
+* The pull-down starts each decision, so it is sized for speed and the pull-ups only for precharge.
+xg_na clkb CLK g1 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p as=0.19p pd=4.68u ps=0.19u
+xg_nb g1 RSTB VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.19p as=0.68p pd=0.19u ps=4.68u
 xg_pa clkb CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xg_pb clkb RSTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * clock driver
-* drives the tail and four precharge gates, about 9 fF
-xg_in clki clkb VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xg_ip clki clkb VDD VDD sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* drives the tail, the bleeds and four precharge gates, about 14 fF with their wiring
+* The falling edge only starts the precharge, so the pull-down is small to keep clkb light.
+xg_in clki clkb VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xg_ip clki clkb VDD VDD sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * tail
-xtail tail clki VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* three times the input pair's width keeps the tail node low, so the pair decides early in each cycle
+xtail tail clki VSS VSS sg13_lv_nmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * input pair
 * 1 um keeps the ring driver's load near 2 fF
