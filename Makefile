@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic
 
-.PHONY: all logic trim test pytest signoff signoff-core signoff-macro pending clean
+.PHONY: all logic trim trim-schematic test pytest signoff signoff-core signoff-macro pending clean
 
 all: logic build/trim/trim_code.sp
 	$(SIGNOFF) sim signoff/berga.toml beat --corner tt | tee build/beat_tt.log
@@ -39,12 +39,19 @@ trim: logic $(EXTRACTED_CORE)
 build/trim/trim_code.sp: $(LOGIC)/berga_logic.vvp $(EXTRACTED_CORE) $(wildcard spice/*.sp) bench/beat_stimulus.sp berga/trim.py
 	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --core $(EXTRACTED_CORE) --folder build/trim/check --write $@
 
+# Typical trim code of the schematic core, for the schematic's own corner rows
+trim-schematic: logic
+	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/run_schematic --write bench/trim_code_schematic.sp
+
+build/trim/trim_code_schematic.sp: $(LOGIC)/berga_logic.vvp $(wildcard spice/*.sp) bench/beat_stimulus.sp berga/trim.py
+	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/check_schematic --write $@
+
 # Tests and sign-off
-# pytest, the rebuilt trim code and the core's sign-off run side by side, then the macro's sign-off
+# pytest, the rebuilt trim codes and the core's sign-off run side by side, then the macro's sign-off
 # run takes every core. Every step runs even when an earlier one fails.
 test: logic
 	@status=0; \
-	$(MAKE) -k -j3 pytest build/trim/trim_code.sp signoff-core || status=1; \
+	$(MAKE) -k -j4 pytest build/trim/trim_code.sp build/trim/trim_code_schematic.sp signoff-core || status=1; \
 	$(MAKE) signoff-macro || status=1; \
 	$(MAKE) pending; \
 	exit $$status
@@ -58,7 +65,7 @@ signoff-core: $(LAYOUT_GDS)
 	@echo "== signoff run signoff/core.toml"
 	$(SIGNOFF) run signoff/core.toml
 
-signoff-macro: logic build/trim/trim_code.sp
+signoff-macro: logic build/trim/trim_code.sp build/trim/trim_code_schematic.sp
 	@status=0; for config in $(filter-out signoff/core.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -1,0 +1,3 @@
+BERGA core ring pair on the schematic
+.include trim_code_schematic.sp
+.include core_rings.sp
