@@ -49,6 +49,26 @@ def search(inverse_at, target=TARGET, bits=BITS):
     return best, sorted(tried.items())
 
 
+def refine(code, inverse_confirmed, target=TARGET, bits=BITS, steps=2):
+    """Step the code one at a time while a whole-beat reading of 1/N lies nearer the goal.
+
+    The search counts a few reference cycles a code, and two rings that pull each other change speed
+    within a beat, so its code can be a step or two off. inverse_confirmed(code) gives 1/N of one
+    whole beat at a code. Returns the code and every (code, 1/N) read.
+    """
+    goal = 1 / target
+    read = {code: inverse_confirmed(code)}
+    for _ in range(steps):
+        following = code + 1 if read[code] < goal else code - 1
+        if not 0 <= following < 1 << bits or following in read:
+            break
+        read[following] = inverse_confirmed(following)
+        if abs(read[following] - goal) >= abs(read[code] - goal):
+            break
+        code = following
+    return code, sorted(read.items())
+
+
 class Search:
     """One transient of the whole macro in measure mode, with the code stepped at each stop.
 
@@ -116,9 +136,17 @@ def trim(folder, header=None, netlist=None, vdd=1.2, core=None):
             return value
 
         code, tried = search(inverse_at)
-        print(f"confirming code {code} with one beat reading", flush=True)
-        figures = run.confirm(code)
-    return code, tried, figures
+        confirmed = {}
+
+        def inverse_confirmed(trial):
+            print(f"confirming code {trial} with one beat reading", flush=True)
+            confirmed[trial] = run.confirm(trial)
+            n_ideal = confirmed[trial]["n_ideal"]
+            print(f"code {trial:2d}: N {confirmed[trial]['n'][0]}, N_ideal {n_ideal:.2f} over a whole beat", flush=True)
+            return 1 / n_ideal
+
+        code, _ = refine(code, inverse_confirmed)
+    return code, tried, confirmed[code]
 
 
 def write_code(path, code, extracted=True):

@@ -289,3 +289,41 @@ Ring pair mismatch
      - 33.01
 
 The pair's sigma of 0.43 % is within the 0.7 % budget, and the typical code (15) lies within 9 to 16. The trim range covers about 5 sigma below the typical code and 7 above it. The nominal step of 0.2004 % per LSB meets the 0.20 % floor by a hair, and the drawn core's step of about 0.13 % does not (listed as open). Stepping the code inside one transient left the codes read after code 31 0.4 to 0.6 LSB off the line, because bits switched off leave their bottom plates floating at the last level. The record restarts each code from the same state.
+
+Third round: the macro on its extracted core
+============================================
+
+The macro's sign-off configuration takes berga_core from its layout. The ring, comparator, delay-chain and header benches run inside the extracted core, and the schematic keeps its own configuration (``signoff/schematic.toml``) for N at the corners.
+
+Core sizing
+-----------
+
+Trim step of the drawn core
+   A 5.1 um node MIM, 1.0/2.0 um stages and about 10 fF of extracted wiring per node gave 0.147 % of 1/N per LSB, and N = 32 needed code 25 (ring pair bench on the extracted core, tt). Stages of 0.5/1.0 um with a 3.4 um MIM reached the step but dropped the ring to 100 MHz. The stages are now 0.65/1.3 um with a 3.1 um MIM, which gives 0.249 % at 134 MHz, with N = 32 at code 13. The MIM is now under a third of a node's load, so the step moves from 0.224 % at fast_hot to 0.284 % at slow_cold.
+
+Bottom plates of the bank
+   Each column of four units now has its own bottom plate and switch, which removed the joining tracks. The gain was small (about 2.3 fF to VSS a column, against 2.6 fF), because the rest is the Metal4 drop to the switch row and the switch's drain junction. An off bit still keeps about a quarter of its capacitance.
+
+Schematic step
+   Without the drawn wiring the schematic's step is 0.409 % per LSB and its ring runs at 190 MHz, so the extracted core's code 12 gives N = 15.5 on the schematic. The schematic configuration holds the schematic to its own typical code, 7, made by ``make trim-schematic``. N on the schematic then reads 29.4 to 35.7 over the three corners (core bench, schematic configuration, by hand).
+
+Drift capacitor
+   The 1.92 um aging capacitor was sized for 75 fF nodes. On the drawn ring a 1.42 um capacitor gave a shift of 0.371 % (drift, tt, by hand), so it is now 1.66 um, about 4.3 fF.
+
+Layout
+------
+
+TopMetal1 drop on the smaller MIM
+   With the 3.1 um MIM, the TopMetal1 drop overhung the plate and left stubs narrower than 1.64 um (TM1.a). The drop now lies within the plate, and a Metal5 bar carries it to the node's link.
+
+Link moved onto a tap track
+   Moving a node's link to 0.5 um left of its column shorted the tap node's track to the tap's inner node on the same track (LVS). The link stays at 1.5 um left, and only the TopMetal1 drop moved.
+
+Benches
+-------
+
+Ring S by its nets
+   The extracted core is flat, so the oxide bench can no longer leave ring S out by its instance path. A device of the core belongs to ring S when its drain or source is on one of ring S's nets, and unnamed nets of a core that fails LVS are not recognised, so an oxide figure is only read on a core that matches.
+
+Comparators in the core
+   The comparator bench first drove two stand-alone comparators from ideal sources. Inside the extracted core, with ring S's outputs on D and DB and ring R as CLK, the first drawn comparators decided in 0.159 T_ref and gave four wrong-polarity cycles at tt. The comparator notes above give the fix.

@@ -245,3 +245,23 @@ The changes above were given, with the specification, to a reviewer who had no p
      - minor
      - Every instance was rewritten; the shifter's port count changed, so a stale instance fails to parse.
      - Header, shifter and drift benches.
+
+Changes on the extracted core
+-----------------------------
+
+With the core drawn and extracted, the macro's sign-off configuration takes berga_core from its layout, and the following changes were made to meet the specification on it. This section was given with the specification to a reviewer who had no part in the changes.
+
+Ring and bank sizing
+   Extraction added about 10 fF to every ring node and about 45 fF to each tap, and an off bit keeps about a quarter of its units' capacitance through its bottom-plate wiring, so one minimum unit moved 1/N by only 0.147 % and N = 32 needed code 25. The ring stages are now 0.65/1.3 um at L = 0.26 um and the node MIM 3.1 um square, so the extracted step is 0.249 % per LSB and N = 32 needs code 13 at tt. The MIM is now under a third of a node's load, where it was about half, so the step moves from 0.224 % at fast_hot to 0.284 % at slow_cold. Each column of four bank units has its own bottom plate and switch.
+
+Two typical codes
+   The schematic has none of the drawn wiring, so its step is 0.409 % per LSB and its ring runs at 190 MHz. The production trim code is searched on the extracted core (code 12, ``make trim``), and the schematic's own rows hold the schematic's own typical code (code 7, ``make trim-schematic``), each rebuilt in CI. The specification's n_corners row on the schematic is a row of the project's own schematic configuration.
+
+Block benches inside the core
+   The ring, comparator, delay-chain and header benches instantiate the extracted berga_core. The comparator bench clocks both comparators from ring R through a kit buffer with both rings at the typical code, so ring S's edges pass through every phase of CLK once a beat. The comparators were redrawn with local tracks and a stronger clock path.
+
+Bank S hold level
+   HOLD_S comes from a source follower, a threshold below VDD, in place of a kit inverter. Bank S's plates dip about 12 mV below ground on each ring S edge in AC stress, so a gate at VDD saw more than 1.32 V.
+
+Rings pulling
+   The interleaved rings coupled by 24 fF, about 1 % of a node for each pair of same-stage nodes. With both rings running, ring S's frequency moved by 0.35 % within a beat, and N read 4 % above N from each ring alone. Grounded shields between the rings' columns cut the coupling.

@@ -88,3 +88,22 @@ def test_trim_without_vdd_fails(tmp_path, monkeypatch):
 def test_drift_without_vdd_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert drift.main(["--folder", str(tmp_path)]) == 1
+
+
+def test_refine_steps_toward_the_goal_in_both_directions():
+    print("whole-beat readings of a bank with 0.25 % a code, the search two codes off")
+    inverse = lambda code: 1 / 32 + 0.0025 * (code - 12)
+    assert trim.refine(10, inverse)[0] == 12
+    assert trim.refine(14, inverse)[0] == 12
+
+
+def test_refine_stops_where_the_next_code_is_farther():
+    inverse = lambda code: 1 / 32 + 0.0025 * (code - 12) + 0.0004
+    code, read = trim.refine(12, inverse)
+    assert code == 12
+    assert [one for one, _ in read] == [11, 12]
+
+
+def test_refine_stays_in_range():
+    assert trim.refine(31, lambda code: 0.001)[0] == 31
+    assert trim.refine(0, lambda code: 0.2)[0] == 0
