@@ -158,6 +158,12 @@ Bottom-plate wiring
 Uneven shield
    The MIMs' VSS sheet covered ring S's gate tracks but not ring R's (11.9 against 6.3 fF on n14), giving N = 66. The sheet now covers every gate track.
 
+Rings coupled across columns
+   The extracted rings coupled by 24.3 fF, about 0.46 fF from each ring node to the other ring's nodes in the columns on either side. Each node link and MIM plate faced the neighbouring columns' across bare Metal4 and TopMetal1, and each feedback track crossed every node link of the other ring. A VSS Metal4 strip now stands between every two columns with a TopMetal1 strip above the plates, the MIMs' Metal5 sheet goes on over the PMOS rows, and the feedback nets return on rows of their own above the supplies. The coupling is 13.4 fF, with 0.33 fF for the worst pair of nodes and 1.7 fF between the taps. At code 15, N with both rings running reads 0.5 % above N from each ring alone (core and pair, tt, by hand), against 1.3 % before.
+
+Feedback rows
+   The two feedback nets first ran on neighbouring rows at the 0.5 um pitch of the supply channel, which coupled them by 27 fF, and with VVDD_R between them n14_R carried 67 fF of wiring against 46 fF on n14_S. Each feedback row now has a static row 1.5 um away on either side, and ring R's risers run on to ring S's row, so the two nets carry 27.9 and 29.2 fF.
+
 Comparator wiring
    The first drawn comparators put every net on a Metal3 track the whole length of the row, with the links at its end. outp and outn carried about 25 fF, clki 26 fF and clkb 19 fF, with 9.6 fF between the two clock nets. Inside the extracted core the comparators sampled about 0.5 ns after CLK and gave 0.159 T_ref and 4 wrong-polarity cycles at tt. The devices are now ordered so that each net's terminals sit together, the core is mirrored about its tail, the tracks share rows where they do not overlap with no two fast nets on neighbouring rows, and each link goes where it adds the least track. outp and outn now carry 8.8 and 8.9 fF, clki 8.8 fF and clkb 5.3 fF.
 

@@ -246,6 +246,14 @@ track ring T2 VVDD_S
 track ring T3 VVDD_R
 track ring M0 n14_S
 track ring M8 n14_R
+# Each feedback net goes back to stage 0 on a row above the supplies, where no link of the other ring
+# reaches. Along the gate channel it crossed every node link of the other ring. Both rows have a
+# static neighbour 1.5 um away on each side, and ring R's risers run on to ring S's row, so the two
+# feedback nets carry the same wiring.
+set feedback_pitch 1.5
+set trk(ring,n14_R,U) [expr {$grp(ring,T3) + $feedback_pitch}]
+set guard_y [list [expr {$grp(ring,T3) + 2 * $feedback_pitch}] [expr {$grp(ring,T3) + 4 * $feedback_pitch}]]
+set trk(ring,n14_S,U) [expr {$grp(ring,T3) + 3 * $feedback_pitch}]
 set outputs {2 {out_s OUT_R} 3 {outb_s outb_r} 10 {outq_s outq_r} 11 {outqb_s outqb_r}}
 # The MIMs' VSS sheet covers every gate track, so that both rings' tracks see the same shield.
 set mim_size 3.1
@@ -272,12 +280,13 @@ foreach ring {S R} side {0 1} {
             nfet ring [expr {$xc - 0.75}] $stage_wn 0.26 nx_$ring n14_$ring VSS
             pfet ring [expr {$xc - 2.25}] $stage_wp 0.26 $node EN_$ring $vdd
             pfet ring [expr {$xc - 0.75}] $stage_wp 0.26 $node n14_$ring $vdd
+            link n14_$ring [expr {$xc + 0.75}] {ring M} {ring U} $trk(ring,n14_S,U)
         } else {
             nfet ring [expr {$xc - 2.25}] $stage_wn 0.26 $node $prev VSS
             pfet ring [expr {$xc - 2.25}] $stage_wp 0.26 $node $prev $vdd
         }
         if {$k < 14} {lappend links {ring M}}
-        if {$k == 14} {lappend links {ring M}}
+        if {$k == 14} {lappend links {ring U} $trk(ring,n14_S,U)}
 
         # output tap and driver
         if {[dict exists $outputs $k]} {
@@ -319,6 +328,55 @@ foreach ring {S R} side {0 1} {
     }
 }
 set ring_right [expr {$x0 + 30 * $pitch - 3.5}]
+
+# Shields between columns
+# Every two columns have a VSS Metal4 strip between their node links and a TopMetal1 strip between
+# their plate drops, both tied down to the MIMs' Metal5 sheet or its cover. Without them each node
+# faced the other ring's links and plates 7 um away on either side, about 0.46 fF to each.
+set shield_bottom [expr {$grp(ring,B0) - 0.3}]
+set shield_top [expr {$grp(ring,T0) + 0.3}]
+# The TopMetal1 strip starts 1.43 um above the plates, where it keeps 1.64 um from their corners (TM1.b).
+set strip_bottom [expr {$cap_y + $mim_half + 1.43}]
+set strip_top [expr {$strip_bottom + 2.3}]
+for {set column 0} {$column < 29} {incr column} {
+    set xc [expr {$x0 + $pitch * $column}]
+    set xm [expr {$xc + 4.1}]
+    set xt [expr {$xc + $pitch / 2.0 - 0.53}]
+    rect m4 [expr {$xm - 0.1}] $shield_bottom [expr {$xm + 0.1}] $shield_top
+    via 4 $xm [expr {$grp(ring,M0) + 0.5}]
+    via 4 $xm [expr {$cap_y + $mim_half}]
+    rect m6 [expr {$xt - 0.82}] $strip_bottom [expr {$xt + 0.82}] $strip_top
+    via 5 $xt [expr {$strip_bottom + 1.15}]
+    foreach y $guard_y {
+        via 3 $xm $y
+        rect m4 [expr {$xm - 0.2}] [expr {$y - 0.2}] [expr {$xm + 0.2}] [expr {$y + 0.2}]
+        via 4 $xm $y
+    }
+    via 3 $xm $grp(ring,M0)
+    if {$column > 0} {via 3 $xm $grp(ring,M8)}
+}
+
+# VSS guard rows beside the feedback rows, and on the gate rows beyond each ring's stage 0
+foreach y $guard_y {
+    rect m3 [expr {$x0 - 4.3}] [expr {$y - 0.1}] $ring_right [expr {$y + 0.1}]
+}
+set guard_right [expr {$x0 + 28 * $pitch + 4.245}]
+rect m3 [expr {$x0 + 3.955}] [expr {$grp(ring,M0) - 0.1}] $guard_right [expr {$grp(ring,M0) + 0.1}]
+rect m3 [expr {$x0 + $pitch + 3.955}] [expr {$grp(ring,M8) - 0.1}] $guard_right [expr {$grp(ring,M8) + 0.1}]
+
+# VSS cover over the PMOS rows, the supply channel and the feedback rows
+# The MIMs' sheet is carried on above the gate channel, with a 0.6 um clearance around each plate's
+# Metal5 bar, because node links left bare there still saw the neighbouring columns' MIMs.
+set sheet_top [expr {$cap_y + $mim_half + 0.6}]
+set bar_clear [expr {$cap_y + $mim_half + 3.15}]
+set left [expr {$x0 - 4.3}]
+for {set column 0} {$column < 30} {incr column} {
+    set xc [expr {$x0 + $pitch * $column}]
+    rect m5 $left $sheet_top [expr {$xc - 2.8}] $bar_clear
+    set left [expr {$xc + 1.59}]
+}
+rect m5 $left $sheet_top $ring_right $bar_clear
+rect m5 [expr {$x0 - 4.3}] $bar_clear $ring_right [expr {[lindex $guard_y end] + 0.5}]
 ptap ring [expr {$x0 - 4.3}] $ring_right
 
 # Trim banks
