@@ -311,7 +311,7 @@ Bottom plates of the bank
    Each column of four units now has its own bottom plate and switch, which removed the joining tracks. The gain was small (about 2.3 fF to VSS a column, against 2.6 fF), because the rest is the Metal4 drop to the switch row and the switch's drain junction. An off bit still keeps about a quarter of its capacitance.
 
 Schematic step
-   Without the drawn wiring the schematic's step is 0.409 % per LSB and its ring runs at 190 MHz, so the extracted core's code 12 gives N = 15.5 on the schematic. The schematic configuration holds the schematic to its own typical code, 7, made by ``make trim-schematic``. N on the schematic then reads 29.4 to 35.7 over the three corners (core bench, schematic configuration, by hand).
+   Without the drawn wiring the schematic's step is 0.409 % per LSB and its ring runs at 190 MHz, so code 15, the production code before the rings were resized, gives N = 15.5 on the schematic. The schematic configuration holds the schematic to its own typical code, 7, made by ``make trim-schematic``. N on the schematic then reads 29.4 to 35.7 over the three corners (core bench, schematic configuration, by hand).
 
 Drift capacitor
    The 1.92 um aging capacitor was sized for 75 fF nodes. On the drawn ring a 1.42 um capacitor gave a shift of 0.371 % (drift, tt, by hand), so it is now 1.66 um, about 4.3 fF.
@@ -333,3 +333,30 @@ Ring S by its nets
 
 Comparators in the core
    The comparator bench first drove two stand-alone comparators from ideal sources. Inside the extracted core, with ring S's outputs on D and DB and ring R as CLK, the first drawn comparators decided in 0.159 T_ref and gave four wrong-polarity cycles at tt. The comparator notes above give the fix.
+
+Trim search while the rings pull
+   With the rings coupled, ring S's frequency moved by 0.35 % within a beat although nothing in ring S changed, and the search's 65 ns windows read 1/N up to 2.9 LSB off the ring pair's line. The search chose code 12 at N = 31.6 where the confirming whole-beat reading gave 35.5 (trim, extracted core, tt, by hand). After the search the trim now steps the code by one while a whole-beat reading lies nearer N = 32, and the shields cut the coupling to 13.4 fF.
+
+Stress and oxide
+----------------
+
+Bank S hold level, third attempt
+   On the extracted core the oxide figure read 1.3317 V at tt, from bank S's plates dipping about 12 mV below ground against switch gates at VDD. HOLD_S now comes from a source follower a threshold below VDD, and bank S's switches see at most 1.017 V. The figure is then 1.3207 V (oxide, tt, by hand). A probe of that run shows VDD itself within 1.32004 V, while the inner node of the CLK_REF kit buffer and the comparators' precharged nodes overshoot it by about 0.7 mV through coupling. A 2 pF VDD decoupling MIM, tried in the same run, changed nothing and was removed. The row stays open with 1.3207 V as its best figure.
+
+Standby at 125 C
+----------------
+
+Where the current goes
+   Zero-volt sources in a copy of the standby deck split the 125 C figure by block. The synthesised logic draws 1207 of 1485 nA at tt and 6527 of 7835 nA at fast_hot, 63 % of it in the flip-flops. The kit buffers of the macro draw 73 and 400 nA, the comparators 39 and 216 nA, the delay chain 21 and 96 nA, and header S with the stopped ring S under stress 125 and 471 nA. Choosing other kit cells in synthesis does not help, because the mapper only takes cells of the same leakage.
+
+First attempt
+   The delay chain's stage clamps were reversed to the state that a low IN leaves, and its reference switch split in two. The chain's stress current fell from 96 to 79 nA at fast_hot, 0.3 % of the figure, and the delay bench's own off current rose from 1.9 to 6.7 nA. Not kept.
+
+Second attempt
+   The beat counter (window, vote, blanking, count and compare, 23 flip-flops and 78 gates) was moved onto a supply switched by a 100 um hv PMOS, with 17 kit AND2 cells holding its outputs at their cleared values. Standby read 1060 nA at tt and 5557 nA at fast_hot at 125 C, and 37.5 nA at tt and 27 C. The clamps alone cost 307 nA at fast_hot. Built on a branch and not kept.
+
+Third attempt
+   On top of the second, the comparators, the delay chain and the measure-mode buffers were put on a second switched supply. Standby read 998 nA at tt, 5208 nA at fast_hot and 164.5 nA at slow_cold at 125 C, and 35.6 nA at tt and 27 C. With every switchable block off, the 34 flip-flops that hold the readings through stress still leak about 2.5 uA at fast_hot, so 1 uA is out of reach there unless the held readings move to low-leakage storage. Not kept, because it meets the row at one corner only, with 2 nA of margin, and adds two switched domains.
+
+slow_cold run at 125 C
+   The slow_cold run that stopped inside the supplies' ramp in the CI rehearsal of the second round ran to its end by hand (236 nA) with the same deck and logic. The cause was not found.

@@ -255,7 +255,7 @@ Ring and bank sizing
    Extraction added about 10 fF to every ring node and about 45 fF to each tap, and an off bit keeps about a quarter of its units' capacitance through its bottom-plate wiring, so one minimum unit moved 1/N by only 0.147 % and N = 32 needed code 25. The ring stages are now 0.65/1.3 um at L = 0.26 um and the node MIM 3.1 um square, so the extracted step is 0.249 % per LSB and N = 32 needs code 13 at tt. The MIM is now under a third of a node's load, where it was about half, so the step moves from 0.224 % at fast_hot to 0.284 % at slow_cold. Each column of four bank units has its own bottom plate and switch.
 
 Two typical codes
-   The schematic has none of the drawn wiring, so its step is 0.409 % per LSB and its ring runs at 190 MHz. The production trim code is searched on the extracted core (code 12, ``make trim``), and the schematic's own rows hold the schematic's own typical code (code 7, ``make trim-schematic``), each rebuilt in CI. The specification's n_corners row on the schematic is a row of the project's own schematic configuration.
+   The schematic has none of the drawn wiring, so its step is 0.409 % per LSB and its ring runs at 190 MHz. The production trim code is searched on the extracted core (code 14, ``make trim``), and the schematic's own rows hold the schematic's own typical code (code 7, ``make trim-schematic``), each rebuilt in CI. The specification's n_corners row on the schematic is a row of the project's own schematic configuration.
 
 Block benches inside the core
    The ring, comparator, delay-chain and header benches instantiate the extracted berga_core. The comparator bench clocks both comparators from ring R through a kit buffer with both rings at the typical code, so ring S's edges pass through every phase of CLK once a beat. The comparators were redrawn with local tracks and a stronger clock path.
@@ -264,4 +264,59 @@ Bank S hold level
    HOLD_S comes from a source follower, a threshold below VDD, in place of a kit inverter. Bank S's plates dip about 12 mV below ground on each ring S edge in AC stress, so a gate at VDD saw more than 1.32 V.
 
 Rings pulling
-   The interleaved rings coupled by 24 fF, about 1 % of a node for each pair of same-stage nodes. With both rings running, ring S's frequency moved by 0.35 % within a beat, and N read 4 % above N from each ring alone. Grounded shields between the rings' columns cut the coupling.
+   The interleaved rings coupled by 24 fF, about 1 % of a node for each pair of same-stage nodes. With both rings running, ring S's frequency moved by 0.35 % within a beat, and the trim search's short windows read 1/N off by up to 2.9 LSB. Grounded shields between the rings' columns cut the coupling, and the trim steps its searched code on whole-beat readings.
+
+Findings of the review of the changes on the extracted core
+-----------------------------------------------------------
+
+The changes above were given, with the specification, to a reviewer who had no part in them, after the ring sizing, the two typical codes, the in-core benches and the HOLD_S follower were built and before the shields were drawn. The reviewer read the netlists, benches and run logs and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - XR1
+     - The extracted netlist still held 24.3 fF between ring S and ring R nets, and f_stress moved by 0.35 % over the trim search with ring S unchanged.
+     - major
+     - VSS Metal4 and TopMetal1 strips between the columns and separate feedback rows bring the coupling to 13.4 fF. The lock range near the top of the N range is not measured (``core_ring_pulling`` in the pending list).
+     - Extracted netlist; core against pair bench at tt (N within 0.5 %).
+   * - XR2
+     - The production trim chose code 12 at a read N of 31.6 where a whole beat gives 35.5, so n_trimmed passed by chance.
+     - major
+     - After the search the trim steps the code by one while a whole-beat reading lies nearer N = 32.
+     - Rows ``n_trimmed`` and ``trim_mismatch``; tests of ``berga.trim.refine``.
+   * - XR3
+     - The trim_mismatch window of 28 to 36 passes most searches that land one code off.
+     - major
+     - Not closed. Listed as ``trim_search_window``.
+     - None yet.
+   * - XR4
+     - The core's schematic carries no estimated wire loads, which the specification asks for, and reads N = 15.5 at code 15.
+     - major
+     - Not closed. The schematic configuration holds the schematic's own typical code, and the missing loads are listed as ``schematic_wire_loads``.
+     - Row ``n_corners_schematic`` (29.4 to 35.7, by hand).
+   * - XR5
+     - The specification fixes about 40 fF of cap_cmim on every node, and the drawn ring has 14.9 fF.
+     - major
+     - Not closed. With 40 fF the drawn step was 0.147 % per LSB and the trim range covered about 2 sigma above the typical code. Listed as ``ring_node_mim``.
+     - Ring pair record on the extracted core.
+   * - XR6
+     - Entering measure mode from AC stress opens bank S's switches while ring S still swings at VSTR, and the plates' charge history can move 1/N.
+     - major
+     - Not closed. Listed as ``entry_from_ac_stress``.
+     - None yet.
+   * - XR7
+     - The HOLD_S follower does not meet lv_gate_stress (1.3207 V).
+     - minor
+     - The follower takes bank S's switches to 1.017 V. The rest is kit-cell inner nodes overshooting VDD by about 0.7 mV, so the row stays open with its best figure.
+     - Oxide bench; design notes, Bank S hold level, third attempt.
+   * - XR8
+     - The pending list still described the schematic core, the old trim step and 36 fF of coupling.
+     - minor
+     - Rewritten from the present runs.
+     - The pending list.
