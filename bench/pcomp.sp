@@ -3,13 +3,15 @@ BERGA phase comparators in the drawn core
 .include ../spice/berga_trim.sp
 .include ../spice/berga_pcomp.sp
 .include ../spice/berga_core.sp
-.include trim_code.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2
 
-* trim bits from the typical code
+* trim bits at the largest code
+* The largest code gives the smallest N, so ring S's edges slip fastest through CLK and most state
+* changes of Q fall on a clear edge, with D and DB settled and apart.
+.param trim_code=31
 .param b4={floor(trim_code/16)}
 .param b3={floor(trim_code/8) - 2*floor(trim_code/16)}
 .param b2={floor(trim_code/4) - 2*floor(trim_code/8)}
@@ -17,8 +19,8 @@ BERGA phase comparators in the drawn core
 .param b0={trim_code - 2*floor(trim_code/2)}
 
 * sweep timing
-* Both rings run at the typical code and CLK is ring R itself, so ring S's edges slip through
-* every phase of CLK once a beat. The sweep holds at least one beat at every corner.
+* Both rings run and CLK is ring R itself, so ring S's edges slip through every phase of CLK once
+* a beat. The sweep holds several beats at every corner.
 .param tend=760n
 
 * supplies

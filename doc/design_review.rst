@@ -258,7 +258,7 @@ Two typical codes
    The schematic has none of the drawn wiring, so its step is 0.409 % per LSB and its ring runs at 190 MHz. The production trim code is searched on the extracted core (code 14, ``make trim``), and the schematic's own rows hold the schematic's own typical code (code 7, ``make trim-schematic``), each rebuilt in CI. The specification's n_corners row on the schematic is a row of the project's own schematic configuration.
 
 Block benches inside the core
-   The ring, comparator, delay-chain and header benches instantiate the extracted berga_core. The comparator bench clocks both comparators from ring R through a kit buffer with both rings at the typical code, so ring S's edges pass through every phase of CLK once a beat. The comparators were redrawn with local tracks and a stronger clock path.
+   The ring, comparator, delay-chain and header benches instantiate the extracted berga_core. The comparator bench clocks both comparators from ring R through a kit buffer with bank R at its largest code, so ring S's edges slip fastest through every phase of CLK and most changes of Q fall on a clear edge. The comparators were redrawn with local tracks and a stronger clock path.
 
 Bank S hold level
    HOLD_S comes from a source follower, a threshold below VDD, in place of a kit inverter. Bank S's plates dip about 12 mV below ground on each ring S edge in AC stress, so a gate at VDD saw more than 1.32 V.
