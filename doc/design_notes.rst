@@ -360,3 +360,13 @@ Third attempt
 
 slow_cold run at 125 C
    The slow_cold run that stopped inside the supplies' ramp in the CI rehearsal of the second round ran to its end by hand (236 nA) with the same deck and logic. The cause was not found.
+
+Crossings on the extracted core
+-------------------------------
+
+``make crossings`` ran again on the extracted core, with the layout from before the rings' shields and the comparator bench still at the typical code (``build/records/crossings.txt``). Every header, level-shifter and delay-chain row was met at every crossing. The ring runs at 93.1 MHz at ss, 1.08 V, -40 C and at 170.8 MHz at tt, VDD 1.32 V, -40 C, outside the budget of the typical corner. The comparator bench gave no clear change of Q at ss, 1.08 V, -40 C, the case that the bench's largest code now answers. standby_hot (stretch) read 6581 nA at ff, 1.08 V and 10916 nA at ff with slow passives, both at 125 C, and the standby run at VDD = VSTR = 1.2 V, -40 C stopped in the supplies' ramp. The delay chain draws 78 and 90 nA with EN low at 125 C.
+
+Ring pair mismatch on the extracted core
+----------------------------------------
+
+``make mismatch`` ran 100 fixed-seed samples (seeds 2 to 101) of the extracted core at tt, on the layout from before the rings' shields. The pair's sigma is 0.487 % (mean -0.184 %), the step 0.249 % per LSB (0.242 to 0.256 %), the code nearest N = 32 lies between 9 and 19 (mean 12.9, sigma 2.1), and N at that code between 30.5 and 33.6. The largest departure of 1/N from its line is 0.32 LSB.
