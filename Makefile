@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC := build/logic
 
-.PHONY: all logic trim trim-schematic test pytest signoff signoff-core signoff-macro pending clean
+.PHONY: all logic trim trim-schematic test pytest signoff signoff-core signoff-schematic signoff-macro pending clean
 
 all: logic build/trim/trim_code.sp
 	$(SIGNOFF) sim signoff/berga.toml beat --corner tt | tee build/beat_tt.log
@@ -47,11 +47,11 @@ build/trim/trim_code_schematic.sp: $(LOGIC)/berga_logic.vvp $(wildcard spice/*.s
 	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/check_schematic --write $@
 
 # Tests and sign-off
-# pytest, the rebuilt trim codes and the core's sign-off run side by side, then the macro's sign-off
-# run takes every core. Every step runs even when an earlier one fails.
+# pytest, the rebuilt trim codes, the core's and the schematic's sign-off runs side by side, then the
+# macro's sign-off run takes every core. Every step runs even when an earlier one fails.
 test: logic
 	@status=0; \
-	$(MAKE) -k -j4 pytest build/trim/trim_code.sp build/trim/trim_code_schematic.sp signoff-core || status=1; \
+	$(MAKE) -k -j5 pytest build/trim/trim_code.sp signoff-schematic signoff-core || status=1; \
 	$(MAKE) signoff-macro || status=1; \
 	$(MAKE) pending; \
 	exit $$status
@@ -59,14 +59,18 @@ test: logic
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: signoff-core signoff-macro
+signoff: signoff-core signoff-schematic signoff-macro
 
 signoff-core: $(LAYOUT_GDS)
 	@echo "== signoff run signoff/core.toml"
 	$(SIGNOFF) run signoff/core.toml
 
-signoff-macro: logic build/trim/trim_code.sp build/trim/trim_code_schematic.sp
-	@status=0; for config in $(filter-out signoff/core.toml,$(CONFIGS)); do \
+signoff-schematic: logic build/trim/trim_code_schematic.sp
+	@echo "== signoff run signoff/schematic.toml"
+	$(SIGNOFF) run signoff/schematic.toml
+
+signoff-macro: logic build/trim/trim_code.sp
+	@status=0; for config in $(filter-out signoff/core.toml signoff/schematic.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

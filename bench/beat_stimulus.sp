@@ -27,9 +27,9 @@ vmode_meas meas_src 0 pwl(0 0 {t_meas} 0 {t_meas+100p} {vdd} {t_exit} {vdd} {t_e
 rrst rst_src rst_n 1k
 ren en_src en 1k
 rmeas meas_src meas 1k
-* AC rises at t_ac, for a deck that moves from DC to AC stress
-.param t_ac=1
-vmode_ac ac_src 0 pwl(0 0 {t_ac} 0 {t_ac+100p} {vdd})
+* AC rises at t_ac and falls at t_dc, for a deck that moves between DC and AC stress
+.param t_ac=1 t_dc=2
+vmode_ac ac_src 0 pwl(0 0 {t_ac} 0 {t_ac+100p} {vdd} {t_dc} {vdd} {t_dc+100p} 0)
 rac ac_src ac 1k
 vtrim4 trim4_src 0 {tb4*vdd}
 vtrim3 trim3_src 0 {tb3*vdd}

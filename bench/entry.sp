@@ -1,4 +1,4 @@
-BERGA entry: N_ideal entered from off, from DC stress, and at the other stress rail
+BERGA entry: N_ideal entered from off, from AC stress, and from DC stress at the other stress rail
 .include ../spice/berga_ring.sp
 .include ../spice/berga_trim.sp
 .include ../spice/berga_header.sp
@@ -23,17 +23,19 @@ BERGA entry: N_ideal entered from off, from DC stress, and at the other stress r
 .include beat_stimulus.sp
 
 * sequence the modes
-* Measure from off at 5 ns, DC stress at 340 ns, measure from DC stress at 440 ns, DC stress at 775 ns
-* with VSTR moved to the other end of its range, and measure again at 900 ns.
-.param t_en=5n t_meas=5n t_exit=340n t_meas2=440n t_exit2=775n t_meas3=900n
-.param t_vstr=800n vstress_next={2.7-vstress}
+* Measure from off at 5 ns, AC stress at 450 ns, measure from AC stress at 550 ns, DC stress at 995 ns
+* with VSTR moved to the other end of its range, and measure again at 1120 ns. AC moves only in
+* measure mode, where the logic ignores it. Each measurement holds 355 ns after its 80 ns of
+* settling, over one beat at every corner (about 306 ns at slow_cold).
+.param t_en=5n t_meas=5n t_exit=450n t_meas2=550n t_exit2=995n t_meas3=1120n
+.param t_ac=445n t_dc=800n t_vstr=1020n vstress_next={2.7-vstress}
 
 .options method=gear reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
-save v(meas) v(xdut.xmacro.out_r) v(xdut.xmacro.xcore.out_s) v(vstr)
-tran 20p 1230n 0 50p uic
-wrdata entry.txt v(meas) v(xdut.xmacro.out_r) v(xdut.xmacro.xcore.out_s) v(vstr)
+save v(meas) v(ac) v(xdut.xmacro.out_r) v(xdut.xmacro.xcore.out_s) v(vstr)
+tran 20p 1565n 0 50p uic
+wrdata entry.txt v(meas) v(ac) v(xdut.xmacro.out_r) v(xdut.xmacro.xcore.out_s) v(vstr)
 .endc
 .end

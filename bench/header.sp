@@ -97,7 +97,7 @@ xw_en ring_en_out 0 cparasitic c=4f
 xw_oen oen 0 cparasitic c=4f
 xw_vvdd vvdd 0 cparasitic c=20f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames

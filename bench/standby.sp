@@ -60,7 +60,7 @@ cn_ovf n_ovf 0 10f
 cn0 n0 0 10f
 
 .options method=gear reltol=1e-3
-.tran 1n 8u uic
+.tran 10n 8u 0 10n uic
 * settled after 3 us of each mode
 .meas tran i_dd_stress avg i(vvdd) from=3u to=4u
 .meas tran i_str_stress avg i(vvstr) from=3u to=4u

@@ -1,4 +1,4 @@
-"""N_ideal of the ring pair in each measurement of a run, and their spread."""
+"""N_ideal of the ring pair over the first whole beat of each measurement of a run, and their spread."""
 
 import argparse
 import os
@@ -7,10 +7,13 @@ from pathlib import Path
 
 from berga import beat, measure
 
-COLUMNS = ["v(meas)", beat.REFERENCE, beat.STRESSED, "v(vstr)"]
-NAMES = ["n_ideal_off", "n_ideal_dc", "n_ideal_vstr"]
+COLUMNS = ["v(meas)", "v(ac)", beat.REFERENCE, beat.STRESSED, "v(vstr)"]
+NAMES = ["n_ideal_off", "n_ideal_ac", "n_ideal_dc"]
+# AC as each measurement is entered: from off, from AC stress, from DC stress
+ENTERED_FROM_AC = [False, True, False]
 
 # Each window starts this long after MEAS, once both rings run from VDD, and ends this long before MEAS falls.
+# N_ideal is read over the first whole beat in it, so a window must hold one beat at the slowest corner.
 SETTLE = 80e-9
 GUARD = 10e-9
 
@@ -29,15 +32,22 @@ def windows(time, meas, vdd):
     return spans
 
 
-def spread(waves, vdd, wanted=3):
-    """N_ideal of each measurement, in order, and the largest difference between two of them."""
+def spread(waves, vdd, entered_from_ac=ENTERED_FROM_AC):
+    """N_ideal over the first whole beat of each measurement, in order, and the largest difference between two of them."""
     time = waves["time"]
     spans = windows(time, waves["v(meas)"], vdd)
-    if len(spans) != wanted:
-        raise measure.MeasureError(f"{len(spans)} measurements in the run where it needs {wanted}")
+    if len(spans) != len(entered_from_ac):
+        raise measure.MeasureError(f"{len(spans)} measurements in the run where it needs {len(entered_from_ac)}")
+
+    # check the stress mode that each measurement leaves
+    for (start, _), from_ac in zip(spans, entered_from_ac):
+        ac = measure.sample_at(time, waves["v(ac)"], start - SETTLE - 1e-9) > vdd / 2
+        if ac != from_ac:
+            raise measure.MeasureError(f"the measurement at {(start - SETTLE) * 1e9:.4g} ns is entered with AC "
+                                       f"{'high' if ac else 'low'}, where the run plans it {'high' if from_ac else 'low'}")
     reference = measure.crossings(time, waves[beat.REFERENCE], vdd / 2)
     stressed = measure.crossings(time, waves[beat.STRESSED], vdd / 2)
-    ideals = [measure.beat_ratio(reference, stressed, start, stop) for start, stop in spans]
+    ideals = [measure.whole_beat_ratio(reference, stressed, start, stop) for start, stop in spans]
     rails = [measure.average(time, waves["v(vstr)"], start, stop) for start, stop in spans]
     return ideals, rails, max(ideals) - min(ideals)
 

@@ -83,6 +83,34 @@ def beat_ratio(reference_edges, stressed_edges, start, stop):
     return reference / (stressed - reference)
 
 
+def whole_beat_ratio(reference_edges, stressed_edges, start, stop):
+    """N_ideal over exactly one beat from start: the reference cycles while the stressed ring gains one cycle.
+
+    Two rings that pull each other speed up and slow down with their phase difference, so a span
+    of part of a beat reads a different ratio with each starting phase; a whole beat does not.
+    """
+    reference, stressed = np.asarray(reference_edges, float), np.asarray(stressed_edges, float)
+    if min(len(reference), len(stressed)) < 2 or start < max(reference[0], stressed[0]):
+        raise MeasureError(f"the edges do not reach back to {start:.4g} s")
+    stop = min(stop, reference[-1], stressed[-1])
+    if stop <= start:
+        raise MeasureError(f"the span {start:.4g} s to {stop:.4g} s is empty")
+    inside = np.concatenate(([start], reference[(reference > start) & (reference < stop)],
+                             stressed[(stressed > start) & (stressed < stop)], [stop]))
+    times = np.unique(inside)
+    ref_count = np.interp(times, reference, np.arange(len(reference), dtype=float))
+    gain = np.interp(times, stressed, np.arange(len(stressed), dtype=float)) - ref_count
+    gain -= gain[0]
+    # gain and ref_count are linear between these instants, so the instant of a whole cycle's gain interpolates exactly
+    past = np.nonzero(gain >= 1)[0]
+    if not len(past):
+        raise MeasureError(f"the stressed ring gained {gain.max():.3f} cycles from {start:.4g} s to {stop:.4g} s, "
+                           "less than one whole beat of the expected sign")
+    late = past[0]
+    share = (1 - gain[late - 1]) / (gain[late] - gain[late - 1])
+    return float(ref_count[late - 1] + share * (ref_count[late] - ref_count[late - 1]) - ref_count[0])
+
+
 def bus_value(bits, vdd):
     """The unsigned number that bit voltages stand for, most significant first."""
     value = 0

@@ -19,6 +19,9 @@ WINDOW = 65e-9
 POLL = 80e-9
 POLLS = 60
 COLUMNS = [beat.REFERENCE, beat.STRESSED]
+# Smallest step of 1/N a code over a whole beat: one ring alone steps 0.242 % or more (make mismatch,
+# extracted core), and pulling rings read about 0.20 % over a whole beat (trim, tt_sample_1, CI run of c2e437c).
+LEAST_STEP = 0.0018
 
 
 def inverse_count(f_ref, f_stress):
@@ -49,7 +52,7 @@ def search(inverse_at, target=TARGET, bits=BITS):
     return best, sorted(tried.items())
 
 
-def refine(code, inverse_confirmed, target=TARGET, bits=BITS, steps=2):
+def refine(code, inverse_confirmed, target=TARGET, bits=BITS, steps=2, least_step=LEAST_STEP):
     """Step the code one at a time while a whole-beat reading of 1/N lies nearer the goal.
 
     The search counts a few reference cycles a code, and two rings that pull each other change speed
@@ -58,6 +61,9 @@ def refine(code, inverse_confirmed, target=TARGET, bits=BITS, steps=2):
     """
     goal = 1 / target
     read = {code: inverse_confirmed(code)}
+    # skip the neighbour's reading when it must lie farther from the goal
+    if abs(read[code] - goal) <= least_step / 2:
+        return code, sorted(read.items())
     for _ in range(steps):
         following = code + 1 if read[code] < goal else code - 1
         if not 0 <= following < 1 << bits or following in read:

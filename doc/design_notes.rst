@@ -337,6 +337,21 @@ Comparators in the core
 Trim search while the rings pull
    With the rings coupled, ring S's frequency moved by 0.35 % within a beat although nothing in ring S changed, and the search's 65 ns windows read 1/N up to 2.9 LSB off the ring pair's line. The search chose code 12 at N = 31.6 where the confirming whole-beat reading gave 35.5 (trim, extracted core, tt, by hand). After the search the trim now steps the code by one while a whole-beat reading lies nearer N = 32, and the shields cut the coupling to 13.4 fF.
 
+Entry spread over part of a beat
+   The clean-clone CI run of commit c2e437c read an entry spread of 0.467 count at slow_cold against 0.25 (0.089 at tt). Each measurement's window held 245 ns, between 0.79 and 1.05 beats, and the beat of the coupled rings runs 10 to 20 % faster or slower with their phase difference (N_ideal over eighths of each window of that run). A window of part of a beat therefore read a ratio that depended on the phase at which it started, and at slow_cold it held only 0.8 beat. The logic's N counts whole beats, so the entry bench now reads N_ideal over exactly one beat from the start of each window, and each measurement holds 355 ns after settling. The slow_cold run of the longer schedule then reads 27.32, 27.34 and 27.30, a spread of 0.042 count (entry, slow_cold, by hand), and the fast_hot waveforms of the CI run read 0.021 count over whole beats where their partial windows read 0.228.
+
+Comparator bench at slow_cold
+   In the clean-clone CI run of commit c2e437c the comparator bench, with bank R at the typical code, gave no clear change of Q at slow_cold, so its three rows had no value there. At N = 27 ring S's edges slip past CLK by only about 0.04 of a period each cycle, and the 63 cycles of the run held no decision far enough from a D edge to count as clear. The bench now runs bank R at code 31, where the edges slip fastest, and reads 0.077 T_ref at slow_cold (13 clear and 9 near decisions), 0.064 at tt and 0.057 at fast_hot, with no undecided or wrong-polarity cycle (pcomp, each corner, by hand).
+
+Entry from AC stress
+   The entry bench entered measure mode from off and twice from DC stress. Its second stress interval is now AC stress, in which ring S runs from VSTR, and its third DC stress at the other end of the stress rail. At tt the three measurements read 31.475, 31.462 and 31.451, a spread of 0.024 count (entry, tt, by hand), so bank S's plates leave no charge history that moves N when they open after AC stress.
+
+Standby power-up at -40 C
+   The standby run at VDD = VSTR = 1.2 V and -40 C stops with "timestep too small" on VDD when VDD reaches about 0.7 V. It stopped so with the rails ramped in 2, 20 or 200 ns, with VSTR ramped first, with trapezoidal integration, with a 1 ns step cap, and with reset held low while the rails rose (standby deck copies, tt, -40 C, by hand). Only two 200 ns runs got past it, one without the synthesised logic and one with reset held, and the same deck run to 8 us stopped again, so neither is a fix. The deck is unchanged and the case stays open.
+
+CI time on the extracted core
+   The clean-clone CI run of commit c2e437c took 67 min 29 s, over the 60-minute cap. By the run folders' times the trim took about 8700 s of the macro's run (tt and ten mismatch samples), the header 2800 s, standby and drift about 1800 s each, beat 1700 s and entry 1400 s, and the standby fault ran alone for 404 s after the rows. Three runs were cut without losing a case. The standby deck capped its step at 1 ns, which made 8155 time points for 8 us of settled currents. With a 10 ns cap a run takes 72 CPU-seconds against about 430, and standby_dc reads 48.82 nA against 48.83 nA (standby, tt, by hand). The header bench ran at reltol = 1e-4. At 1e-3 it took 215 s at tt on one thread, where the same deck at 1e-4 took 298 s on two threads (590 CPU-seconds), and it reads a drop of 0.368 % and 23.54 mV of forward bias against 0.369 % and 23.77 mV (header, tt, by hand). The trim's second whole-beat reading is skipped when the first lies within half of the least step (0.18 % of 1/N) of 1/32, where no neighbouring code can lie nearer. The schematic's sign-off run now runs beside the trim rebuild.
+
 Stress and oxide
 ----------------
 

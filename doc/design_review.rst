@@ -154,7 +154,7 @@ The first cut, built as planned, was read against the specification: the netlist
      - The ring enables swung to VHI, so N moved by 0.79 count between VSTR 1.2 V and 1.5 V.
      - major
      - Each ring's EN and OEN come from a shifter whose output stage runs on that ring's own VVDD.
-     - Entry bench, row ``entry_spread`` (measurements entered from off, from DC stress, and at the other stress rail agree within 0.064 count at tt, by hand).
+     - Entry bench, row ``entry_spread``, each measurement read over one whole beat (measurements entered from off, from AC stress, and from DC stress at the other stress rail agree within 0.024 count at tt and 0.042 at slow_cold, by hand).
    * - FC4
      - lv gates held VSTR in stress: the header sense buffers, the quadrature inverter and comparator I's input.
      - major
@@ -193,7 +193,7 @@ The first cut, built as planned, was read against the specification: the netlist
    * - FC11
      - CPU and CI time were over budget.
      - major
-     - 8 cycles of blanking, a 50 ps step cap in place of 20 ps, the logic-current deck at the typical corner only, and the core's sign-off run beside the trim rebuild.
+     - 8 cycles of blanking, a 50 ps step cap in place of 20 ps, the logic-current deck at the typical corner only, and the core's and the schematic's sign-off runs beside the trim rebuild. On the extracted core: a 10 ns step cap in the standby deck, reltol = 1e-3 in the header bench, and no second whole-beat reading in the trim where the first lies within half a step of N = 32.
      - The CI time that ``.ci/run`` prints, and the CPU time of each bench in the design notes.
    * - FC12
      - Entering measure and stress drew 4 to 6 mA peaks.
@@ -308,8 +308,8 @@ The changes above were given, with the specification, to a reviewer who had no p
    * - XR6
      - Entering measure mode from AC stress opens bank S's switches while ring S still swings at VSTR, and the plates' charge history can move 1/N.
      - major
-     - Not closed. Listed as ``entry_from_ac_stress``.
-     - None yet.
+     - The entry bench's second stress interval is AC stress. N_ideal entered from AC stress lies within 0.013 count of the entry from off at tt.
+     - Entry bench, row ``entry_spread`` (entry, tt, by hand: 31.475 from off, 31.462 from AC stress, 31.451 from DC stress at 1.2 V).
    * - XR7
      - The HOLD_S follower does not meet lv_gate_stress (1.3207 V).
      - minor

@@ -79,6 +79,30 @@ def test_beat_ratio_is_not_its_inverse():
     assert abs(ratio - 129 / 4) > 0.5
 
 
+def test_whole_beat_known_pair():
+    slow = np.arange(0, 2000) / 125e6
+    fast = np.arange(0, 2100) / 129e6
+    # one beat lasts 1/(4 MHz) = 250 ns, over which the 125 MHz ring runs 31.25 cycles
+    assert measure.whole_beat_ratio(slow, fast, 1e-7, 1e-6) == pytest.approx(31.25, rel=1e-4)
+    assert measure.whole_beat_ratio(slow, fast, 3.3e-7, 1e-6) == pytest.approx(31.25, rel=1e-4)
+
+
+def test_whole_beat_needs_the_stressed_ring_ahead():
+    slow = np.arange(0, 2000) / 125e6
+    fast = np.arange(0, 2100) / 129e6
+    with pytest.raises(measure.MeasureError):
+        measure.whole_beat_ratio(fast, slow, 1e-7, 1e-6)
+
+
+def test_whole_beat_longer_than_the_span_fails():
+    slow = np.arange(0, 2000) / 125e6
+    fast = np.arange(0, 2100) / 129e6
+    with pytest.raises(measure.MeasureError):
+        measure.whole_beat_ratio(slow, fast, 1e-7, 3.4e-7)
+    with pytest.raises(measure.MeasureError):
+        measure.whole_beat_ratio(slow[100:], fast, 1e-7, 1e-6)
+
+
 # Buses and readings
 
 def test_bus_value_order():

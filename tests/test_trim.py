@@ -98,10 +98,18 @@ def test_refine_steps_toward_the_goal_in_both_directions():
 
 
 def test_refine_stops_where_the_next_code_is_farther():
-    inverse = lambda code: 1 / 32 + 0.0025 * (code - 12) + 0.0004
+    inverse = lambda code: 1 / 32 + 0.0025 * (code - 12) + 0.0011
     code, read = trim.refine(12, inverse)
     assert code == 12
     assert [one for one, _ in read] == [11, 12]
+
+
+def test_refine_reads_no_neighbour_within_half_a_step():
+    print("a reading 0.04 % of 1/N from the goal, inside half of the least step, on either side")
+    for offset in (0.0004, -0.0004):
+        code, read = trim.refine(12, lambda code: 1 / 32 + 0.0025 * (code - 12) + offset)
+        assert code == 12
+        assert [one for one, _ in read] == [12]
 
 
 def test_refine_stays_in_range():
