@@ -36,14 +36,18 @@ $(EXTRACTED_CORE): $(LAYOUT_GDS) $(wildcard spice/berga_core.sp spice/berga_ring
 trim: logic $(EXTRACTED_CORE)
 	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --core $(EXTRACTED_CORE) --folder build/trim/run --write bench/trim_code.sp
 
-build/trim/trim_code.sp: $(LOGIC)/berga_logic.vvp $(EXTRACTED_CORE) $(wildcard spice/*.sp) bench/beat_stimulus.sp berga/trim.py
+build/trim/trim_code.sp: $(LOGIC)/berga_logic.vvp $(EXTRACTED_CORE) $(wildcard spice/*.sp) bench/beat_stimulus.sp berga/trim.py berga/sim.py
 	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --core $(EXTRACTED_CORE) --folder build/trim/check --write $@
+
+# Estimated wire loads of the schematic core in its ring pair bench
+bench/core_wire_loads.sp: berga/wire_loads.py
+	$(PYTHON) -m berga.wire_loads --core xdut -o $@
 
 # Typical trim code of the schematic core, for the schematic's own corner rows
 trim-schematic: logic
 	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/run_schematic --write bench/trim_code_schematic.sp
 
-build/trim/trim_code_schematic.sp: $(LOGIC)/berga_logic.vvp $(wildcard spice/*.sp) bench/beat_stimulus.sp berga/trim.py
+build/trim/trim_code_schematic.sp: $(LOGIC)/berga_logic.vvp $(wildcard spice/*.sp) bench/beat_stimulus.sp berga/trim.py berga/sim.py berga/wire_loads.py
 	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/check_schematic --write $@
 
 # Tests and sign-off

@@ -5,11 +5,14 @@ import re
 import subprocess
 from pathlib import Path
 
+from berga import wire_loads
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 LEAVES = ["berga_ring", "berga_trim", "berga_header", "berga_lshift", "berga_pcomp", "berga_delay", "berga_sense", "berga_sense_n", "berga_vddlow"]
 CORE = "spice/berga_core.sp"
+CORE_PATH = "xdut.xmacro.xcore"
 MACRO = ["spice/berga.sp", "bench/berga_logic_cosim.sp", "bench/berga_dut.sp", "bench/readings_stop.sp"]
 COSIM = "build/logic/berga_logic.vvp"
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|"
@@ -78,7 +81,7 @@ def ring_s_node(node, netlist=None, core=None):
     """A node of ring S by its macro path, in the schematic's hierarchy or the extracted layout's flat names."""
     text = core_source(netlist, core)
     flat = re.search(r"(?im)^\s*xring_s\s", text) is None
-    return f"xdut.xmacro.xcore.xring_s{'_' if flat else '.'}{node}"
+    return f"{CORE_PATH}.xring_s{'_' if flat else '.'}{node}"
 
 
 def macro_deck(folder, title, stimulus, control="", header=None, netlist=None, extra="", core=None):
@@ -104,6 +107,7 @@ def macro_deck(folder, title, stimulus, control="", header=None, netlist=None, e
         parts.append(Path(core).read_text())
     elif not has_core:
         parts.append((ROOT / CORE).read_text())
+        parts += wire_loads.lines(CORE_PATH)
     parts += [project_text(name, folder) for name in MACRO]
     parts += [extra, stimulus, ".options method=gear reltol=1e-3", control, ".end"]
     path = folder / "deck.sp"

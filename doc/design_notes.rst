@@ -313,6 +313,9 @@ Bottom plates of the bank
 Schematic step
    Without the drawn wiring the schematic's step is 0.409 % per LSB and its ring runs at 190 MHz, so code 15, the production code before the rings were resized, gives N = 15.5 on the schematic. The schematic configuration holds the schematic to its own typical code, 7, made by ``make trim-schematic``. N on the schematic then reads 29.4 to 35.7 over the three corners (core bench, schematic configuration, by hand).
 
+Schematic wire loads
+   The schematic core now carries estimated wire loads, rounded from the extracted core's wiring to ground and coupling on each net inside the core (``berga/wire_loads.py``). The kit's cparasitic elements can't sit in the schematic netlists, because the sign-off LVS refuses them as ideal elements, so they are placed on the core's internal nets by instance path, in the schematic ring pair bench (``bench/core_wire_loads.sp``, generated) and in every macro deck that takes the schematic core. The schematic's ring then runs at 123.5 MHz at code 0 against about 130 MHz extracted, the schematic's typical code is 17 (N = 31, N_ideal 31.39, make trim-schematic), and N_ideal at that code reads 31.1 at tt, 28.4 at slow_cold and 33.2 at fast_hot (core bench, schematic configuration, each corner by hand).
+
 Drift capacitor
    The 1.92 um aging capacitor was sized for 75 fF nodes. On the drawn ring a 1.42 um capacitor gave a shift of 0.371 % (drift, tt, by hand), so it is now 1.66 um, about 4.3 fF.
 

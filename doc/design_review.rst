@@ -298,8 +298,8 @@ The changes above were given, with the specification, to a reviewer who had no p
    * - XR4
      - The core's schematic carries no estimated wire loads, which the specification asks for, and reads N = 15.5 at code 15.
      - major
-     - Not closed. The schematic configuration holds the schematic's own typical code, and the missing loads are listed as ``schematic_wire_loads``.
-     - Row ``n_corners_schematic`` (29.4 to 35.7, by hand).
+     - The schematic core carries estimated wire loads from the extracted wiring, placed on its internal nets by instance path in the schematic ring pair bench and in the schematic trim, and the schematic configuration holds the schematic's own typical code (17).
+     - Row ``n_corners_schematic`` (31.1 at tt, 28.4 at slow_cold, 33.2 at fast_hot, by hand); tests of ``berga.wire_loads``.
    * - XR5
      - The specification fixes about 40 fF of cap_cmim on every node, and the drawn ring has 14.9 fF.
      - major

@@ -2,7 +2,7 @@
 
 BERGA is an aging monitor macro for the digital controller of a power-management chip in IHP SG13G2. It counts the beat between a stressed ring oscillator and a matched, power-gated reference ring. The count N of reference cycles in one beat period is trimmed in production to about 32, where one count stands for about 0.1 % of lost speed, and it grows as the stressed ring slows.
 
-Both rings are 15-stage sg13_lv rings (a NAND enable and 14 inverters at L = 0.26 um) with a 40 fF cap_cmim on every node. In stress the stressed ring sits on the stress rail VSTR, stopped (DC stress) or running (AC stress), and the reference ring is unpowered. In measure mode both run from VDD. A 5-bit binary-weighted MIM bank slows the reference ring, a current-starved delay chain delays its output, and that delayed clock drives two precharged StrongARM comparators that sample the stressed ring. The beat logic cleans the comparator output with a 5-sample majority vote and stores the reference count of each beat as N.
+Both rings are 15-stage sg13_lv rings (a NAND enable and 14 inverters of 0.65/1.3 um at L = 0.26 um) with a 3.1 um cap_cmim (about 14.9 fF) on every node, and they run at about 134 MHz on the drawn core. The specification's 40 fF node MIM gave the drawn core too small a trim step, which is listed as open in `signoff/pending`. In stress the stressed ring sits on the stress rail VSTR, stopped (DC stress) or running (AC stress), and the reference ring is unpowered. In measure mode both run from VDD. A 5-bit binary-weighted MIM bank slows the reference ring, a current-starved delay chain delays its output, and that delayed clock drives two precharged StrongARM comparators that sample the stressed ring. The beat logic cleans the comparator output with a 5-sample majority vote and stores the reference count of each beat as N.
 
 The header switches are hv devices whose wells sit on VSTR, and their level shifters run from VSTR. Each ring's enable and output enable come from shifters whose output stage runs on that ring's own virtual supply, so nothing but VVDD is in a ring's path, and the ring outputs sit at 0 V outside measure mode. The logic senses the header gates through hv inverters on VDD, and a VDD-absent detector on VSTR holds every shifter off while VDD is down.
 
@@ -73,12 +73,12 @@ The drawn core alone (signoff/core.toml, extracted layout, DRC clean and LVS mat
 You need the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice with d_cosim and Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, Python 3 with numpy, scipy, pytest and matplotlib, and the project's sign-off tool `signoff`, which the project needs and does not contain. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`.
 
     make          # builds the logic and runs the beat bench at the typical corner, printing N
-    make test     # pytest, the rebuilt trim code and the core's sign-off run, then the macro's sign-off run
+    make test     # pytest, the rebuilt trim codes and the core's and the schematic's sign-off runs, then the macro's sign-off run
     make layout   # draws the core with Magic into build/layout/, measures rules LU.b and the wide-metal spacing, and writes doc/berga_core_layout.png
     make mismatch # 100 fixed-seed samples of the ring pair and its bank, outside CI
     make crossings # each block's bench at the crossings of the supply, temperature and passive ranges, outside CI
 
-`make trim` runs the production trim at the typical corner and writes the typical code into `bench/trim_code.sp`, which the benches include. CI builds the same file again and the sign-off run compares the two.
+`make trim` runs the production trim on the extracted core at the typical corner and writes the typical code into `bench/trim_code.sp`, which the benches include. `make trim-schematic` does the same on the schematic core for `bench/trim_code_schematic.sp`. CI builds both files again and the sign-off runs compare them with the committed ones.
 
 ## Ports
 
@@ -105,8 +105,8 @@ Read N_SUM once N_DONE is high. It changes no more until the next measurement, s
 | layout/ | the Magic script that draws the core, the rule measurements and the layout picture |
 | rtl/ | the beat logic in SystemVerilog |
 | bench/ | ngspice decks, the co-simulation wrapper of the logic, the generated trim code, and the record runs outside CI (bench/records) |
-| berga/ | Python: waveform measurements, beat figures, trim search, drift, gate netlist generator |
+| berga/ | Python: waveform measurements, beat figures, trim search, drift, gate netlist generator, the schematic core's estimated wire loads |
 | flow/ | the Yosys synthesis script of the logic |
-| signoff/ | the sign-off configurations of the macro (berga.toml) and of the drawn core (core.toml), the locked limits and the list of open items |
+| signoff/ | the sign-off configurations of the macro on its extracted core (berga.toml), of the drawn core alone (core.toml) and of the schematic core (schematic.toml), the locked limits and the list of open items |
 | tests/ | pytest tests, the logic testbenches, tests/cases for own inputs, tests/faults for the planted faults |
 | doc/ | design review, design notes and the layout picture |
