@@ -347,13 +347,64 @@ Comparator bench at slow_cold
    In the clean-clone CI run of commit c2e437c the comparator bench, with bank R at the typical code, gave no clear change of Q at slow_cold, so its three rows had no value there. At N = 27 ring S's edges slip past CLK by only about 0.04 of a period each cycle, and the 63 cycles of the run held no decision far enough from a D edge to count as clear. The bench now runs bank R at code 31, where the edges slip fastest, and reads 0.077 T_ref at slow_cold (13 clear and 9 near decisions), 0.064 at tt and 0.057 at fast_hot, with no undecided or wrong-polarity cycle (pcomp, each corner, by hand).
 
 Entry from AC stress
-   The entry bench entered measure mode from off and twice from DC stress. Its second stress interval is now AC stress, in which ring S runs from VSTR, and its third DC stress at the other end of the stress rail. At tt the three measurements read 31.475, 31.462 and 31.451, a spread of 0.024 count (entry, tt, by hand), so bank S's plates leave no charge history that moves N when they open after AC stress.
+   The entry bench entered measure mode from off and twice from DC stress. Its second stress interval is now AC stress, in which ring S runs from VSTR, and its third DC stress at the other end of the stress rail. At tt the three measurements read 31.475, 31.462 and 31.451, but in the clean-clone CI run of commit cf47d60 slow_cold read 27.653 entered from AC stress against 27.321 from off, a spread of 0.361 count against 0.25. Ring S kept running through the header's change-over, so bank S's switches opened at whatever phase the tap had. A probe of that run showed the floating bottom plates about 0.37 V lower than after an entry from off, dipping to -0.4 V on every cycle, where the off switches conduct and load ring S. Recovery takes microseconds at -40 C. Ring S now stops while its header changes over and restarts when the ring outputs open, and HOLD_S is released on RING_OEN instead of MEAS_ACT, so bank S always opens with ring S stopped and its tap at 0 V. slow_cold then reads 27.320, 27.329 and 27.294, a spread of 0.036 count, and start-up from DC stress takes 35.0 ns (entry and beat, slow_cold, by hand).
 
 Standby power-up at -40 C
    The standby run at VDD = VSTR = 1.2 V and -40 C stops with "timestep too small" on VDD when VDD reaches about 0.7 V. It stopped so with the rails ramped in 2, 20 or 200 ns, with VSTR ramped first, with trapezoidal integration, with a 1 ns step cap, and with reset held low while the rails rose (standby deck copies, tt, -40 C, by hand). Only two 200 ns runs got past it, one without the synthesised logic and one with reset held, and the same deck run to 8 us stopped again, so neither is a fix. The deck is unchanged and the case stays open.
 
 CI time on the extracted core
-   The clean-clone CI run of commit c2e437c took 67 min 29 s, over the 60-minute cap. By the run folders' times the trim took about 8700 s of the macro's run (tt and ten mismatch samples), the header 2800 s, standby and drift about 1800 s each, beat 1700 s and entry 1400 s, and the standby fault ran alone for 404 s after the rows. Three runs were cut without losing a case. The standby deck capped its step at 1 ns, which made 8155 time points for 8 us of settled currents. With a 10 ns cap a run takes 72 CPU-seconds against about 430, and standby_dc reads 48.82 nA against 48.83 nA (standby, tt, by hand). The header bench ran at reltol = 1e-4. At 1e-3 it took 215 s at tt on one thread, where the same deck at 1e-4 took 298 s on two threads (590 CPU-seconds), and it reads a drop of 0.368 % and 23.54 mV of forward bias against 0.369 % and 23.77 mV (header, tt, by hand). The trim's second whole-beat reading is skipped when the first lies within half of the least step (0.18 % of 1/N) of 1/32, where no neighbouring code can lie nearer. The schematic's sign-off run now runs beside the trim rebuild.
+   The clean-clone CI run of commit c2e437c took 67 min 29 s, over the 60-minute cap. By the run folders' times the trim took about 8700 s of the macro's run (tt and ten mismatch samples), the header 2800 s, standby and drift about 1800 s each, beat 1700 s and entry 1400 s, and the standby fault ran alone for 404 s after the rows. Three runs were cut without losing a case. The standby deck capped its step at 1 ns, which made 8155 time points for 8 us of settled currents. With a 10 ns cap a run takes 72 CPU-seconds against about 430, and standby_dc reads 48.82 nA against 48.83 nA (standby, tt, by hand). The header bench ran at reltol = 1e-4. At 1e-3 it took 215 s at tt on one thread, where the same deck at 1e-4 took 298 s on two threads (590 CPU-seconds), and it reads a drop of 0.368 % and 23.54 mV of forward bias against 0.369 % and 23.77 mV (header, tt, by hand). The trim's second whole-beat reading is skipped when the first lies within half of the least step (0.18 % of 1/N) of 1/32, where no neighbouring code can lie nearer. The schematic's sign-off run now runs beside the trim rebuild. The clean-clone CI run of commit cf47d60 then took 56 min 51 s, of which the macro's rows took 2685 s. The sign-off run starts the benches in the order of their first rows, so the three entry runs, the longest after the beat at tt, started 28 minutes in and ran alone at the end. The project's own rows now list the entry and oxide benches first.
+
+Bench times on the extracted core
+   The table gives the minutes of each run in the clean-clone CI run of commit cf47d60, from the times of its run folders. Every run is one ngspice thread, eight at a time on eight cores. A trim sample takes about 13 minutes where it reads two whole beats and about 9 where it reads one.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - slow_cold
+        - fast_hot
+      * - beat (tt with the logic-current deck)
+        - 15.5
+        - 5.2
+        - 7.5
+      * - trim (search and confirming readings)
+        - 8.8; samples 8.8 to 13.5
+        - 
+        - 
+      * - drift
+        - 11.8
+        - 8.3
+        - 12.1
+      * - entry
+        - 13.9
+        - 10.0
+        - 16.1
+      * - header (20 mode changes)
+        - 4.2; crossings 3.4 to 4.1
+        - 3.5
+        - 3.6
+      * - comparator
+        - 3.7
+        - 3.5
+        - 4.4
+      * - oxide
+        - 2.4
+        - 2.6
+        - 2.1
+      * - standby (27 C and 125 C runs)
+        - 1.4 and 1.3
+        - 1.3
+        - 1.4
+      * - delay chain
+        - 1.2
+        - 1.2
+        - 1.4
+      * - ring, power-up, level shifter
+        - 0.7, 0.2, under 0.1
+        - 
+        - 
 
 Stress and oxide
 ----------------
@@ -382,7 +433,61 @@ slow_cold run at 125 C
 Crossings on the extracted core
 -------------------------------
 
-``make crossings`` ran again on the extracted core, with the layout from before the rings' shields and the comparator bench still at the typical code (``build/records/crossings.txt``). Every header, level-shifter and delay-chain row was met at every crossing. The ring runs at 93.1 MHz at ss, 1.08 V, -40 C and at 170.8 MHz at tt, VDD 1.32 V, -40 C, outside the budget of the typical corner. The comparator bench gave no clear change of Q at ss, 1.08 V, -40 C, the case that the bench's largest code now answers. standby_hot (stretch) read 6581 nA at ff, 1.08 V and 10916 nA at ff with slow passives, both at 125 C, and the standby run at VDD = VSTR = 1.2 V, -40 C stopped in the supplies' ramp. The delay chain draws 78 and 90 nA with EN low at 125 C.
+``make crossings`` ran again on the extracted core, with the layout from before the rings' shields and the comparator bench still at the typical code (``build/records/crossings.txt``). The table gives each block's main figures. Every level-shifter row (6.2 to 10.2 ns, no rail miss), every delay-chain row and every header row was met at every crossing. standby_dc is a row of 27 C and standby_hot (stretch) one of 125 C, so a standby figure is judged only against the row of its own temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Ring (MHz)
+     - Comparator (T_ref)
+     - Delay (T_ref)
+     - Header drop, forward bias
+     - Standby (nA)
+   * - ss, 1.08 V, -40 C
+     - 93.1, below the 100 MHz budget of tt
+     - no clear change of Q (the bench now runs at code 31 and reads 0.077 there)
+     - 0.383
+     - 0.65 %, 22.6 mV
+     - 3.9
+   * - ff, 1.08 V, 125 C
+     - 119.8
+     - 0.065
+     - 0.219
+     - 0.31 %, 18.7 mV
+     - 6581, over the stretch row
+   * - tt, VDD 1.32 V, VSTR 1.2 V, -40 C
+     - 170.8, above the 150 MHz budget of tt
+     - 0.071
+     - 0.370
+     - 0.26 %, 142.3 mV
+     - 24.9
+   * - tt, VDD = VSTR = 1.2 V, 27 C
+     - 130.3
+     - 0.059
+     - 0.300
+     - 0.28 %, 25.6 mV
+     - 46.1
+   * - tt, VDD = VSTR = 1.2 V, -40 C
+     - 144.9
+     - 0.076
+     - 0.355
+     - 0.30 %, 27.7 mV
+     - no value, ngspice stopped in the supplies' ramp
+   * - ss with fast passives, -40 C
+     - 101.7
+     - 0.090
+     - 0.319
+     - 0.67 %, 25.3 mV
+     - 3.9
+   * - ff with slow passives, 125 C
+     - 144.7
+     - 0.056
+     - 0.307
+     - 0.26 %, 131.0 mV
+     - 10916, over the stretch row
+
+Every comparator run that decided had no undecided or wrong-polarity cycle. The delay chain draws 78 and 90 nA with EN low at 125 C (ff at 1.08 and 1.32 V), where its block budget says zero when off.
 
 Ring pair mismatch on the extracted core
 ----------------------------------------

@@ -308,8 +308,8 @@ The changes above were given, with the specification, to a reviewer who had no p
    * - XR6
      - Entering measure mode from AC stress opens bank S's switches while ring S still swings at VSTR, and the plates' charge history can move 1/N.
      - major
-     - The entry bench's second stress interval is AC stress. N_ideal entered from AC stress lies within 0.013 count of the entry from off at tt.
-     - Entry bench, row ``entry_spread`` (entry, tt, by hand: 31.475 from off, 31.462 from AC stress, 31.451 from DC stress at 1.2 V).
+     - The entry bench's second stress interval is AC stress. It read 0.361 count at slow_cold in the CI run of commit cf47d60, because bank S opened at a random phase of ring S. Ring S now stops while its header changes over, and HOLD_S is released on RING_OEN, so bank S opens with the tap at 0 V.
+     - Entry bench, row ``entry_spread`` (entry, slow_cold, by hand: 27.320 from off, 27.329 from AC stress, 27.294 from DC stress at 1.2 V).
    * - XR7
      - The HOLD_S follower does not meet lv_gate_stress (1.3207 V).
      - minor

@@ -51,7 +51,10 @@ module berga_logic (
   assign str_s_on  = ~meas_act & en  & nomb_s_hi & ~zero_s_hi;
   assign nom_s_on  =  meas_act       & strb_s_hi & ~zero_s_hi;
   assign zero_s_on = ~meas_act & ~en & strb_s_hi &  nomb_s_hi;
-  assign ring_en_s =  meas_act | (en & ac);
+  // Ring S stops while its header changes over to VDD and restarts with its
+  // outputs, so bank S is released with the ring's tap at 0 V and not at the
+  // phase that AC stress left.
+  assign ring_en_s =  ring_oen | (en & ac & ~meas_act);
 
   // Decode the R header with break-before-make
   assign nom_r_on  =  meas_act & ~zero_r_hi;

@@ -40,13 +40,15 @@ xbuf_en_r ring_en_r L_RING_EN_R VDD VSS sg13g2_buf_1
 xbuf_oen ring_oen L_RING_OEN VDD VSS sg13g2_buf_1
 xbuf_meas meas_act L_MEAS_ACT VDD VSS sg13g2_buf_1
 xbuf_rstb rstb L_MEAS_ACT VDD VSS sg13g2_buf_1
-xinv_hold hold_on L_MEAS_ACT VDD VSS sg13g2_inv_1
+* Bank S is held until the ring outputs open, and ring S stays stopped until then, so its
+* plates are released with the tap at 0 V whatever the stress mode before.
+xinv_hold hold_on L_RING_OEN VDD VSS sg13g2_inv_1
 
 * bank S hold level
 * A source follower sets HOLD_S a threshold below VDD. Bank S's plates dip below ground on each
 * ring S edge in AC stress, and a gate held at VDD would see more than VDD across its oxide.
 xhold_up VDD hold_on hold_s VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhold_down hold_s L_MEAS_ACT VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_down hold_s L_RING_OEN VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * trim pins into the reference bank
 xbuf_t4 t4 TRIM4 VDD VSS sg13g2_buf_1
