@@ -102,7 +102,7 @@ xw_vvdd vvdd 0 cparasitic c=20f
 set wr_singlescale
 set wr_vecnames
 save v(en) v(meas) v(ac) v(vdd) v(vstr) v(vvdd) v(strb) v(nomb) v(zero)
-tran 50p 1550n 0 200p uic
+tran 50p 1550n 0 100p uic
 wrdata header.txt v(en) v(meas) v(ac) v(vdd) v(vstr) v(vvdd) v(strb) v(nomb) v(zero)
 .endc
 .end

@@ -108,7 +108,7 @@ Stress and oxide
 ----------------
 
 Bank S in AC stress
-   With bank S at code 0 its bottom plates float, and in AC stress at VSTR 1.5 V they followed ring S to 1.34 V across the switches' lv gates (oxide, tt, VDD 1.32 V, by hand). First attempt: HOLD_S, the inverse of MEAS_ACT, turns bank S's switches on outside measure mode, so the plates sit at ground. Second attempt, the figure after it: 1.337 V, now from dips of about 17 mV below ground on each ring S edge through the switches' on-resistance, against a gate at VDD. Every VDD node also reaches about 1.3212 V by supply ripple at VDD 1.32 V, so a limit of exactly the rail leaves no room. The row stays open.
+   With bank S at code 0 its bottom plates float, and in AC stress at VSTR 1.5 V they followed ring S to 1.34 V across the switches' lv gates (oxide, tt, VDD 1.32 V, by hand). First attempt: HOLD_S, the inverse of MEAS_ACT (now of RING_OEN, see Entry from AC stress), turns bank S's switches on outside measure mode, so the plates sit at ground. Second attempt, the figure after it: 1.337 V, now from dips of about 17 mV below ground on each ring S edge through the switches' on-resistance, against a gate at VDD. Every VDD node also reaches about 1.3212 V by supply ripple at VDD 1.32 V, so a limit of exactly the rail leaves no room. The row stays open.
 
 Sense trip point
    The sense inverters first tripped near VDD/2, so the logic read the VDD switch as off while it still had about 0.47 V of drive, and the clamp and the VDD switch conducted together for about 2.7 ns on each measure-to-off change at fast_hot (header bench). The PMOS gate sense now has a strong PMOS and a weak, long NMOS (trip near VDD - 0.45 V), and the clamp gate sense the reverse (trip near 0.4 V). The overlap is 0 at fast_hot and at VDD 1.32 V, VSTR 1.2 V, at 27 C and -40 C (header, by hand).
@@ -347,7 +347,10 @@ Comparator bench at slow_cold
    In the clean-clone CI run of commit c2e437c the comparator bench, with bank R at the typical code, gave no clear change of Q at slow_cold, so its three rows had no value there. At N = 27 ring S's edges slip past CLK by only about 0.04 of a period each cycle, and the 63 cycles of the run held no decision far enough from a D edge to count as clear. The bench now runs bank R at code 31, where the edges slip fastest, and reads 0.077 T_ref at slow_cold (13 clear and 9 near decisions), 0.064 at tt and 0.057 at fast_hot, with no undecided or wrong-polarity cycle (pcomp, each corner, by hand).
 
 Entry from AC stress
-   The entry bench entered measure mode from off and twice from DC stress. Its second stress interval is now AC stress, in which ring S runs from VSTR, and its third DC stress at the other end of the stress rail. At tt the three measurements read 31.475, 31.462 and 31.451, but in the clean-clone CI run of commit cf47d60 slow_cold read 27.653 entered from AC stress against 27.321 from off, a spread of 0.361 count against 0.25. Ring S kept running through the header's change-over, so bank S's switches opened at whatever phase the tap had. A probe of that run showed the floating bottom plates about 0.37 V lower than after an entry from off, dipping to -0.4 V on every cycle, where the off switches conduct and load ring S. Recovery takes microseconds at -40 C. Ring S now stops while its header changes over and restarts when the ring outputs open, and HOLD_S is released on RING_OEN instead of MEAS_ACT, so bank S always opens with ring S stopped and its tap at 0 V. slow_cold then reads 27.320, 27.329 and 27.294, a spread of 0.036 count, and start-up from DC stress takes 35.0 ns (entry and beat, slow_cold, by hand).
+   The entry bench entered measure mode from off and twice from DC stress. Its second stress interval is now AC stress, in which ring S runs from VSTR, and its third DC stress at the other end of the stress rail. At tt the three measurements read 31.475, 31.462 and 31.451, but in the clean-clone CI run of commit cf47d60 slow_cold read 27.653 entered from AC stress against 27.321 from off, a spread of 0.361 count against 0.25. Ring S kept running through the header's change-over, so bank S's switches opened at whatever phase the tap had. A probe of that run showed the floating bottom plates about 0.37 V lower than after an entry from off, dipping to -0.4 V on every cycle, where the off switches conduct and load ring S. Recovery takes microseconds at -40 C. Ring S now stops while its header changes over and restarts when the ring outputs open, and HOLD_S is released on RING_OEN instead of MEAS_ACT, so bank S always opens with ring S stopped and its tap at 0 V. slow_cold then reads 27.320, 27.333 and 27.289, a spread of 0.044 count (entry, slow_cold, by hand, with the AC-stress term of RS3), and start-up from DC stress takes 35.0 ns (beat, slow_cold, by hand, before RS3).
+
+Header bench time reversal
+   With the logic that stops ring S at the change-over, the header bench at tt was voided by "time reversal" in the Icarus shim at 715 ns, where a rejected step of up to 200 ps fell back 2 ps behind the shim. The header bench's step cap is now 100 ps, the d_cosim output delay, and the same run goes to its end (header, tt, by hand, 0.368 % drop and 23.6 mV forward bias).
 
 Standby power-up at -40 C
    The standby run at VDD = VSTR = 1.2 V and -40 C stops with "timestep too small" on VDD when VDD reaches about 0.7 V. It stopped so with the rails ramped in 2, 20 or 200 ns, with VSTR ramped first, with trapezoidal integration, with a 1 ns step cap, and with reset held low while the rails rose (standby deck copies, tt, -40 C, by hand). Only two 200 ns runs got past it, one without the synthesised logic and one with reset held, and the same deck run to 8 us stopped again, so neither is a fix. The deck is unchanged and the case stays open.

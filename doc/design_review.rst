@@ -309,7 +309,7 @@ The changes above were given, with the specification, to a reviewer who had no p
      - Entering measure mode from AC stress opens bank S's switches while ring S still swings at VSTR, and the plates' charge history can move 1/N.
      - major
      - The entry bench's second stress interval is AC stress. It read 0.361 count at slow_cold in the CI run of commit cf47d60, because bank S opened at a random phase of ring S. Ring S now stops while its header changes over, and HOLD_S is released on RING_OEN, so bank S opens with the tap at 0 V.
-     - Entry bench, row ``entry_spread`` (entry, slow_cold, by hand: 27.320 from off, 27.329 from AC stress, 27.294 from DC stress at 1.2 V).
+     - Entry bench, row ``entry_spread`` (entry, slow_cold, by hand: 27.320 from off, 27.333 from AC stress, 27.289 from DC stress at 1.2 V).
    * - XR7
      - The HOLD_S follower does not meet lv_gate_stress (1.3207 V).
      - minor
@@ -320,3 +320,65 @@ The changes above were given, with the specification, to a reviewer who had no p
      - minor
      - Rewritten from the present runs.
      - The pending list.
+
+Ring S stopped at the change-over
+---------------------------------
+
+In the clean-clone CI run of commit cf47d60, measure mode entered from AC stress read 0.33 count above the entry from off at slow_cold, because bank S's switches opened at a random phase of ring S (see the design notes, Entry from AC stress). The change below was given, with the specification, to a reviewer who had no part in it, after it was built and before it ran in CI. The reviewer read the logic, the netlists, the benches and the logic testbench and ran no simulation.
+
+Ring S's enable is ``ring_oen | (en & ac & ~meas_act & ~strb_s_hi)``. Ring S therefore stops while header S changes over in either direction, restarts in measure mode together with the ring outputs, and restarts in AC stress once the VSTR switch is sensed on. HOLD_S is released on RING_OEN instead of MEAS_ACT, so bank S opens with ring S stopped and its tap at 0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RS1
+     - MEAS raised again before header S's VDD switch is sensed off makes RING_OEN rise with MEAS_ACT, so ring S never stops and bank S opens at a random phase again.
+     - major
+     - Not closed in the logic. The datasheet's timing asks for MEAS to stay low for at least 100 ns between measurements (three reference cycles of the synchroniser and about 25 ns of header change-over at slow_cold).
+     - README, mode changes. No bench runs a shorter gap.
+   * - RS2
+     - No logic test required ring S to stop at the change-over, so the old equation passed every logic test.
+     - major
+     - Logic testbench case ``ring_s_stop`` enters measure mode from AC stress with fast and slow header gates and checks that RING_EN_S falls before RING_OEN rises. The plan's logic fails it.
+     - ``tests/test_logic.py`` (bench and plan's logic).
+   * - RS3
+     - A MEAS pulse withdrawn during the change-over pulsed RING_EN_S in AC stress, and a runt could reach ring S.
+     - minor
+     - The AC-stress term waits for the VSTR switch to be sensed on.
+     - Logic bench, ``break_before_make`` with 300 random mode changes (no check of the ring's own edges).
+   * - RS4
+     - RING_EN_S could glitch at the exit to AC stress through two paths of the synthesised netlist.
+     - minor
+     - Ring S now stops at that exit until the VSTR switch is sensed on, so no enable stays high across the change.
+     - Reading of the logic.
+   * - RS5
+     - Ring S starts one level-shifter delay after RING_OEN, so start-up grows.
+     - minor
+     - None needed.
+     - Row ``startup`` (35.0 ns at slow_cold, beat, by hand).
+   * - RS6
+     - The race between HOLD_S falling and ring S's first tap edge is not measured.
+     - minor
+     - Not closed. HOLD_S falls about 0.1 ns after RING_OEN, and the tap moves only after a level-shifter delay and seven stages.
+     - Entry bench at slow_cold (spread 0.044 count, by hand), which shows the outcome and not the margin.
+   * - RS7
+     - Oxide stress in the settled modes.
+     - none found
+     - RING_OEN is low in stress, so DC and AC stress are unchanged.
+     - Row ``lv_gate_stress``.
+   * - RS8
+     - Bank R's off bits are also released at a random phase of ring R when the trim changes the code inside one transient.
+     - minor
+     - Not closed. Listed as ``trim_history``.
+     - Rows ``n_trimmed`` and ``trim_mismatch``.
+   * - RS9
+     - The design notes still named MEAS_ACT as HOLD_S's source, and this change had no review section.
+     - minor
+     - Updated.
+     - This section and the design notes.

@@ -51,10 +51,11 @@ module berga_logic (
   assign str_s_on  = ~meas_act & en  & nomb_s_hi & ~zero_s_hi;
   assign nom_s_on  =  meas_act       & strb_s_hi & ~zero_s_hi;
   assign zero_s_on = ~meas_act & ~en & strb_s_hi &  nomb_s_hi;
-  // Ring S stops while its header changes over to VDD and restarts with its
-  // outputs, so bank S is released with the ring's tap at 0 V and not at the
-  // phase that AC stress left.
-  assign ring_en_s =  ring_oen | (en & ac & ~meas_act);
+  // Ring S stops while its header changes over in either direction. It restarts
+  // in measure mode with its outputs, so bank S is released with the ring's tap
+  // at 0 V and not at the phase that AC stress left, and in AC stress once the
+  // VSTR switch is sensed on, so a short MEAS pulse never reaches the ring.
+  assign ring_en_s =  ring_oen | (en & ac & ~meas_act & ~strb_s_hi);
 
   // Decode the R header with break-before-make
   assign nom_r_on  =  meas_act & ~zero_r_hi;

@@ -7,8 +7,8 @@ xring_r VVDD_R VSS EN_R OEN_R OUT_R outb_r outq_r outqb_r tap_r berga_ring
 
 * trim banks
 * The stressed ring's bank is at code 0 in measure mode, so code 0 means matched rings. HOLD_S turns
-* all its switches on outside measure mode and until the ring outputs open, because its floating bottom plates would otherwise follow
-* ring S to 1.34 V across the switches' lv gates in AC stress.
+* all its switches on outside measure mode and until the ring outputs open, because its floating
+* bottom plates would otherwise follow ring S to 1.34 V across the switches' lv gates in AC stress.
 xtrim_s tap_s VSS HOLD_S HOLD_S HOLD_S HOLD_S HOLD_S berga_trim
 xtrim_r tap_r VSS T4 T3 T2 T1 T0 berga_trim
 

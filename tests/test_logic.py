@@ -17,6 +17,7 @@ REVIEW_CASES = {
     "back_to_back": "synchroniser left set on exit",
     "stopped_beat": "old N kept on a stopped beat",
     "sum_of_eight": "no held sum of eight readings",
+    "ring_s_stop": "ring S runs through the change-over from AC stress",
 }
 
 

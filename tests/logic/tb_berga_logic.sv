@@ -192,6 +192,12 @@ module tb_berga_logic;
     end
   end
 
+  // Note a stop of ring S during a change-over to VDD
+  bit s_stopped = 1'b0;
+  always @(ring_en_s or meas_act or ring_oen)
+    if (meas_act === 1'b1 && ring_oen !== 1'b1 && ring_en_s === 1'b0)
+      s_stopped = 1'b1;
+
   // Wait in reference periods
   // Waits count T_ref in simulated time, because CLK_REF stops outside measure mode.
   task automatic wait_refs(input real count);
@@ -405,6 +411,29 @@ module tb_berga_logic;
     end
     set_ratio(32.3);
     end_case("sum_of_eight");
+
+    // Enter measure mode from AC stress
+    // Ring S must stop while its header changes over, so that bank S opens with the ring stopped.
+    begin_case("ring_s_stop");
+    for (int pass = 0; pass < 2; pass++) begin
+      slow = pass;
+      set_mode(1, 0, 1);
+      wait_refs(40.0);
+      check_mode(1, 0, 1, "AC stress");
+      s_stopped = 1'b0;
+      set_mode(1, 1, 1);
+      for (int i = 0; i < 100 && ring_oen !== 1'b1; i++)
+        wait_refs(1.0);
+      check(s_stopped, $sformatf("ring S ran through the change-over, %s gates", slow ? "slow" : "fast"));
+      wait_refs(40.0);
+      check_mode(1, 1, 1, "measure from AC stress");
+      set_mode(1, 0, 1);
+      wait_refs(40.0);
+    end
+    slow = 1'b0;
+    set_mode(1, 0, 0);
+    wait_refs(40.0);
+    end_case("ring_s_stop");
 
     // Switch modes with slow gates
     begin_case("break_before_make");

@@ -22,6 +22,10 @@ The header switches are hv devices whose wells sit on VSTR, and their level shif
 
 VSTR must stay at or above VDD - 0.12 V at all times, during power-up and power-down too, because the header wells sit on VSTR. The specification's ranges (VDD 1.08 to 1.32 V, VSTR 1.2 to 1.5 V) keep to this. Bring VSTR up no later than VDD. While VDD is absent the macro holds both virtual supplies at 0 V.
 
+### Mode changes
+
+Change modes with EN, MEAS and AC while the supplies are within their ranges. Ring S stops while its header changes over, and a measurement starts once both rings run from VDD. Hold MEAS low for at least 100 ns between two measurements, so that both headers are back on their stress switches before the next entry. After a shorter gap ring S does not stop at the change-over, and at -40 C the first readings can lie about 0.3 count high.
+
 ## Results
 
 The tables are the sign-off tool's specification tables (spec/table.md) from the full `signoff run` of each configuration, made in a clean clone by `.ci/run` on 2026-12-24 (the CI rehearsal of the commit that reads the header drop once VVDD has settled, 53 minutes on 8 cores, both runs ending SIGNOFF OPEN). Every figure of the macro is from the schematic; its core is drawn and extracted, but the macro's configuration does not use the drawn core yet. Rows not measured are not built yet, and every row that is missed or not measured is in `signoff/pending`. The stretch row standby_hot printed no value because its slow_cold run stopped in the supplies' ramp from 0 V; it read 1485 nA at tt and 7837 nA at fast_hot.
