@@ -97,7 +97,8 @@ def logic_current(folder, header, vdd, f_ref, count):
     parts = ["BERGA logic current in measure mode", header,
              f'.include "{sim.KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"', f'.include "{gates}"',
              STIMULUS.format(**values), ".options method=gear reltol=1e-3",
-             f".tran 20p {stop + period:.6g} 0 100p uic",
+             # A 100 ps step cap stopped one synthesised netlist with "timestep too small" on the clock input.
+             f".tran 20p {stop + period:.6g} 0 50p uic",
              f".meas tran i_logic avg i(vlogic) from={start:.6g} to={stop:.6g}",
              f".meas tran detect_max max v(detect) from={start:.6g} to={stop + period:.6g}", ".end"]
     deck = folder / "logic.sp"

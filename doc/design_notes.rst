@@ -352,11 +352,14 @@ Entry from AC stress
 Header bench time reversal
    With the logic that stops ring S at the change-over, the header bench at tt was voided by "time reversal" in the Icarus shim at 715 ns, where a rejected step of up to 200 ps fell back 2 ps behind the shim. The header bench's step cap is now 100 ps, the d_cosim output delay, and the same run goes to its end (header, tt, by hand, 0.368 % drop and 23.6 mV forward bias).
 
+Logic-current deck step
+   In the clean-clone CI run of commit bfc0f0d the gate-level logic deck of the beat bench stopped at tt with "timestep too small" on its clock input at 154 ns, so the beat rows had no value at tt. A 1 ns supply ramp stopped at the same instant, while a 50 ps step cap, reltol = 1e-4 and the next commit's netlist each ran past it (logic deck copies, by hand). With the 50 ps cap the deck reads 0.186 mA of logic current at tt. The cap went in after the clean-clone CI run of commit 7ed45aa, so that run used the 100 ps cap.
+
 Standby power-up at -40 C
    The standby run at VDD = VSTR = 1.2 V and -40 C stops with "timestep too small" on VDD when VDD reaches about 0.7 V. It stopped so with the rails ramped in 2, 20 or 200 ns, with VSTR ramped first, with trapezoidal integration, with a 1 ns step cap, and with reset held low while the rails rose (standby deck copies, tt, -40 C, by hand). Only two 200 ns runs got past it, one without the synthesised logic and one with reset held, and the same deck run to 8 us stopped again, so neither is a fix. The deck is unchanged and the case stays open.
 
 CI time on the extracted core
-   The clean-clone CI run of commit c2e437c took 67 min 29 s, over the 60-minute cap. By the run folders' times the trim took about 8700 s of the macro's run (tt and ten mismatch samples), the header 2800 s, standby and drift about 1800 s each, beat 1700 s and entry 1400 s, and the standby fault ran alone for 404 s after the rows. Three runs were cut without losing a case. The standby deck capped its step at 1 ns, which made 8155 time points for 8 us of settled currents. With a 10 ns cap a run takes 72 CPU-seconds against about 430, and standby_dc reads 48.82 nA against 48.83 nA (standby, tt, by hand). The header bench ran at reltol = 1e-4. At 1e-3 it took 215 s at tt on one thread, where the same deck at 1e-4 took 298 s on two threads (590 CPU-seconds), and it reads a drop of 0.368 % and 23.54 mV of forward bias against 0.369 % and 23.77 mV (header, tt, by hand). The trim's second whole-beat reading is skipped when the first lies within half of the least step (0.18 % of 1/N) of 1/32, where no neighbouring code can lie nearer. The schematic's sign-off run now runs beside the trim rebuild. The clean-clone CI run of commit cf47d60 then took 56 min 51 s, of which the macro's rows took 2685 s. The sign-off run starts the benches in the order of their first rows, so the three entry runs, the longest after the beat at tt, started 28 minutes in and ran alone at the end. The project's own rows now list the entry and oxide benches first.
+   The clean-clone CI run of commit c2e437c took 67 min 29 s, over the 60-minute cap. By the run folders' times the trim took about 8700 s of the macro's run (tt and ten mismatch samples), the header 2800 s, standby and drift about 1800 s each, beat 1700 s and entry 1400 s, and the standby fault ran alone for 404 s after the rows. Three runs were cut without losing a case. The standby deck capped its step at 1 ns, which made 8155 time points for 8 us of settled currents. With a 10 ns cap a run takes 72 CPU-seconds against about 430, and standby_dc reads 48.82 nA against 48.83 nA (standby, tt, by hand). The header bench ran at reltol = 1e-4. At 1e-3 it took 215 s at tt on one thread, where the same deck at 1e-4 took 298 s on two threads (590 CPU-seconds), and it reads a drop of 0.368 % and 23.54 mV of forward bias against 0.369 % and 23.77 mV (header, tt, by hand). The trim's second whole-beat reading is skipped when the first lies within half of the least step (0.18 % of 1/N) of 1/32, where no neighbouring code can lie nearer. The schematic's sign-off run now runs beside the trim rebuild. The clean-clone CI run of commit cf47d60 then took 56 min 51 s, of which the macro's rows took 2685 s. The sign-off run starts the benches in the order of their first rows, so the three entry runs, the longest after the beat at tt, started 28 minutes in and ran alone at the end. The project's own rows now list the entry and oxide benches first. The clean-clone CI run of commit 7ed45aa took 51 min 14 s, of which the macro's rows took 2186 s, and ended SIGNOFF OPEN with entry_spread at 0.044 to 0.063 count over the three corners.
 
 Bench times on the extracted core
    The table gives the minutes of each run in the clean-clone CI run of commit cf47d60, from the times of its run folders. Every run is one ngspice thread, eight at a time on eight cores. A trim sample takes about 13 minutes where it reads two whole beats and about 9 where it reads one.
