@@ -97,6 +97,7 @@ xw_en ring_en_out 0 cparasitic c=4f
 xw_oen oen 0 cparasitic c=4f
 xw_vvdd vvdd 0 cparasitic c=20f
 
+* The step cap in tran is the co-simulation delay, because a longer rejected step fell behind the Icarus shim.
 .options method=gear reltol=1e-3
 .control
 set wr_singlescale
