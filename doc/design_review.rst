@@ -382,3 +382,32 @@ Ring S's enable is ``ring_oen | (en & ac & ~meas_act & ~strb_s_hi)``. Ring S the
      - minor
      - Updated.
      - This section and the design notes.
+
+Changes for the 40 fF core
+--------------------------
+
+The review of the drawn core (DC1 to DC11, and PC1 to PC5 on the changed plan) led to the changes below. This section was written before they were built, and was given with the specification to a reviewer who had no part in them.
+
+Ring nodes and fixed offset
+   Every ring node carries a cap_cmim of about 40 fF again (5.1 um square), and the stages grow to about 1.0/2.0 um at L = 0.26 um, so that the drawn ring stays within 100 to 150 MHz at tt. Ring R's tap carries a fixed offset of unit MIMs (1.14 um, the bank's own unit), drawn in the bank array with its bottom plates tied to VSS, so that the extracted core's typical code lies at 14 to 17. The bank is unchanged, so one LSB is one minimum unit, about 0.15 % of 1/N. Bank S is the same cell and stays held at code 0, so the offset is the only intended difference between the rings at code 0.
+
+Coupling between the rings
+   A coupling of a share c of each node, alike on every same-stage pair, locks the pair below a detune of about c. The 40 fF nodes cut the share by about 1.7 times. Same-stage nodes, taps and bank wiring of the two rings are kept apart and shielded further, and the largest couplings between ring S and ring R nets are listed from the extracted netlist. The end of the monitor's range is held by project rows: the core at every corner, with the typical code and an aging MIM on ring S of about 2 % of slow-down, beats, and |1/N_pair - 1/N_alone| over two whole slips stays within 0.0005 (0.05 percentage point of drift). The macro at tt does the same once. N with the typical code held is at most 40 at every corner. The lock edge is searched outside CI (make lock) by stepping the aging MIM on ring S, not bank R.
+
+Production trim
+   The code is binary-searched on single-ring frequencies of the core: ring S runs alone once, and ring R runs alone once for each code, each run from the same start, so no bit carries the charge of an earlier code. The best of the chosen code and its two neighbours is then taken by whole-beat runs of the core pair, and one reading of the whole macro confirms N. A project row holds that the chosen code's whole-beat N lies no farther from 32 than either neighbour's, at tt and in every mismatch sample.
+
+VSTR switch sense
+   The sense of header S's VSTR switch moves from an inverter on VDD to a replica hv PMOS with its source on VSTR and its gate on STRB, loaded by a long hv NMOS. The logic reads the switch as off only once the replica's gate drive is below its threshold, so the VDD switch and the clamp wait until the VSTR switch has stopped conducting. The VDD switches and the clamps are already sensed against their own source rails (VDD and VSS). A project row holds the header bench's overlap at zero at every corner, slow_cold being ss, VDD 1.08 V, VSTR 1.5 V, -40 C.
+
+MEAS re-entry
+   The logic takes a new MEAS only once header S's VDD switch is sensed off. A MEAS raised earlier waits, and the measurement starts once the header has changed back to stress, so ring S always stops at the change-over and bank S opens with its tap at 0 V.
+
+Ring R's outputs outside measure mode
+   Ring R's output drivers sit on VVDD_R, which is 0 V outside measure mode, so their outputs float into the CLK_REF kit buffer, the delay chain and the dummy comparators, all on VDD. A small lv NMOS on each of ring R's outputs, driven from VDD while the ring outputs are closed, holds them at VSS. Ring S's drivers hold their own outputs low from VVDD_S. The oxide bench prints the largest distance from its rail of any VDD-domain gate input in settled DC stress, held within 50 mV by a project row.
+
+Power-up rows
+   The power-up bench's VVDD and header-gate figures with VDD absent get project rows at every corner.
+
+Schematic corners
+   The schematic configuration judges N read by the whole macro (beat bench) on the schematic core with its own typical code at the three corners, in place of N_ideal of the ring-pair deck.
