@@ -39,9 +39,9 @@ trim: logic $(EXTRACTED_CORE)
 build/trim/trim_code.sp: $(LOGIC)/berga_logic.vvp $(EXTRACTED_CORE) $(wildcard spice/*.sp) bench/beat_stimulus.sp berga/trim.py berga/sim.py
 	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --core $(EXTRACTED_CORE) --folder build/trim/check --write $@
 
-# Estimated wire loads of the schematic core in its ring pair bench
-bench/core_wire_loads.sp: berga/wire_loads.py
-	$(PYTHON) -m berga.wire_loads --core xdut -o $@
+# Estimated wire loads of the schematic core in the macro's beat bench
+bench/macro_wire_loads.sp: berga/wire_loads.py
+	$(PYTHON) -m berga.wire_loads --core xdut.xmacro.xcore -o $@
 
 # Typical trim code of the schematic core, for the schematic's own corner rows
 trim-schematic: logic

@@ -305,7 +305,7 @@ Core sizing
 -----------
 
 Trim step of the drawn core
-   A 5.1 um node MIM, 1.0/2.0 um stages and about 10 fF of extracted wiring per node gave 0.147 % of 1/N per LSB, and N = 32 needed code 25 (ring pair bench on the extracted core, tt). Stages of 0.5/1.0 um with a 3.4 um MIM reached the step but dropped the ring to 100 MHz. The stages are now 0.65/1.3 um with a 3.1 um MIM, which gives 0.249 % at 134 MHz, with N = 32 at code 13. The MIM is now under a third of a node's load, so the step moves from 0.224 % at fast_hot to 0.284 % at slow_cold.
+   A 5.1 um node MIM, 1.0/2.0 um stages and about 10 fF of extracted wiring per node gave 0.147 % of 1/N per LSB, and N = 32 needed code 25 (ring pair bench on the extracted core, tt). Stages of 0.5/1.0 um with a 3.4 um MIM reached the step but dropped the ring to 100 MHz. The stages are now 0.65/1.3 um with a 3.1 um MIM, which gives 0.249 % with N = 32 at code 13 (ring pair bench, before the shields). The ring bench read 126.9 MHz at tt on the shielded core (CI run of commit 7ed45aa), not the 134 MHz first estimated. The MIM is now under a third of a node's load, so the step moves from 0.224 % at fast_hot to 0.284 % at slow_cold.
 
 Bottom plates of the bank
    Each column of four units now has its own bottom plate and switch, which removed the joining tracks. The gain was small (about 2.3 fF to VSS a column, against 2.6 fF), because the rest is the Metal4 drop to the switch row and the switch's drain junction. An off bit still keeps about a quarter of its capacitance.

@@ -252,10 +252,10 @@ Changes on the extracted core
 With the core drawn and extracted, the macro's sign-off configuration takes berga_core from its layout, and the following changes were made to meet the specification on it. This section was given with the specification to a reviewer who had no part in the changes.
 
 Ring and bank sizing
-   Extraction added about 10 fF to every ring node and about 45 fF to each tap, and an off bit keeps about a quarter of its units' capacitance through its bottom-plate wiring, so one minimum unit moved 1/N by only 0.147 % and N = 32 needed code 25. The ring stages are now 0.65/1.3 um at L = 0.26 um and the node MIM 3.1 um square, so the extracted step is 0.249 % per LSB and N = 32 needs code 13 at tt. The MIM is now under a third of a node's load, where it was about half, so the step moves from 0.224 % at fast_hot to 0.284 % at slow_cold. Each column of four bank units has its own bottom plate and switch.
+   Extraction added about 10 fF to every ring node and about 45 fF to each tap, and an off bit keeps about a quarter of its units' capacitance through its bottom-plate wiring, so one minimum unit moved 1/N by only 0.147 % and N = 32 needed code 25. The ring stages are now 0.65/1.3 um at L = 0.26 um and the node MIM 3.1 um square, so the extracted step is 0.249 % per LSB. The ring pair bench put N = 32 at code 13 at tt before the shields were drawn, and the production trim on the shielded core chose code 14, the code committed until the 40 fF core. The MIM is now under a third of a node's load, where it was about half, so the step moves from 0.224 % at fast_hot to 0.284 % at slow_cold. Each column of four bank units has its own bottom plate and switch.
 
 Two typical codes
-   The schematic has none of the drawn wiring, so its step is 0.409 % per LSB and its ring runs at 190 MHz. The production trim code is searched on the extracted core (code 14, ``make trim``), and the schematic's own rows hold the schematic's own typical code (code 7, ``make trim-schematic``), each rebuilt in CI. The specification's n_corners row on the schematic is a row of the project's own schematic configuration.
+   The schematic has none of the drawn wiring, so its step is 0.409 % per LSB and its ring runs at 190 MHz. The production trim code is searched on the extracted core (code 14, ``make trim``), and the schematic's own rows hold the schematic's own typical code (code 7 at first, and code 17 once the schematic carried its estimated wire loads, ``make trim-schematic``), each rebuilt in CI. The specification's n_corners row on the schematic is a row of the project's own schematic configuration.
 
 Block benches inside the core
    The ring, comparator, delay-chain and header benches instantiate the extracted berga_core. The comparator bench clocks both comparators from ring R through a kit buffer with bank R at its largest code, so ring S's edges slip fastest through every phase of CLK and most changes of Q fall on a clear edge. The comparators were redrawn with local tracks and a stronger clock path.

@@ -61,7 +61,7 @@ def test_command_writes_the_file(tmp_path):
 
 
 def test_committed_bench_file_is_current(tmp_path):
-    print("bench/core_wire_loads.sp against a fresh run of its generator")
+    print("bench/macro_wire_loads.sp against a fresh run of its generator")
     out = tmp_path / "loads.sp"
-    assert wire_loads.main(["--core", "xdut", "-o", str(out)]) == 0
-    assert (ROOT / "bench" / "core_wire_loads.sp").read_text() == out.read_text()
+    assert wire_loads.main(["--core", "xdut.xmacro.xcore", "-o", str(out)]) == 0
+    assert (ROOT / "bench" / "macro_wire_loads.sp").read_text() == out.read_text()
