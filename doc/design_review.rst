@@ -411,3 +411,60 @@ Power-up rows
 
 Schematic corners
    The schematic configuration judges N read by the whole macro (beat bench) on the schematic core with its own typical code at the three corners, in place of N_ideal of the ring-pair deck.
+
+Findings of the review of the changes for the 40 fF core
+--------------------------------------------------------
+
+The changes above were given, with the specification, to a reviewer who had no part in them, before any of them was built. The reviewer read the specification, the review of the drawn core, the netlists, the logic, the benches and the design notes, worked by reading and arithmetic, and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - NC1
+     - The 40 fF nodes alone cannot meet the coupling budget. From the two stripped netlists of the drawn core's review, the node couplings amount to c of about 0.43 % and the taps to 0.20 %. Divided by 1.7 for the larger nodes, c stays at 0.37 to 0.42 %, and the pulling error at the 2 % range end is 0.00067 to 0.00087 of 1/N at N0 = 32 and 0.0009 to 0.0012 at N0 = 35, against 0.0005.
+     - critical
+     - Cut the couplings between same-stage nodes and between the taps as well, and check the coherent sum of the couplings from the extracted netlist before any run (``berga.couplings``). Search the lock edge at fast_hot first, where the detune is smallest.
+     - Row ``range_end_pull`` at every corner; the lock record (``make lock``) and the coupling list in the design notes.
+   * - NC2
+     - The new runs would take CI to about 68 to 73 minutes on 8 cores: range-end core runs, a macro range-end run at tt of about 21 CPU-minutes, schematic beat runs at three corners, and a trim of 17 to 22 CPU-minutes a sample.
+     - major
+     - Count two slips from wherever the pair has settled (2N cycles, not 3N), run the core pair decks at reltol = 1e-3, read the pair only at the chosen code and its neighbour towards the goal, and record the CPU time of every new run.
+     - The elapsed time that ``.ci/run`` prints, and the CPU table in the design notes.
+   * - NC3
+     - A lockout of MEAS needs state while CLK_REF is stopped. Gating the request by the sensed VDD switch alone drops it when the switch comes on, 13 to 22 ns after MEAS, before the first CLK_REF edge at slow_cold (up to 35 ns), so the header swings back and forth with no reading. A loop through MEAS_ACT is refused by synthesis and glitches RING_OEN, and a flop clocked by the sense never clears after a 5 ns MEAS pulse.
+     - major
+     - Ring R, its header and CLK_REF keep running after MEAS falls until the synchronised sense reads header S's VDD switch off, so the lockout is an ordinary clocked state.
+     - Logic testbench case with MEAS gaps of 0 to 200 ns and a 5 ns MEAS pulse; beat bench with a 20 ns gap at tt.
+   * - NC4
+     - A replica PMOS with a static load draws its load current for the whole of DC stress (the standby row has about 31 nA of margin), or pulls its node down too slowly, and its output reaches VSTR at an lv kit inverter.
+     - major
+     - The replica is an inverter on VSTR (replica PMOS and a long hv NMOS, both gated by STRB), followed by the hv sense stage on VDD, so neither settled state draws current.
+     - Rows ``header_overlap``, ``standby_dc`` and ``lv_gate_stress``.
+   * - NC5
+     - Best of three codes cannot meet its own row. Pulling lowers the pair's 1/N by about 0.19 LSB, so in about one sample in five the best pair reading is the upper neighbour, and the code beyond it was never read.
+     - major
+     - Read the chosen code and its neighbour towards the goal, and step while the neighbour lies nearer, each pair reading from its own start.
+     - Rows ``trim_best`` and ``trim_best_mismatch``.
+   * - NC6
+     - The drift bench's aging capacitor, sized for the 14.9 fF nodes, emulates only about 0.3 % on 40 fF nodes.
+     - minor
+     - Resize it for about 0.5 %.
+     - Row ``drift_shift``.
+   * - NC7
+     - A capacitor sized for 2 % at tt gives about 1.9 % at the low end of the corners, so the range-end row would be read short of the range end where its margin is thinnest.
+     - minor
+     - The range-end bench reads the shift from its own runs of ring S alone, and a project row holds it at 2.0 % or more at every corner.
+     - Row ``range_end_shift``.
+   * - NC8
+     - With stages of about 1.5 times the drive, the header drop at slow_cold reaches about 1.0 % against the 1 % row.
+     - minor
+     - Widen header S's and R's VDD switch and check the level shifter's delay again.
+     - Rows ``header_drop`` and ``lshift_delay``.
+
+The reviewer also checked and found sound: the step and the reach of the offset (one offset unit is about 1.33 LSB, so the typical code can be placed in 14 to 17, with 4.2 to 4.6 sigma either side), the measure current (about 0.54 mA), N at most 40 at every corner, the replica sense at the supply crossings, the pull-downs on ring R's outputs, and the mismatch draws shared by the core and macro decks of one sample.
