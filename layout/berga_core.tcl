@@ -233,8 +233,8 @@ set x0 5.0
 set pitch 7.0
 set ring_y 0.0
 # The gate tracks of the rings are spread to 1 um, which halves the coupling between ring nodes.
-set stage_wn 0.65
-set stage_wp 1.3
+set stage_wn 1.3
+set stage_wp 2.6
 group ring $ring_y 2 9 4 $stage_wn $stage_wp 1.0
 # Static tracks and the local track sit between ring S's tracks and ring R's. With the two rings'
 # chain and feedback tracks side by side, the extracted rings locked to one frequency.
@@ -256,10 +256,16 @@ set guard_y [list [expr {$grp(ring,T3) + 2 * $feedback_pitch}] [expr {$grp(ring,
 set trk(ring,n14_S,U) [expr {$grp(ring,T3) + 3 * $feedback_pitch}]
 set outputs {2 {out_s OUT_R} 3 {outb_s outb_r} 10 {outq_s outq_r} 11 {outqb_s outqb_r}}
 # The MIMs' VSS sheet covers every gate track, so that both rings' tracks see the same shield.
-set mim_size 3.1
-set mim_half [expr {$mim_size / 2.0}]
+# The node MIM is 4.1 by 6.35 um, the area of a 5.1 um square, narrow enough that a VSS TopMetal1
+# strip fits between two plates 0.6 um from each (MIM.e).
+set mim_width 4.1
+set mim_length 6.35
+set mim_half [expr {$mim_length / 2.0}]
 set cap_y [expr {$grp(ring,M8) + 0.5 - $mim_half - 0.6}]
-set mim [devcell cap_cmim w $mim_size l $mim_size]
+# The plate's TopVia1 and TopMetal1 cover a 1.64 um stripe down its middle (ccov), which leaves room
+# for a VSS TopMetal1 strip between two plates. Full TopMetal1 plates faced each other 2.3 um apart.
+set mim_contact [expr {int(ceil(100.0 * 1.645 / ($mim_width - 0.4)))}]
+set mim [devcell cap_cmim w $mim_width l $mim_length ccov $mim_contact]
 
 foreach ring {S R} side {0 1} {
     for {set k 0} {$k < 15} {incr k} {
@@ -309,10 +315,10 @@ foreach ring {S R} side {0 1} {
         }
 
         # node MIM, its top plate dropped to the node's link
-        # The TopMetal1 drop lies within the plate's TopMetal1, because an overhang at their joint makes
-        # a stub under 1.64 um (TM1.a). A Metal5 bar takes it across to the link.
+        # The TopMetal1 drop lies within the plate's TopMetal1 stripe, because an overhang at their joint
+        # makes a stub under 1.64 um (TM1.a). A Metal5 bar takes it across to the link.
         set xd [expr {$xc - 1.5}]
-        set xs [expr {$xc + 0.82 - $mim_half + 0.2}]
+        set xs $xc
         place $mim $xc $cap_y
         rect m6 [expr {$xs - 0.82}] [expr {$cap_y + $mim_half - 0.55}] [expr {$xs + 0.82}] [expr {$cap_y + $mim_half + 2.58}]
         rect m5 [expr {$xd - 0.7}] [expr {$cap_y + $mim_half + 1.2}] [expr {$xs + 0.7}] [expr {$cap_y + $mim_half + 2.55}]
@@ -335,18 +341,19 @@ set ring_right [expr {$x0 + 30 * $pitch - 3.5}]
 # faced the other ring's links and plates 7 um away on either side, about 0.46 fF to each.
 set shield_bottom [expr {$grp(ring,B0) - 0.3}]
 set shield_top [expr {$grp(ring,T0) + 0.3}]
-# The TopMetal1 strip starts 1.43 um above the plates, where it keeps 1.64 um from their corners (TM1.b).
-set strip_bottom [expr {$cap_y + $mim_half + 1.43}]
-set strip_top [expr {$strip_bottom + 2.3}]
+# The TopMetal1 strip runs from the plates' bottom edge up past their drops.
+set strip_bottom [expr {$cap_y - $mim_half}]
+set strip_top [expr {$cap_y + $mim_half + 3.95}]
 for {set column 0} {$column < 29} {incr column} {
     set xc [expr {$x0 + $pitch * $column}]
     set xm [expr {$xc + 4.1}]
-    set xt [expr {$xc + $pitch / 2.0 - 0.53}]
+    set xt [expr {$xc + $pitch / 2.0}]
     rect m4 [expr {$xm - 0.1}] $shield_bottom [expr {$xm + 0.1}] $shield_top
     via 4 $xm [expr {$grp(ring,M0) + 0.5}]
     via 4 $xm [expr {$cap_y + $mim_half}]
     rect m6 [expr {$xt - 0.82}] $strip_bottom [expr {$xt + 0.82}] $strip_top
-    via 5 $xt [expr {$strip_bottom + 1.15}]
+    via 5 $xt [expr {$cap_y + $mim_half + 2.58}]
+    via 5 $xt $cap_y
     foreach y $guard_y {
         via 3 $xm $y
         rect m4 [expr {$xm - 0.2}] [expr {$y - 0.2}] [expr {$xm + 0.2}] [expr {$y + 0.2}]
@@ -373,7 +380,7 @@ set left [expr {$x0 - 4.3}]
 for {set column 0} {$column < 30} {incr column} {
     set xc [expr {$x0 + $pitch * $column}]
     rect m5 $left $sheet_top [expr {$xc - 2.8}] $bar_clear
-    set left [expr {$xc + 1.59}]
+    set left [expr {$xc + 2.12}]
 }
 rect m5 $left $sheet_top $ring_right $bar_clear
 rect m5 [expr {$x0 - 4.3}] $bar_clear $ring_right [expr {[lindex $guard_y end] + 0.5}]
@@ -386,8 +393,8 @@ ptap ring [expr {$x0 - 4.3}] $ring_right
 # Dummy columns hold no units. Each is a Metal6 strip over a 0.6 um Metal5 strip, both on VSS,
 # because full dummy bottom plates beside a bank column add to the wiring that a bit's units see
 # in series when the bit is off. The narrow Metal5 still keeps the two banks' bottom plates apart.
-set bank_x 42.8
-set bank_y -5.5
+set bank_x 8.0
+set bank_y -7.16
 set bank_pitch 3.3
 set row_pitch 3.0
 # Draw each unit 1.14 by 1.145 um. A 1.14 um square is 1.2996 um2 and fails the deck's 1.30 um2
@@ -400,7 +407,7 @@ set bits {4 4 4 4 3 3 2 10}
 # units of a bit that is off see their plate's wiring to VSS in series, and with the columns of a bit
 # joined along the switch row that wiring kept a quarter of an off bit's capacitance.
 set unit_switch {4 1.2 3 1.2 2 1.2 1 0.6 0 0.3}
-set switch_y -25.5
+set switch_y [expr {$bank_y - 20.0}]
 group switch $switch_y 6 6 0 1.2 0
 track switch M0 T4
 track switch M1 T3
@@ -410,25 +417,98 @@ track switch M4 T0
 track switch M5 HOLD_S
 set bottom_row [expr {$bank_y - 3 * $row_pitch}]
 set tab_y [expr {$bottom_row - 1.6}]
-set bar_top [expr {$bank_y + 2.0}]
+set bar_top [expr {$bank_y + 3.9}]
 
-# Keep each comb bar 3.3 um from the other bank's strip ends to hold the two taps' coupling down.
-set comb 5.72
-for {set j 0} {$j < 33} {incr j} {
-    set x [expr {$bank_x + $bank_pitch * $j}]
+# Place the columns
+# Every metal line of a ring that passes down through the array (the two tap drops and the ring
+# outputs' links to the comparators) runs in a dummy column of its own, under a Metal5 strip wide
+# enough to cover it, so that no bank column of one ring faces a line of the other. Bank columns
+# keep at least 3.3 um from every such line, with a dummy column between any two of them.
+set offset_units 8
+set ring_gap 3
+set columns {}
+for {set k 0} {$k < 16} {incr k} {
+    lappend columns [list [expr {$k % 2 ? "R" : "S"}] [lindex $bits [expr {$k / 2}]]]
+}
+for {set left $offset_units} {$left > 0} {incr left -4} {
+    lappend columns [list O [expr {min($left, 4)}]]
+}
+set passing [list $node_x(tap_S) $node_x(tap_R)]
+foreach out {out_s outb_s outb_r outq_s outq_r outqb_s outqb_r} {lappend passing $output_x($out)}
+set passing [lsort -real $passing]
+set slots [list [list $bank_x D]]
+set previous {}
+foreach column $columns {
+    set ring [string map {O R} [lindex $column 0]]
+    lassign [lindex $slots end] last kind
+    set x [expr {$last + $bank_pitch}]
+    if {$previous ne ""} {
+        lassign $previous previous_x previous_ring
+        set x [expr {max($x, $previous_x + ($ring eq $previous_ring ? 2 : $ring_gap) * $bank_pitch)}]
+    }
+
+    # a line that would pass within 3.3 um of the column gets its own slot first
+    while {[llength $passing] && [lindex $passing 0] < $x + $bank_pitch - 1e-6} {
+        set line [lindex $passing 0]
+        set passing [lrange $passing 1 end]
+        lassign [lindex $slots end] last kind
+        if {$kind eq "D" && $line - $last < $bank_pitch - 1e-6} {set slots [lrange $slots 0 end-1]}
+        lappend slots [list $line P]
+        set x [expr {max($x, $line + $bank_pitch)}]
+    }
+
+    # dummies fill the gap
+    for {set d [expr {[lindex $slots end 0] + $bank_pitch}]} {$d < $x - $bank_pitch + 1e-6} {set d [expr {$d + $bank_pitch}]} {
+        lappend slots [list $d D]
+    }
+    lappend slots [list $x $column]
+    set previous [list $x $ring]
+}
+lappend slots [list [expr {[lindex $slots end 0] + $bank_pitch}] D]
+set bank_left [expr {[lindex $slots 0 0] - 1.17}]
+set bank_right [expr {[lindex $slots end 0] + 1.17}]
+
+# Each comb bar keeps 4.92 um from the other bank's strip ends, with a VSS TopMetal1 strip between
+# them. Bare strip ends 3.3 um from the other bar coupled the two taps by about 1 fF.
+set comb 7.38
+set low_bar [expr {$bottom_row - $comb + 0.82}]
+set high_bar [expr {$bank_y + $comb - 0.82}]
+foreach slot $slots {
+    lassign $slot x kind
 
     # dummy columns
-    if {$j % 2 == 0} {
+    if {$kind eq "D"} {
         rect m6 [expr {$x - 0.82}] [expr {$bottom_row - 0.82}] [expr {$x + 0.82}] [expr {$bank_y + 0.82}]
         rect m5 [expr {$x - 0.3}] [expr {$bottom_row - 1.17}] [expr {$x + 0.3}] $bar_top
         via 5 $x [expr {$bank_y - 1.5 * $row_pitch}]
         continue
     }
 
+    # shields of the lines passing through
+    # The strip also covers the line where it crosses the other ring's comb bar, and stops 0.6 um
+    # short of the line's own landing on its bar.
+    if {$kind eq "P"} {
+        set top [expr {$high_bar + 1.2}]
+        set bottom [expr {$low_bar - 1.2}]
+        if {abs($x - $node_x(tap_S)) < 1e-6} {set top [expr {$high_bar - 1.2}]}
+        if {abs($x - $node_x(tap_R)) < 1e-6} {set bottom [expr {$low_bar + 1.2}]}
+        rect m6 [expr {$x - 0.82}] [expr {$bottom_row - 0.82}] [expr {$x + 0.82}] [expr {$bank_y + 0.82}]
+        rect m5 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] $top
+        via 5 $x [expr {$bank_y - 1.5 * $row_pitch}]
+        continue
+    }
+
     # bank columns
-    set k [expr {($j - 1) / 2}]
-    set ring [expr {$k % 2 ? "R" : "S"}]
-    set bit [lindex $bits [expr {$k / 2}]]
+    lassign $kind ring bit
+    if {$ring eq "O"} {
+        # fixed offset of ring R, its bottom plates tied straight to the VSS bar
+        for {set r 0} {$r < $bit} {incr r} {place $unit $x [expr {$bank_y - $row_pitch * $r}]}
+        set low [expr {$bank_y - $row_pitch * ($bit - 1)}]
+        rect m5 [expr {$x - 1.17}] [expr {$low - 1.17}] [expr {$x + 1.17}] [expr {$bank_y + 1.17}]
+        rect m5 [expr {$x - 0.4}] [expr {$bank_y + 1.17}] [expr {$x + 0.4}] $bar_top
+        rect m6 [expr {$x - 0.82}] [expr {$bottom_row - $comb}] [expr {$x + 0.82}] [expr {$bank_y + 0.82}]
+        continue
+    }
     set pieces [expr {$bit eq "10" ? {1 {0 1} 0 {3}} : [list $bit {0 1 2 3}]}]
     foreach {b rows} $pieces {
         set xt [expr {$bit eq "10" ? $x + ($b == 1 ? -0.6 : 0.6) : $x}]
@@ -452,21 +532,44 @@ for {set j 0} {$j < 33} {incr j} {
 }
 
 # VSS bar above the array, tied down to the switches' VSS rail at both ends
-set bar_ends [list [expr {$bank_x - 2.2}] [expr {$bank_x + 32 * $bank_pitch + 2.2}]]
-rect m5 [expr {[lindex $bar_ends 0] - 0.5}] [expr {$bar_top - 0.5}] [expr {[lindex $bar_ends 1] + 0.5}] $bar_top
+set bar_ends [list [expr {$bank_left - 1.03}] [expr {$bank_right + 1.03}]]
+set shield_low [expr {$bottom_row - 3.28}]
+set shield_high [expr {$bank_y + 3.28}]
+rect m5 [expr {[lindex $bar_ends 0] - 0.5}] [expr {$bar_top - 1.2}] [expr {[lindex $bar_ends 1] + 0.5}] $bar_top
+rect m5 [expr {[lindex $bar_ends 0] - 0.5}] [expr {$shield_low - 0.62}] [expr {[lindex $bar_ends 1] + 0.5}] [expr {$shield_low + 0.62}]
 foreach xv $bar_ends {
-    rect m5 [expr {$xv - 0.5}] [expr {$tab_y - 0.4}] [expr {$xv + 0.5}] $bar_top
+    rect m5 [expr {$xv - 0.5}] [expr {$shield_low - 0.62}] [expr {$xv + 0.5}] $bar_top
     via 4 $xv $tab_y
     link VSS $xv $tab_y {switch railn}
 }
 
+# VSS strips between each bank's strip ends and the other bank's comb bar
+foreach ring {S R} y [list $shield_high $shield_low] {
+    set xs {}
+    foreach slot $slots {
+        lassign $slot x kind
+        if {$kind ni {D P} && [string map {O R} [lindex $kind 0]] eq $ring} {lappend xs $x}
+    }
+    set xs [lsort -real $xs]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        set x1 [expr {$a + 2.46}]
+        set x2 [expr {$b - 2.46}]
+        if {$x2 - $x1 < 1.64} continue
+        rect m6 $x1 [expr {$y - 0.82}] $x2 [expr {$y + 0.82}]
+        via 5 [expr {($x1 + $x2) / 2.0}] $y
+    }
+}
+
 # comb bars and their drops to the ring taps
 # Ring S's drop runs down as far as ring R's, so both taps carry the same Metal4.
-set first [expr {$bank_x + $bank_pitch - 0.82}]
-set last [expr {$bank_x + 31 * $bank_pitch + 0.82}]
-set low_bar [expr {$bottom_row - $comb + 0.82}]
-foreach ring {S R} y [list [expr {$bank_y + $comb - 0.82}] $low_bar] {
-    rect m6 $first [expr {$y - 0.82}] $last [expr {$y + 0.82}]
+foreach ring {S R} y [list $high_bar $low_bar] {
+    set xs {}
+    foreach slot $slots {
+        lassign $slot x kind
+        if {$kind ni {D P} && ([lindex $kind 0] eq $ring || ($ring eq "R" && [lindex $kind 0] eq "O"))} {lappend xs $x}
+    }
+    lappend xs $node_x(tap_$ring)
+    rect m6 [expr {[tcl::mathfunc::min {*}$xs] - 0.82}] [expr {$y - 0.82}] [expr {[tcl::mathfunc::max {*}$xs] + 0.82}] [expr {$y + 0.82}]
     set xd $node_x(tap_$ring)
     rect m5 [expr {$xd - 0.6}] [expr {$y - 0.6}] [expr {$xd + 0.6}] [expr {$y + 0.6}]
     via 5 $xd $y
@@ -653,7 +756,7 @@ lassign [comp_pack T] comp_nt comp_rows(T)
 # off the inputs.
 set comp_shared {RSTB in0 VSS CLKD in1}
 group comp 0.0 $comp_nb [expr {$comp_nm + 6}] $comp_nt 3.0 3.0
-set comp_y [expr {-26.07 - $grp(comp,top)}]
+set comp_y [expr {$switch_y - 0.57 - $grp(comp,top)}]
 group comp $comp_y $comp_nb [expr {$comp_nm + 6}] $comp_nt 3.0 3.0
 set i [expr {$comp_nm + 1}]
 foreach net $comp_shared {
@@ -759,6 +862,7 @@ pin VSS m1 [expr {$x0 - 4.3}] [expr {$grp(ring,railn) - 0.15}] [expr {$x0 - 4.0}
 set x $output_x(OUT_R)
 pin OUT_R m4 [expr {$x - 0.1}] [expr {$trk(ring,OUT_R,B) - 0.1}] [expr {$x + 0.1}] [expr {$trk(ring,OUT_R,B) + 0.1}]
 
+puts "slots: $slots"
 # Output
 file mkdir build/layout
 select top cell

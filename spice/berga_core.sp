@@ -6,11 +6,22 @@ xring_s VVDD_S VSS EN_S OEN_S out_s outb_s outq_s outqb_s tap_s berga_ring
 xring_r VVDD_R VSS EN_R OEN_R OUT_R outb_r outq_r outqb_r tap_r berga_ring
 
 * trim banks
-* The stressed ring's bank is at code 0 in measure mode, so code 0 means matched rings. HOLD_S turns
+* The stressed ring's bank is at code 0 in measure mode. HOLD_S turns
 * all its switches on outside measure mode and until the ring outputs open, because its floating
 * bottom plates would otherwise follow ring S to 1.34 V across the switches' lv gates in AC stress.
 xtrim_s tap_s VSS HOLD_S HOLD_S HOLD_S HOLD_S HOLD_S berga_trim
 xtrim_r tap_r VSS T4 T3 T2 T1 T0 berga_trim
+
+* fixed offset of ring R
+* Eight units of the bank's own size, always on, put the typical code near the middle of the bank.
+xoffset0 tap_r VSS cap_cmim w=1.14u l=1.14u
+xoffset1 tap_r VSS cap_cmim w=1.14u l=1.14u
+xoffset2 tap_r VSS cap_cmim w=1.14u l=1.14u
+xoffset3 tap_r VSS cap_cmim w=1.14u l=1.14u
+xoffset4 tap_r VSS cap_cmim w=1.14u l=1.14u
+xoffset5 tap_r VSS cap_cmim w=1.14u l=1.14u
+xoffset6 tap_r VSS cap_cmim w=1.14u l=1.14u
+xoffset7 tap_r VSS cap_cmim w=1.14u l=1.14u
 
 * comparators
 xcomp_i VDD VSS CLKD RSTB out_s outb_s PC_I berga_pcomp

@@ -3,10 +3,10 @@
 
 * enable NAND
 * NMOS half the inverter width in series keeps n14's gate load equal to the other stages
-xnand_na n0 EN nand_x VSS sg13_lv_nmos w=0.65u l=0.26u ad=0.221p as=0.062p pd=1.98u ps=0.19u
-xnand_nb nand_x n14 VSS VSS sg13_lv_nmos w=0.65u l=0.26u ad=0.062p as=0.221p pd=0.19u ps=1.98u
-xnand_pa n0 EN VVDD VVDD sg13_lv_pmos w=1.3u l=0.26u as=0.442p ad=0.442p ps=3.28u pd=3.28u
-xnand_pb n0 n14 VVDD VVDD sg13_lv_pmos w=1.3u l=0.26u as=0.442p ad=0.442p ps=3.28u pd=3.28u
+xnand_na n0 EN nand_x VSS sg13_lv_nmos w=1.3u l=0.26u ad=0.442p as=0.124p pd=3.28u ps=0.19u
+xnand_nb nand_x n14 VSS VSS sg13_lv_nmos w=1.3u l=0.26u ad=0.124p as=0.442p pd=0.19u ps=3.28u
+xnand_pa n0 EN VVDD VVDD sg13_lv_pmos w=2.6u l=0.26u as=0.884p ad=0.884p ps=5.88u pd=5.88u
+xnand_pb n0 n14 VVDD VVDD sg13_lv_pmos w=2.6u l=0.26u as=0.884p ad=0.884p ps=5.88u pd=5.88u
 
 * inverter stages
 xs1 n0 n1 VVDD VSS berga_ring_stage
@@ -25,23 +25,22 @@ xs13 n12 n13 VVDD VSS berga_ring_stage
 xs14 n13 n14 VVDD VSS berga_ring_stage
 
 * node loads
-* 3.1 um square MIM is 14.4 fF of area and 0.5 fF of fringe, under a third of a drawn node's load.
-* The node total is held there because one minimum bank unit must move 1/N by about 0.25 %.
-xc0 n0 VSS cap_cmim w=3.1u l=3.1u
-xc1 n1 VSS cap_cmim w=3.1u l=3.1u
-xc2 n2 VSS cap_cmim w=3.1u l=3.1u
-xc3 n3 VSS cap_cmim w=3.1u l=3.1u
-xc4 n4 VSS cap_cmim w=3.1u l=3.1u
-xc5 n5 VSS cap_cmim w=3.1u l=3.1u
-xc6 n6 VSS cap_cmim w=3.1u l=3.1u
-xc7 TAP VSS cap_cmim w=3.1u l=3.1u
-xc8 n8 VSS cap_cmim w=3.1u l=3.1u
-xc9 n9 VSS cap_cmim w=3.1u l=3.1u
-xc10 n10 VSS cap_cmim w=3.1u l=3.1u
-xc11 n11 VSS cap_cmim w=3.1u l=3.1u
-xc12 n12 VSS cap_cmim w=3.1u l=3.1u
-xc13 n13 VSS cap_cmim w=3.1u l=3.1u
-xc14 n14 VSS cap_cmim w=3.1u l=3.1u
+* 4.1 by 6.35 um MIM, the area of a 5.1 um square, is 39 fF of area and 0.8 fF of fringe
+xc0 n0 VSS cap_cmim w=4.1u l=6.35u
+xc1 n1 VSS cap_cmim w=4.1u l=6.35u
+xc2 n2 VSS cap_cmim w=4.1u l=6.35u
+xc3 n3 VSS cap_cmim w=4.1u l=6.35u
+xc4 n4 VSS cap_cmim w=4.1u l=6.35u
+xc5 n5 VSS cap_cmim w=4.1u l=6.35u
+xc6 n6 VSS cap_cmim w=4.1u l=6.35u
+xc7 TAP VSS cap_cmim w=4.1u l=6.35u
+xc8 n8 VSS cap_cmim w=4.1u l=6.35u
+xc9 n9 VSS cap_cmim w=4.1u l=6.35u
+xc10 n10 VSS cap_cmim w=4.1u l=6.35u
+xc11 n11 VSS cap_cmim w=4.1u l=6.35u
+xc12 n12 VSS cap_cmim w=4.1u l=6.35u
+xc13 n13 VSS cap_cmim w=4.1u l=6.35u
+xc14 n14 VSS cap_cmim w=4.1u l=6.35u
 
 * output taps
 * Small NAND taps keep the drivers' load off the ring nodes. With OEN low every output sits at 0 V,
@@ -61,9 +60,9 @@ xo_outqb t11 OUTQB VVDD VSS berga_ring_driver
 .ends berga_ring
 
 .subckt berga_ring_stage A Y VVDD VSS
-* 0.65/1.3 um at L = 0.26 um gives about 134 MHz on the drawn core's nodes
-xn Y A VSS VSS sg13_lv_nmos w=0.65u l=0.26u as=0.221p ad=0.221p ps=1.98u pd=1.98u
-xp Y A VVDD VVDD sg13_lv_pmos w=1.3u l=0.26u as=0.442p ad=0.442p ps=3.28u pd=3.28u
+* 1.3/2.6 um at L = 0.26 um keeps the drawn ring within 100 to 150 MHz on its 40 fF nodes
+xn Y A VSS VSS sg13_lv_nmos w=1.3u l=0.26u as=0.442p ad=0.442p ps=3.28u pd=3.28u
+xp Y A VVDD VVDD sg13_lv_pmos w=2.6u l=0.26u as=0.884p ad=0.884p ps=5.88u pd=5.88u
 .ends berga_ring_stage
 
 .subckt berga_ring_tap A OEN Y VVDD VSS
