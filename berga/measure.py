@@ -83,8 +83,8 @@ def beat_ratio(reference_edges, stressed_edges, start, stop):
     return reference / (stressed - reference)
 
 
-def whole_beat_ratio(reference_edges, stressed_edges, start, stop):
-    """N_ideal over exactly one beat from start: the reference cycles while the stressed ring gains one cycle.
+def whole_beat_ratio(reference_edges, stressed_edges, start, stop, beats=1):
+    """N_ideal over exactly whole beats from start: the reference cycles while the stressed ring gains one cycle.
 
     Two rings that pull each other speed up and slow down with their phase difference, so a span
     of part of a beat reads a different ratio with each starting phase; a whole beat does not.
@@ -102,13 +102,13 @@ def whole_beat_ratio(reference_edges, stressed_edges, start, stop):
     gain = np.interp(times, stressed, np.arange(len(stressed), dtype=float)) - ref_count
     gain -= gain[0]
     # gain and ref_count are linear between these instants, so the instant of a whole cycle's gain interpolates exactly
-    past = np.nonzero(gain >= 1)[0]
+    past = np.nonzero(gain >= beats)[0]
     if not len(past):
         raise MeasureError(f"the stressed ring gained {gain.max():.3f} cycles from {start:.4g} s to {stop:.4g} s, "
-                           "less than one whole beat of the expected sign")
+                           f"less than {beats} whole beats of the expected sign")
     late = past[0]
-    share = (1 - gain[late - 1]) / (gain[late] - gain[late - 1])
-    return float(ref_count[late - 1] + share * (ref_count[late] - ref_count[late - 1]) - ref_count[0])
+    share = (beats - gain[late - 1]) / (gain[late] - gain[late - 1])
+    return float(ref_count[late - 1] + share * (ref_count[late] - ref_count[late - 1]) - ref_count[0]) / beats
 
 
 def bus_value(bits, vdd):

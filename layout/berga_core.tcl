@@ -235,7 +235,7 @@ set ring_y 0.0
 # The gate tracks of the rings are spread to 1 um, which halves the coupling between ring nodes.
 set stage_wn 1.3
 set stage_wp 2.6
-group ring $ring_y 2 9 4 $stage_wn $stage_wp 1.0
+group ring $ring_y 2 9 5 $stage_wn $stage_wp 1.0
 # Static tracks and the local track sit between ring S's tracks and ring R's. With the two rings'
 # chain and feedback tracks side by side, the extracted rings locked to one frequency.
 track ring M2 OEN_S
@@ -243,7 +243,8 @@ track ring M3 EN_S
 track ring M5 EN_R
 track ring M6 OEN_R
 track ring T2 VVDD_S
-track ring T3 VVDD_R
+# A VSS track between the two virtual supplies, which ran side by side with 31.8 fF between them
+track ring T4 VVDD_R
 track ring M0 n14_S
 track ring M8 n14_R
 # Each feedback net goes back to stage 0 on a row above the supplies, where no link of the other ring
@@ -251,9 +252,9 @@ track ring M8 n14_R
 # static neighbour 1.5 um away on each side, and ring R's risers run on to ring S's row, so the two
 # feedback nets carry the same wiring.
 set feedback_pitch 1.5
-set trk(ring,n14_R,U) [expr {$grp(ring,T3) + $feedback_pitch}]
-set guard_y [list [expr {$grp(ring,T3) + 2 * $feedback_pitch}] [expr {$grp(ring,T3) + 4 * $feedback_pitch}]]
-set trk(ring,n14_S,U) [expr {$grp(ring,T3) + 3 * $feedback_pitch}]
+set trk(ring,n14_R,U) [expr {$grp(ring,T4) + $feedback_pitch}]
+set guard_y [list [expr {$grp(ring,T4) + 2 * $feedback_pitch}] [expr {$grp(ring,T4) + 4 * $feedback_pitch}]]
+set trk(ring,n14_S,U) [expr {$grp(ring,T4) + 3 * $feedback_pitch}]
 set outputs {2 {out_s OUT_R} 3 {outb_s outb_r} 10 {outq_s outq_r} 11 {outqb_s outqb_r}}
 # The MIMs' VSS sheet covers every gate track, so that both rings' tracks see the same shield.
 # The node MIM is 4.1 by 6.35 um, the area of a 5.1 um square, narrow enough that a VSS TopMetal1
@@ -340,7 +341,7 @@ set ring_right [expr {$x0 + 30 * $pitch - 3.5}]
 # their plate drops, both tied down to the MIMs' Metal5 sheet or its cover. Without them each node
 # faced the other ring's links and plates 7 um away on either side, about 0.46 fF to each.
 set shield_bottom [expr {$grp(ring,B0) - 0.3}]
-set shield_top [expr {$grp(ring,T0) + 0.3}]
+set shield_top [expr {$grp(ring,T3) + 0.3}]
 # The TopMetal1 strip runs from the plates' bottom edge up past their drops.
 set strip_bottom [expr {$cap_y - $mim_half}]
 set strip_top [expr {$cap_y + $mim_half + 3.95}]
@@ -360,11 +361,13 @@ for {set column 0} {$column < 29} {incr column} {
         via 4 $xm $y
     }
     via 3 $xm $grp(ring,M0)
+    via 3 $xm $grp(ring,T3)
     if {$column > 0} {via 3 $xm $grp(ring,M8)}
 }
 
-# VSS guard rows beside the feedback rows, and on the gate rows beyond each ring's stage 0
-foreach y $guard_y {
+# VSS guard rows beside the feedback rows, between the supplies, and on the gate rows beyond each
+# ring's stage 0
+foreach y [list $grp(ring,T3) {*}$guard_y] {
     rect m3 [expr {$x0 - 4.3}] [expr {$y - 0.1}] $ring_right [expr {$y + 0.1}]
 }
 set guard_right [expr {$x0 + 28 * $pitch + 4.245}]
@@ -424,7 +427,7 @@ set bar_top [expr {$bank_y + 3.9}]
 # outputs' links to the comparators) runs in a dummy column of its own, under a Metal5 strip wide
 # enough to cover it, so that no bank column of one ring faces a line of the other. Bank columns
 # keep at least 3.3 um from every such line, with a dummy column between any two of them.
-set offset_units 8
+set offset_units 4
 set ring_gap 3
 set columns {}
 for {set k 0} {$k < 16} {incr k} {

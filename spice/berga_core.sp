@@ -13,15 +13,11 @@ xtrim_s tap_s VSS HOLD_S HOLD_S HOLD_S HOLD_S HOLD_S berga_trim
 xtrim_r tap_r VSS T4 T3 T2 T1 T0 berga_trim
 
 * fixed offset of ring R
-* Eight units of the bank's own size, always on, put the typical code near the middle of the bank.
+* Four units of the bank's own size, always on, put the typical code near the middle of the bank.
 xoffset0 tap_r VSS cap_cmim w=1.14u l=1.14u
 xoffset1 tap_r VSS cap_cmim w=1.14u l=1.14u
 xoffset2 tap_r VSS cap_cmim w=1.14u l=1.14u
 xoffset3 tap_r VSS cap_cmim w=1.14u l=1.14u
-xoffset4 tap_r VSS cap_cmim w=1.14u l=1.14u
-xoffset5 tap_r VSS cap_cmim w=1.14u l=1.14u
-xoffset6 tap_r VSS cap_cmim w=1.14u l=1.14u
-xoffset7 tap_r VSS cap_cmim w=1.14u l=1.14u
 
 * comparators
 xcomp_i VDD VSS CLKD RSTB out_s outb_s PC_I berga_pcomp

@@ -184,3 +184,15 @@ def test_read_wrdata_garbled(tmp_path):
     path.write_text("time v(out)\n0 0\n1e-9\n2e-9 1.2\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["v(out)"])
+
+
+def test_whole_beats_of_a_pulled_pair():
+    print("two whole beats of a pair whose phase steps unevenly")
+    slow = np.arange(0, 4000) / 125e6
+    # ring S runs 4 MHz faster on average, gaining its cycles twice as fast in one half of each beat
+    phase = np.arange(0, 4200) / 129e6
+    wobble = 0.05 / (2 * np.pi * 4e6) * np.sin(2 * np.pi * 4e6 * phase)
+    fast = phase + wobble
+    assert measure.whole_beat_ratio(slow, fast, 1e-7, 2e-6, beats=2) == pytest.approx(31.25, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.whole_beat_ratio(slow, fast, 1e-7, 5e-7, beats=2)
