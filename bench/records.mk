@@ -27,7 +27,7 @@ RAILLESS_BENCHES := ring pcomp delay
 # The standby runs are the longest, so they are queued last
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(RECORDS)/crossings/$(crossing)/$(bench).log))
 
-.PHONY: mismatch crossings crossing-runs
+.PHONY: mismatch pulling crossings crossing-runs
 
 # Ring pair mismatch
 mismatch: logic
@@ -35,6 +35,11 @@ mismatch: logic
 	$(SIGNOFF) sim bench/records/mismatch.toml pair --corner tt --samples $(MISMATCH_SAMPLES) \
 	  -j $(RECORD_JOBS) --out $(RECORDS)/mismatch | tee $(RECORDS)/mismatch.log
 	$(PYTHON) -m berga.mismatch $(RECORDS)/mismatch --samples $(MISMATCH_SAMPLES) --write $(RECORDS)/mismatch.txt
+
+# Ring pair pulling on the drawn core, at the typical code and with ring R at code 0
+pulling:
+	mkdir -p $(RECORDS)
+	$(SIGNOFF) sim bench/records/pulling.toml typical end -j $(RECORD_JOBS) --out $(RECORDS)/pulling | tee $(RECORDS)/pulling.log
 
 # Block benches at the crossings
 # Each run keeps going when a bench misses or fails, so that the table lists every crossing.

@@ -7,8 +7,8 @@ from pathlib import Path
 
 from berga import beat, measure, sim
 
-# 4.3 fF on one node of the drawn ring slows it by about 0.5 %.
-AGING_CAP = "cap_cmim w=1.66u l=1.66u"
+# 5.2 fF on one node of the drawn ring slows it by about 0.5 %.
+AGING_CAP = "cap_cmim w=1.8u l=1.8u"
 AGED_NODE = "n5"
 SETTLE = 10e-9
 

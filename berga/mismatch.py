@@ -11,6 +11,10 @@ import numpy as np
 from berga import measure
 
 FIGURES = ["f_s_mhz", "f_r_mhz", "mismatch_pct", "step_pct", "offset_pct", "inl_lsb", "code", "n_code"]
+TOP = 31
+# The trim range must reach this many sigma of pair mismatch on either side of the typical code.
+COVERAGE = 4.0
+SIGMA_BUDGET = 0.45
 
 
 def load(path):
@@ -63,6 +67,29 @@ def summary(results):
     return figures
 
 
+def coverage(code, step, sigma, top=TOP):
+    """Sigma of pair mismatch that the bank reaches below and above the typical code."""
+    if sigma <= 0 or step <= 0:
+        raise measure.MeasureError(f"a step of {step:.4g} % and a sigma of {sigma:.4g} % give no coverage")
+    if not 0 <= code <= top:
+        raise measure.MeasureError(f"code {code} is outside the bank's range 0 to {top}")
+    return code * step / sigma, (top - code) * step / sigma
+
+
+def budgets(nominal, figures):
+    """Each budget of the record with its figure and whether it holds."""
+    sigma = figures["mismatch_pct"]["sigma"]
+    step = figures["step_pct"]["mean"]
+    code = int(nominal["code"])
+    below, above = coverage(code, step, sigma)
+    return [
+        (f"Pair sigma (at most {SIGMA_BUDGET} %)", f"{sigma:.4f} %", sigma <= SIGMA_BUDGET),
+        ("Typical code, nominal run (14 to 17)", f"{code}", 14 <= code <= 17),
+        (f"Typical code times step over sigma (at least {COVERAGE:g})", f"{below:.2f}", below >= COVERAGE),
+        (f"{TOP} minus typical code, times step over sigma (at least {COVERAGE:g})", f"{above:.2f}", above >= COVERAGE),
+    ]
+
+
 def report(nominal, figures, samples, table):
     lines = ["BERGA ring pair mismatch record", "",
              f"Samples: {samples} fixed-seed mismatch samples at tt (seeds 2 to {samples + 1}), on the extracted core.",
@@ -83,6 +110,8 @@ def report(nominal, figures, samples, table):
     for name, title in names.items():
         value = figures[name]
         lines.append(f"| {title} | {value['mean']:.4g} | {value['sigma']:.4g} | {value['least']:.4g} | {value['greatest']:.4g} |")
+    lines += ["", "| Budget | Figure | Status |", "|---|---|---|"]
+    lines += [f"| {name} | {value} | {'met' if held else 'missed'} |" for name, value, held in budgets(nominal, figures)]
     lines += ["", "| Code | Samples |", "|---|---|"]
     lines += [f"| {code} | {number} |" for code, number in figures["histogram"].items()]
     lines += ["", "Rows judged by signoff:", "", table.strip(), ""]

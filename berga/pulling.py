@@ -16,6 +16,7 @@ TRIM_CODE = "bench/trim_code.sp"
 # Both rings oscillate rail to rail by about 12 ns after their enable at 2 ns.
 WARM = 20e-9
 WINDOW = 60e-9
+TAIL = 20e-9
 TMAX = 20e-12
 BEATS = 2
 # The pulled pair runs this much longer than its whole beats would take unpulled, so that a beat
@@ -74,7 +75,7 @@ def edges(session, folder, vdd, stressed, reference, stop):
     return [measure.crossings(waves["time"], waves[column], vdd / 2) for column in COLUMNS]
 
 
-def run(folder, header=None, netlist=None, vdd=1.2, code=None, age=None):
+def run(folder, header=None, netlist=None, vdd=1.2, code=None, age=None, alone=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     code = typical_code() if code is None else code
@@ -83,10 +84,14 @@ def run(folder, header=None, netlist=None, vdd=1.2, code=None, age=None):
 
         # Run each ring alone
         stop = WARM + WINDOW
-        f_stress = measure.frequency(edges(session, folder, vdd, 1, 0, stop)[0], WARM, stop)
-        f_ref = measure.frequency(edges(session, folder, vdd, 0, 1, stop)[1], WARM, stop)
+        f_stress = measure.frequency(edges(session, folder, vdd, 1, 0, stop + TAIL)[0], WARM, stop)
+        f_ref = measure.frequency(edges(session, folder, vdd, 0, 1, stop + TAIL)[1], WARM, stop)
         n_alone = count(f_ref, f_stress)
         print(f"alone: f_S {f_stress / 1e6:.4f} MHz, f_R {f_ref / 1e6:.4f} MHz, N {n_alone:.3f}", flush=True)
+        figures = {"code": code, "age_um": age or 0.0, "f_s_mhz": f_stress / 1e6, "f_r_mhz": f_ref / 1e6,
+                   "n_alone": n_alone, "detune_pct": 100 * (f_stress / f_ref - 1)}
+        if alone:
+            return figures
 
         # Run both and count whole beats
         stop = WARM + MARGIN * (BEATS + 1) * n_alone / f_ref
@@ -99,9 +104,7 @@ def run(folder, header=None, netlist=None, vdd=1.2, code=None, age=None):
         except measure.MeasureError as error:
             raise measure.MeasureError(f"the pair does not beat over {stop * 1e9:.0f} ns: {error}") from None
         print(f"pair: f_R {f_pair / 1e6:.4f} MHz, N {n_pair:.3f} over {BEATS} whole beats", flush=True)
-    return {"code": code, "age_um": age or 0.0, "f_s_mhz": f_stress / 1e6, "f_r_mhz": f_ref / 1e6,
-            "n_alone": n_alone, "n_pair": n_pair, "pulling": pulling(n_pair, n_alone),
-            "detune_pct": 100 * (f_stress / f_ref - 1), "span_ns": stop * 1e9}
+    return {**figures, "n_pair": n_pair, "pulling": pulling(n_pair, n_alone), "span_ns": stop * 1e9}
 
 
 def main(argv=None):
@@ -109,13 +112,14 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/pull)")
     parser.add_argument("--code", type=int, help="trim code of ring R (default the typical code)")
     parser.add_argument("--age", type=float, help="side in um of an aging cap_cmim on ring S (default none)")
+    parser.add_argument("--alone", action="store_true", help="run each ring alone only")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build/pull")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     print(f"ring pair pulling in {folder}", flush=True)
     try:
         figures = run(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), vdd,
-                      arguments.code, arguments.age)
+                      arguments.code, arguments.age, arguments.alone)
     except (sim.SimulationError, measure.MeasureError, OSError) as error:
         print(f"Error: pulling: {error}")
         return 1

@@ -7,21 +7,22 @@ from pathlib import Path
 # Wiring to ground of each drawn net in fF, rounded from the extracted core (Magic, parasitics c).
 # n14 carries the feedback row back to the NAND, and each tap net runs across its bank.
 RING = {
-    "n0": 9.0, "n1": 8.6, "n2": 10.4, "n3": 10.4, "n4": 8.6, "n5": 8.6, "n6": 8.6, "n8": 8.6,
-    "n9": 8.6, "n10": 10.4, "n11": 10.2, "n12": 8.3, "n13": 8.3, "n14": 28.0,
-    "t2": 6.4, "t3": 6.4, "t10": 6.4, "t11": 6.4,
+    "n0": 11.1, "n1": 10.3, "n2": 12.2, "n3": 12.1, "n4": 10.2, "n5": 10.2, "n6": 10.2, "n8": 10.2,
+    "n9": 10.3, "n10": 12.2, "n11": 11.9, "n12": 9.9, "n13": 9.8, "n14": 30.4,
+    "t2": 6.9, "t3": 6.9, "t10": 6.9, "t11": 6.8,
 }
 BANK = {
     "bot4_0": 3.8, "bot4_1": 3.8, "bot4_2": 3.8, "bot4_3": 3.8, "bot3_0": 3.8, "bot3_1": 3.8,
-    "bot2": 3.8, "bot1": 3.3, "bot0": 2.2,
+    "bot2": 3.8, "bot1": 3.3, "bot0": 2.4,
 }
 COMPARATOR = {
     "clkb": 5.3, "clki": 8.8, "tail": 5.4, "xp": 5.4, "xn": 5.2, "outp": 8.8, "outn": 8.9, "qb": 7.4,
 }
 # Nets inside the core only: a port's track loads a net that the deck names.
+# tap_r carries the fixed offset's comb as well, so it is heavier than tap_s.
 CORE = {
-    "tap_s": 46.0, "tap_r": 47.0, "out_s": 9.4, "outb_s": 10.2, "outq_s": 9.8, "outqb_s": 9.1,
-    "outb_r": 11.4, "outq_r": 9.9, "outqb_r": 9.5,
+    "tap_s": 62.2, "tap_r": 68.9, "out_s": 11.2, "outb_s": 11.3, "outq_s": 11.1, "outqb_s": 11.0,
+    "outb_r": 12.5, "outq_r": 11.8, "outqb_r": 11.2,
 }
 INSTANCES = [("xring_s", RING), ("xring_r", RING), ("xtrim_s", BANK), ("xtrim_r", BANK),
              ("xcomp_i", COMPARATOR), ("xcomp_q", COMPARATOR), ("xdummy_i", COMPARATOR), ("xdummy_q", COMPARATOR)]

@@ -499,3 +499,99 @@ Ring pair mismatch on the extracted core
 ----------------------------------------
 
 ``make mismatch`` ran 100 fixed-seed samples (seeds 2 to 101) of the extracted core at tt, on the layout from before the rings' shields. The pair's sigma is 0.487 % (mean -0.184 %), the step 0.249 % per LSB (0.242 to 0.256 %), the code nearest N = 32 lies between 9 and 19 (mean 12.9, sigma 2.1), and N at that code between 30.5 and 33.6. The largest departure of 1/N from its line is 0.32 LSB.
+
+Fourth round: the 40 fF core
+============================
+
+Every ring node carries about 40 fF of cap_cmim again, as the specification asks, and ring R's tap carries a fixed offset of bank units so that the typical code lies near the middle of the bank. The step is what one minimum unit gives. The layout was reworked to keep the two rings from pulling each other. Runs marked "by hand" were made with ``signoff sim`` outside ``signoff run``, on the extracted core of the commit that adds these notes unless a note says otherwise.
+
+Core sizing
+-----------
+
+Node MIM
+   The node MIM is 4.1 by 6.35 um, the area of a 5.1 um square (39.0 fF of area and about 0.8 fF of fringe). It is not square because a square plate leaves no room for a shield between two columns (see the layout notes below).
+
+Stage size
+   Stages of 1.0/2.0 um ran the drawn ring at 108.0 MHz at tt, too near the 100 MHz floor (ring, tt, by hand, with 14 bank units on ring R). The stages are 1.3/2.6 um at L = 0.26 um. A node then carries about 62 fF, of which 39.8 fF is the MIM, about 10.2 fF extracted wiring (30.4 fF on n14, which carries the feedback row) and about 12 fF the devices' gate and junction capacitance (estimated from their sizes).
+
+Fixed offset
+   Offsets of 8, 5 and 3 units put N = 32 at codes 9, 13 and 18 (pair, tt, nominal run, by hand). Four units, in one column of the array, put it at code 16. One more unit in the same column moves the code by about 1.3 LSB, because a switched unit that is off keeps about a quarter of its capacitance. A second offset column moves it by about 3.3 LSB, because its comb strip and the longer comb bar add about two units' worth of wiring to tap_r.
+
+Drift capacitor
+   The 1.66 um aging capacitor was sized for the 15 fF nodes. A cap_cmim on ring S's n8 slowed ring S by 0.513 % at 1.8 um, 0.752 % at 2.2 um and 0.819 % at 2.3 um (``python3 -m berga.pulling --alone --age``, extracted core, tt, by hand). The drift bench's capacitor is now 1.8 um. The drift bench itself was not run on this core.
+
+Layout
+------
+
+Plates facing each other
+   With 5.1 um square MIMs at the 7 um column pitch, every node coupled to the other ring's node in each neighbouring column by about 0.5 fF, 16.1 fF in all (coherent sum 2.57 fF, see below). The kit generator covers the plate with TopMetal1 up to 0.2 um from its edge, so the plates' TopMetal1 faced each other 2.3 um apart. The plate contact now covers only a 1.64 um stripe (the generator's ccov), and a VSS TopMetal1 strip runs between every two columns. A strip between square plates broke MIM.e (0.6 um from TopMetal1 to MIM), so the plate is 4.1 um wide. A pair of neighbouring nodes now couples by 0.06 to 0.21 fF.
+
+Taps coupled through the bank
+   With the node couplings shielded, tap_s and tap_r still coupled by 1.46 to 2.04 fF. Each comb bar ran 3.3 um from the ends of the other bank's strips, and moving both bars 2 and 4 um further away brought the taps' coupling to 1.11 and 1.00 fF. Two dummy columns in place of one between a bank S and a bank R column changed nothing, and neither did the offset columns. The bars now keep 4.92 um from the other bank's strip ends, with a VSS TopMetal1 strip between, which brings the taps' coupling to 0.44 fF. The tap drops and the ring outputs' links to the comparators each run down the array in a dummy column of their own, under a 1.0 um VSS Metal5 strip that also covers them where they cross the other ring's comb bar. A tap drop beside a bank column of the other ring cost about 0.15 fF.
+
+Virtual supplies side by side
+   VVDD_S and VVDD_R ran on neighbouring tracks over the whole row, with 31.8 fF between them. A VSS track between them brings this to 2.2 fF.
+
+Bank array past the rings
+   With two dummy columns between the banks the array ran past the end of the ring row, where the switch row's substrate rail ends, and the last switches' sources were left open (LVS). The array now starts at 8 um, right of the core's left edge.
+
+Coupling between the rings
+--------------------------
+
+``python3 -m berga.couplings build/extracted/berga_core.spice`` lists the couplings between ring S nets and ring R nets of the extracted core. Its coherent sum adds every coupling between a node of ring S and a node of ring R (xring_s_nK and xring_r_nK, with tap_s and tap_r as node 7) with the phase of their stages, 192 degrees per stage, because consecutive nodes are inverted and one stage apart. A node coupled equally to the other ring's nodes K and K + 1 therefore largely cancels, and the two taps add in phase. On the core at 665d6f8 the coherent sum was 2.01 fF on nodes of about 35 fF, and the lock edge was about 0.75 to 0.85 % of detune at tt. Taking the edge as proportional to coherent sum over node capacitance, the 0.3 % edge on 62 fF nodes needs at most about 1.2 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling
+     - Core at 665d6f8 (fF)
+     - 40 fF core (fF)
+   * - VVDD_S to VVDD_R
+     - 31.56
+     - 2.23
+   * - OEN_S to OEN_R (static in measure mode)
+     - 1.55
+     - 1.55
+   * - tap_s to tap_r
+     - 1.74
+     - 0.44
+   * - VVDD_S to each output tap net of ring R (t2, t3, t10, t11)
+     - 0.42
+     - 0.42
+   * - bank S bit 1 plate to outq_r
+     -
+     - 0.28
+   * - outqb_s to outqb_r
+     -
+     - 0.26
+   * - largest pair of ring nodes other than the taps
+     - 0.33
+     - 0.21
+   * - every coupling between ring S and ring R nets
+     - 57.4
+     - 24.9
+   * - couplings between ring nodes
+     - 9.54
+     - 4.90
+   * - coherent sum of the node couplings
+     - 2.01
+     - 0.57
+
+The floating bottom plates of bank S (code 0 in measure mode) follow tap_s through their units, so a coupling from a ring R net to them acts on ring S, at about half its value. Bank plates that the extraction leaves unnamed are not counted in the list.
+
+Pulling of the drawn pair
+-------------------------
+
+``make pulling`` (bench/records/pulling.toml) runs each ring of the extracted core alone, then both together, and compares N of the pair over two whole beats with N = f_R/(f_S - f_R) of the rings run alone. Its rows hold |1/N_pair - 1/N_alone| within 0.0005.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - N alone
+     - N of the pair
+     - abs(1/N_pair - 1/N_alone)
+   * - typical code 16, tt
+     - 32.420
+     - 32.434
+     - 1.4e-5

@@ -65,3 +65,24 @@ def test_main_fails_on_a_missing_sample(tmp_path, capsys):
     assert mismatch.main([str(tmp_path), "--samples", "2", "--write", str(tmp_path / "out.txt")]) == 1
     assert "tt_sample_2" in capsys.readouterr().out
     assert not (tmp_path / "out.txt").exists()
+
+
+def test_coverage_known_answer():
+    print("code 15, step 0.13 %, sigma 0.4 %")
+    below, above = mismatch.coverage(15, 0.13, 0.4)
+    assert below == pytest.approx(4.875)
+    assert above == pytest.approx(5.2)
+    assert mismatch.coverage(16, 0.13, 0.4) == pytest.approx((5.2, 4.875))
+    for bad in [(15, 0.13, 0.0), (15, -0.13, 0.4), (32, 0.13, 0.4), (-1, 0.13, 0.4)]:
+        with pytest.raises(measure.MeasureError):
+            mismatch.coverage(*bad)
+
+
+def test_budgets_name_the_short_side():
+    print("a sigma that leaves the low side short, then the high side")
+    samples = [result(15, 32.0, -0.5), result(15, 32.0, 0.0), result(15, 32.0, 0.5)]
+    figures = mismatch.summary(samples)
+    low = {name: held for name, _, held in mismatch.budgets(result(5, 32.0, 0.0), figures)}
+    high = {name: held for name, _, held in mismatch.budgets(result(28, 32.0, 0.0), figures)}
+    assert [low[name] for name in low] == [False, False, False, True]
+    assert [high[name] for name in high] == [False, False, True, False]

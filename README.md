@@ -2,7 +2,7 @@
 
 BERGA is an aging monitor macro for the digital controller of a power-management chip in IHP SG13G2. It counts the beat between a stressed ring oscillator and a matched, power-gated reference ring. The count N of reference cycles in one beat period is trimmed in production to about 32, where one count stands for about 0.1 % of lost speed, and it grows as the stressed ring slows.
 
-Both rings are 15-stage sg13_lv rings (a NAND enable and 14 inverters of 0.65/1.3 um at L = 0.26 um) with a 3.1 um cap_cmim (about 14.9 fF) on every node, and they run at about 134 MHz on the drawn core. The specification's 40 fF node MIM gave the drawn core too small a trim step, which is listed as open in `signoff/pending`. In stress the stressed ring sits on the stress rail VSTR, stopped (DC stress) or running (AC stress), and the reference ring is unpowered. In measure mode both run from VDD. A 5-bit binary-weighted MIM bank slows the reference ring, a current-starved delay chain delays its output, and that delayed clock drives two precharged StrongARM comparators that sample the stressed ring. The beat logic cleans the comparator output with a 5-sample majority vote and stores the reference count of each beat as N.
+Both rings are 15-stage sg13_lv rings (a NAND enable and 14 inverters of 1.3/2.6 um at L = 0.26 um) with a 4.1 by 6.35 um cap_cmim (about 40 fF, the area of a 5.1 um square) on every node, and they run at about 129 MHz on the drawn core. Ring R's tap also carries a fixed offset of four bank units, so that N = 32 falls near the middle of the bank (code 16 at tt). In stress the stressed ring sits on the stress rail VSTR, stopped (DC stress) or running (AC stress), and the reference ring is unpowered. In measure mode both run from VDD. A 5-bit binary-weighted MIM bank slows the reference ring, a current-starved delay chain delays its output, and that delayed clock drives two precharged StrongARM comparators that sample the stressed ring. The beat logic cleans the comparator output with a 5-sample majority vote and stores the reference count of each beat as N.
 
 The header switches are hv devices whose wells sit on VSTR, and their level shifters run from VSTR. Each ring's enable and output enable come from shifters whose output stage runs on that ring's own virtual supply, so nothing but VVDD is in a ring's path, and the ring outputs sit at 0 V outside measure mode. The logic senses the header gates through hv inverters on VDD, and a VDD-absent detector on VSTR holds every shifter off while VDD is down.
 
