@@ -75,7 +75,7 @@ def edges(session, folder, vdd, stressed, reference, stop):
     return [measure.crossings(waves["time"], waves[column], vdd / 2) for column in COLUMNS]
 
 
-def run(folder, header=None, netlist=None, vdd=1.2, code=None, age=None, alone=False):
+def run(folder, header=None, netlist=None, vdd=1.2, code=None, age=None, alone=False, beats=BEATS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     code = typical_code() if code is None else code
@@ -94,16 +94,16 @@ def run(folder, header=None, netlist=None, vdd=1.2, code=None, age=None, alone=F
             return figures
 
         # Run both and count whole beats
-        stop = WARM + MARGIN * (BEATS + 1) * n_alone / f_ref
+        stop = WARM + MARGIN * (beats + 1) * n_alone / f_ref
         stressed, reference = edges(session, folder, vdd, 1, 1, stop)
         if len(reference) < 2 or len(stressed) < 2:
             raise measure.MeasureError("the pair does not oscillate")
         f_pair = measure.frequency(reference, WARM, reference[-1])
         try:
-            n_pair = measure.whole_beat_ratio(reference, stressed, WARM, stop, beats=BEATS)
+            n_pair = measure.whole_beat_ratio(reference, stressed, WARM, stop, beats=beats)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"the pair does not beat over {stop * 1e9:.0f} ns: {error}") from None
-        print(f"pair: f_R {f_pair / 1e6:.4f} MHz, N {n_pair:.3f} over {BEATS} whole beats", flush=True)
+        print(f"pair: f_R {f_pair / 1e6:.4f} MHz, N {n_pair:.3f} over {beats} whole beats", flush=True)
     return {**figures, "n_pair": n_pair, "pulling": pulling(n_pair, n_alone), "span_ns": stop * 1e9}
 
 
@@ -113,13 +113,14 @@ def main(argv=None):
     parser.add_argument("--code", type=int, help="trim code of ring R (default the typical code)")
     parser.add_argument("--age", type=float, help="side in um of an aging cap_cmim on ring S (default none)")
     parser.add_argument("--alone", action="store_true", help="run each ring alone only")
+    parser.add_argument("--beats", type=int, default=BEATS, help="whole beats of the pair to count")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build/pull")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     print(f"ring pair pulling in {folder}", flush=True)
     try:
         figures = run(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), vdd,
-                      arguments.code, arguments.age, arguments.alone)
+                      arguments.code, arguments.age, arguments.alone, arguments.beats)
     except (sim.SimulationError, measure.MeasureError, OSError) as error:
         print(f"Error: pulling: {error}")
         return 1

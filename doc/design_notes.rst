@@ -535,6 +535,39 @@ Virtual supplies side by side
 Bank array past the rings
    With two dummy columns between the banks the array ran past the end of the ring row, where the switch row's substrate rail ends, and the last switches' sources were left open (LVS). The array now starts at 8 um, right of the core's left edge.
 
+Figures of the drawn core
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Ring R's frequency and current at the typical code, tt
+     - 129.39 MHz, 193.6 uA
+     - ring, tt, by hand
+   * - f_S and f_R at code 0, tt
+     - 133.38 and 132.12 MHz
+     - pair, tt, nominal run, by hand
+   * - Step of 1/N per LSB, line through codes 0, 16, 31 and the code read, tt
+     - 0.1307 %
+     - pair, tt, nominal run, by hand
+   * - Largest departure of 1/N from that line
+     - 0.20 LSB
+     - pair, tt, nominal run, by hand
+   * - Typical code (N nearest 32), and N there
+     - 16, 32.41
+     - pair, tt, nominal run, by hand
+   * - N_ideal with code 16 held, tt, slow_cold, fast_hot
+     - 32.43, 29.32, 35.12
+     - core, ``signoff run signoff/core.toml`` (SIGNOFF PASS, DRC clean, LVS matched)
+   * - Minutes of the core bench, tt, slow_cold, fast_hot
+     - 1.7, 0.8, 1.0
+     - the same run, from its run folders' times
+
+Code 16 was written into bench/trim_code.sp by hand from the pair bench, because ``make trim`` runs the whole macro. The production trim rebuilds it.
+
 Coupling between the rings
 --------------------------
 
