@@ -512,7 +512,7 @@ Node MIM
    The node MIM is 4.1 by 6.35 um, the area of a 5.1 um square (39.0 fF of area and about 0.8 fF of fringe). It is not square because a square plate leaves no room for a shield between two columns (see the layout notes below).
 
 Stage size
-   Stages of 1.0/2.0 um ran the drawn ring at 108.0 MHz at tt, too near the 100 MHz floor (ring, tt, by hand, with 14 bank units on ring R). The stages are 1.3/2.6 um at L = 0.26 um. A node then carries about 62 fF, of which 39.8 fF is the MIM, about 10.2 fF extracted wiring (30.4 fF on n14, which carries the feedback row) and about 12 fF the devices' gate and junction capacitance (estimated from their sizes).
+   Stages of 1.0/2.0 um ran the drawn ring at 108.0 MHz at tt, too near the 100 MHz floor (ring, tt, by hand, with 14 bank units on ring R). The stages are 1.3/2.6 um at L = 0.26 um. A node then carries about 62 fF, of which 39.8 fF is the MIM, about 10.2 fF extracted wiring (30.4 fF on n14, which carries the feedback row) and about 12 fF the devices' gate and junction capacitance (estimated from their sizes). Ring R draws 193.6 uA at 129.4 MHz (ring, tt, by hand), so the two rings draw about 0.39 mA, over the 0.35 mA that the ring frequency row names as its budget. The macro's measure-mode current was not run on this core.
 
 Fixed offset
    Offsets of 8, 5 and 3 units put N = 32 at codes 9, 13 and 18 (pair, tt, nominal run, by hand). Four units, in one column of the array, put it at code 16. One more unit in the same column moves the code by about 1.3 LSB, because a switched unit that is off keeps about a quarter of its capacitance. A second offset column moves it by about 3.3 LSB, because its comb strip and the longer comb bar add about two units' worth of wiring to tap_r.
@@ -628,3 +628,21 @@ Pulling of the drawn pair
      - 32.420
      - 32.434
      - 1.4e-5
+   * - typical code 16, slow_cold
+     - 29.486
+     - 29.496
+     - 1.1e-5
+   * - typical code 16, fast_hot
+     - 35.102
+     - 35.127
+     - 2.0e-5
+   * - code 0, tt (detune 0.95 %)
+     - 105.00
+     - 105.58
+     - 5.2e-5
+   * - code 0, fast_hot (detune 0.91 %)
+     - 110.17
+     - 110.91
+     - 6.0e-5
+
+Each row is one ``signoff sim bench/records/pulling.toml`` run at its corner, by hand. With code 0 the pair sits near the end of the monitor's range (N of about 125 at fast_hot after 2 % of slow-down from the typical code). A pair of injection-locked oscillators beats at the detune d reduced to sqrt(d^2 - e^2), where e is the lock edge, so N_alone/N_pair = sqrt(1 - (e/d)^2). The runs above give e of 0.09 to 0.10 % of detune at tt, 0.09 % at slow_cold and 0.10 to 0.11 % at fast_hot, within the 0.3 % that the range end needs. The lock edge was not searched.
