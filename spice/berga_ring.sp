@@ -25,7 +25,8 @@ xs13 n12 n13 VVDD VSS berga_ring_stage
 xs14 n13 n14 VVDD VSS berga_ring_stage
 
 * node loads
-* 4.1 by 6.35 um MIM, the area of a 5.1 um square, is 39 fF of area and 0.8 fF of fringe
+* 4.1 by 6.35 um MIM, 39 fF of area and 0.8 fF of fringe: the area of a 5.1 um square, and narrow
+* enough that the layout fits a VSS strip between two columns' plates
 xc0 n0 VSS cap_cmim w=4.1u l=6.35u
 xc1 n1 VSS cap_cmim w=4.1u l=6.35u
 xc2 n2 VSS cap_cmim w=4.1u l=6.35u
