@@ -36,7 +36,7 @@ $(EXTRACTED_CORE): $(LAYOUT_GDS) $(wildcard spice/berga_core.sp spice/berga_ring
 trim: logic $(EXTRACTED_CORE)
 	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --core $(EXTRACTED_CORE) --folder build/trim/run --write bench/trim_code.sp
 
-build/trim/trim_code.sp: $(LOGIC)/berga_logic.vvp $(EXTRACTED_CORE) $(wildcard spice/*.sp) bench/beat_stimulus.sp berga/trim.py berga/sim.py
+build/trim/trim_code.sp: $(LOGIC)/berga_logic.vvp $(EXTRACTED_CORE) $(wildcard spice/*.sp) bench/beat_stimulus.sp bench/records/core_pair.sp berga/trim.py berga/pair.py berga/sim.py
 	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --core $(EXTRACTED_CORE) --folder build/trim/check --write $@
 
 # Estimated wire loads of the schematic core in its ring pair bench
@@ -47,7 +47,7 @@ bench/core_wire_loads.sp: berga/wire_loads.py
 trim-schematic: logic
 	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/run_schematic --write bench/trim_code_schematic.sp
 
-build/trim/trim_code_schematic.sp: $(LOGIC)/berga_logic.vvp $(wildcard spice/*.sp) bench/beat_stimulus.sp berga/trim.py berga/sim.py berga/wire_loads.py
+build/trim/trim_code_schematic.sp: $(LOGIC)/berga_logic.vvp $(wildcard spice/*.sp) bench/beat_stimulus.sp bench/records/core_pair.sp berga/trim.py berga/pair.py berga/sim.py berga/wire_loads.py
 	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/check_schematic --write $@
 
 # Tests and sign-off

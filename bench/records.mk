@@ -27,7 +27,9 @@ RAILLESS_BENCHES := ring pcomp delay
 # The standby runs are the longest, so they are queued last
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),$(RECORDS)/crossings/$(crossing)/$(bench).log))
 
-.PHONY: mismatch crossings crossing-runs
+LOCK_CORNERS := tt slow_cold fast_hot
+
+.PHONY: mismatch crossings crossing-runs lock lock-runs
 
 # Ring pair mismatch
 mismatch: logic
@@ -51,3 +53,18 @@ $(RECORDS)/crossings/%.log:
 	$(SIGNOFF) sim bench/records/crossings.toml $(notdir $*) $(CROSSING_$(patsubst %/,%,$(dir $*))) \
 	  $(if $(filter $(notdir $*),$(RAILLESS_BENCHES)),,$(STRESS_$(patsubst %/,%,$(dir $*)))) -j 1 \
 	  --out $(RECORDS)/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part; mv $@.part $@
+
+# Lock edge of the ring pair
+# Each corner steps the aging MIM on ring S toward the matched pair, at most seven pair runs of up to
+# about 1300 reference cycles. make -j2 lock runs two corners at once.
+lock: $(LAYOUT_GDS)
+	rm -rf $(RECORDS)/lock
+	$(MAKE) -f $(firstword $(MAKEFILE_LIST)) -k lock-runs || true
+	$(PYTHON) -m berga.lock --record $(RECORDS)/lock --corners $(LOCK_CORNERS) --write $(RECORDS)/lock.txt
+
+lock-runs: $(foreach corner,$(LOCK_CORNERS),$(RECORDS)/lock/$(corner).log)
+
+$(RECORDS)/lock/%.log:
+	mkdir -p $(dir $@)
+	$(SIGNOFF) sim bench/records/lock.toml lock --corner $* -j 1 --out $(RECORDS)/lock/$* > $@.part 2>&1; \
+	  echo "exit $$?" >> $@.part; mv $@.part $@

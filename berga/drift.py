@@ -1,14 +1,16 @@
 """Drift tracking: the shift of ring S from an aging capacitor, and N read before and after it."""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
 
-from berga import beat, measure, sim
+from berga import beat, measure, rangeend, sim
 
-# 4.3 fF on one node of the drawn ring slows it by about 0.5 %.
-AGING_CAP = "cap_cmim w=1.66u l=1.66u"
+# Side in um of the square aging MIM. 1.66 um (about 4.3 fF) on one node of the drawn 15 fF ring slows it by
+# about 0.5 %; python3 -m berga.rangeend --shift 0.5 --size-only gives the side for another core.
+AGING_SIDE = 1.66
 AGED_NODE = "n5"
 SETTLE = 10e-9
 
@@ -33,14 +35,20 @@ def count_error_pct(n_aged, n0, shift):
     return abs(n_aged - expected) / expected * 100
 
 
-def beat_readings(folder, header, netlist, vdd):
+def aging_cap(side):
+    if not (math.isfinite(side) and side >= rangeend.LEAST_SIDE):
+        raise measure.MeasureError(f"an aging MIM of {side} um is below the kit's {rangeend.LEAST_SIDE} um")
+    return f"cap_cmim w={side:.4g}u l={side:.4g}u"
+
+
+def beat_readings(folder, header, netlist, vdd, side=AGING_SIDE):
     """The first reading of the fresh macro, then the first whole reading after the aging capacitor is in.
 
     The shift is counted on the macro's own ring S, over the span of each reading.
     """
     stimulus = (sim.ROOT / "bench/beat_stimulus.sp").read_text()
     extra = (sim.ROOT / "bench/trim_code.sp").read_text() + "\n.param t_en=5n t_meas=60n\n"
-    extra += AGING_SWITCH.format(node=sim.ring_s_node(AGED_NODE, netlist), cap=AGING_CAP, control="first", supply="vdd")
+    extra += AGING_SWITCH.format(node=sim.ring_s_node(AGED_NODE, netlist), cap=aging_cap(side), control="first", supply="vdd")
     columns = beat.COLUMNS + ["v(first)"]
     control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(columns) + " v(done3)",
                          "stop when v(done3) > 0.5", "tran 20p 6u 0 50p uic", "wrdata beat.txt " + " ".join(columns), ".endc"])
@@ -58,6 +66,7 @@ def beat_readings(folder, header, netlist, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/drift)")
+    parser.add_argument("--side", type=float, default=AGING_SIDE, help=f"side of the aging MIM in um (default {AGING_SIDE})")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build/drift")
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -67,13 +76,14 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         print("beat readings of the macro, fresh then aged, with ring S counted in each span", flush=True)
-        before, after, fresh, aged = beat_readings(folder, header, netlist, vdd)
+        before, after, fresh, aged = beat_readings(folder, header, netlist, vdd, arguments.side)
         shift = 1 - aged / fresh
         n0, n_aged = before["n"][0], after["n"][0]
         error = count_error_pct(n_aged, n0, shift)
     except (sim.SimulationError, measure.MeasureError) as problem:
         print(f"Error: drift: {problem}")
         return 1
+    print(f"age_side_um = {arguments.side:.4g}")
     print(f"f_fresh_mhz = {fresh / 1e6:.6g}")
     print(f"f_aged_mhz = {aged / 1e6:.6g}")
     print(f"s_pct = {shift * 100:.6g}")

@@ -12,6 +12,10 @@ class MeasureError(ValueError):
     """A waveform that can't give the figure asked of it."""
 
 
+class NoBeat(MeasureError):
+    """Two rings that do not slip the whole beats asked of them within the span, as when they are locked."""
+
+
 class NoReading(MeasureError):
     """A run that holds fewer readings than asked for, which a longer run may still give."""
 
@@ -83,12 +87,16 @@ def beat_ratio(reference_edges, stressed_edges, start, stop):
     return reference / (stressed - reference)
 
 
-def whole_beat_ratio(reference_edges, stressed_edges, start, stop):
-    """N_ideal over exactly one beat from start: the reference cycles while the stressed ring gains one cycle.
+def whole_beat_ratio(reference_edges, stressed_edges, start, stop, slips=1):
+    """N_ideal over exactly `slips` whole beats from start: the reference cycles while the stressed ring
+    gains that many cycles, divided by `slips`.
 
     Two rings that pull each other speed up and slow down with their phase difference, so a span
-    of part of a beat reads a different ratio with each starting phase; a whole beat does not.
+    of part of a beat reads a different ratio with each starting phase; a whole beat does not. A
+    locked pair, or one slipping the wrong way, gains no whole cycle and gives no figure.
     """
+    if slips < 1 or slips != int(slips):
+        raise MeasureError(f"{slips} is not a whole number of beats")
     reference, stressed = np.asarray(reference_edges, float), np.asarray(stressed_edges, float)
     if min(len(reference), len(stressed)) < 2 or start < max(reference[0], stressed[0]):
         raise MeasureError(f"the edges do not reach back to {start:.4g} s")
@@ -102,13 +110,13 @@ def whole_beat_ratio(reference_edges, stressed_edges, start, stop):
     gain = np.interp(times, stressed, np.arange(len(stressed), dtype=float)) - ref_count
     gain -= gain[0]
     # gain and ref_count are linear between these instants, so the instant of a whole cycle's gain interpolates exactly
-    past = np.nonzero(gain >= 1)[0]
+    past = np.nonzero(gain >= slips)[0]
     if not len(past):
-        raise MeasureError(f"the stressed ring gained {gain.max():.3f} cycles from {start:.4g} s to {stop:.4g} s, "
-                           "less than one whole beat of the expected sign")
+        raise NoBeat(f"the stressed ring gained {gain.max():.3f} cycles from {start:.4g} s to {stop:.4g} s, "
+                           f"less than {slips} whole beat{'s' * (slips > 1)} of the expected sign")
     late = past[0]
-    share = (1 - gain[late - 1]) / (gain[late] - gain[late - 1])
-    return float(ref_count[late - 1] + share * (ref_count[late] - ref_count[late - 1]) - ref_count[0])
+    share = (slips - gain[late - 1]) / (gain[late] - gain[late - 1])
+    return float(ref_count[late - 1] + share * (ref_count[late] - ref_count[late - 1]) - ref_count[0]) / slips
 
 
 def bus_value(bits, vdd):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from berga import measure, sim, trim
+from berga import measure, sim, trim, wire_loads
 
 TARGET = 32
 BITS = 5
@@ -22,6 +22,8 @@ WARM = 15e-9
 WINDOW = 30e-9
 # A 50 ps step limit moves both rings' frequency by 0.2 %, so the step is held at 20 ps.
 TMAX = 20e-12
+# A whole-beat run lasts half as long again as the beats it must hold, since pulling lengthens a beat.
+LENGTH_MARGIN = 1.5
 
 
 def count(f_ref, f_stress):
@@ -71,9 +73,9 @@ def nearest(readings, target=TARGET):
 
 
 class Pair:
-    """One ngspice session of the ring pair, restarted from the same state at each code of ring R's bank.
+    """One ngspice session of the ring pair, restarted from the same state at each run.
 
-    Every code starts afresh because a bit turned off leaves its bottom plates floating with the charge of
+    Every run starts afresh because a bit turned off leaves its bottom plates floating with the charge of
     the last code. In one run that stepped the code without a restart, the codes read after 31 sat up to
     half an LSB off the line.
     """
@@ -81,33 +83,70 @@ class Pair:
     def __init__(self, session, folder, vdd):
         self.session, self.folder, self.vdd = session, Path(folder), vdd
 
-    def frequency(self, code, ring, column):
-        """One ring's frequency over one window after it has started, the other ring held."""
-        self.session.command(f"alterparam code={code}", f"alterparam ring={ring}", "reset",
-                             f"tran 10p {WARM + WINDOW:.6g} 0 {TMAX:g} uic")
-        self.session.command(f"wrdata pair.txt {column}")
-        waves = measure.read_wrdata(self.folder / "pair.txt", [column])
-        edges = measure.crossings(waves["time"], waves[column], self.vdd / 2)
-        if len(edges) < 2:
-            raise measure.MeasureError(f"{column} does not oscillate at code {code}")
+    def edges(self, code, rings, stop):
+        """Rising edges of each ring named in rings ("s", "r" or "sr") over one run from rest, the others held."""
+        if not 0 <= code < 1 << BITS:
+            raise measure.MeasureError(f"code {code} is outside the bank's range")
+        if not rings or set(rings) - set("sr"):
+            raise measure.MeasureError(f"'{rings}' names no ring of the pair")
+        columns = [column for ring, column in zip("sr", COLUMNS) if ring in rings]
+        self.session.command(f"alterparam code={code}", f"alterparam run_s={int('s' in rings)}",
+                             f"alterparam run_r={int('r' in rings)}", "reset", f"tran 10p {stop:.6g} 0 {TMAX:g} uic")
+        self.session.command("wrdata pair.txt " + " ".join(columns))
+        waves = measure.read_wrdata(self.folder / "pair.txt", columns)
+        found = {}
+        for ring, column in zip("sr", COLUMNS):
+            if ring in rings:
+                found[ring] = measure.crossings(waves["time"], waves[column], self.vdd / 2)
+                if len(found[ring]) < 2:
+                    raise measure.MeasureError(f"{column} does not oscillate at code {code}")
+        return found
+
+    def frequency(self, code, ring, column=None):
+        """One ring's frequency over one window after it has started, the other ring held (ring 0 is S, 1 is R)."""
+        edges = self.edges(code, "sr"[ring], WARM + WINDOW)["sr"[ring]]
         return measure.frequency(edges, WARM, min(WARM + WINDOW, edges[-1]))
 
     def frequencies(self, code):
         """f_S and f_R with ring R's bank at code, each ring run alone."""
-        if not 0 <= code < 1 << BITS:
-            raise measure.MeasureError(f"code {code} is outside the bank's range")
-        return self.frequency(code, 0, COLUMNS[0]), self.frequency(code, 1, COLUMNS[1])
+        return self.frequency(code, 0), self.frequency(code, 1)
+
+    def whole_beats(self, code, stop, slips=1):
+        """N over exactly `slips` whole beats with both rings running, counted from WARM, with the run's f_R."""
+        edges = self.edges(code, "sr", stop)
+        count = measure.whole_beat_ratio(edges["r"], edges["s"], WARM, stop, slips)
+        return count, measure.frequency(edges["r"], WARM, edges["r"][-1])
 
 
-def deck(folder, header=None, netlist=None):
-    """Models, the core and its pair bench, for one ngspice session."""
+def run_length(count, f_ref, slips=1, margin=LENGTH_MARGIN):
+    """Stop time of a pair run that holds `slips` beats of about `count` cycles after WARM, with margin."""
+    if not (math.isfinite(count) and count > 0 and f_ref > 0):
+        raise measure.MeasureError(f"no beat to size a run on (N {count:.4g}, f_R {f_ref:.4g} Hz)")
+    return WARM + (slips * count * margin + 2) / f_ref
+
+
+def deck(folder, header=None, netlist=None, core=None, extra=()):
+    """Models, the core and its pair bench, for one ngspice session.
+
+    The core comes from the netlist where it holds one, else from the file named by core, else from its
+    schematic with the estimated wire loads. Lines in extra follow the core's instance, so that a bench
+    device draws its mismatch after every device of the core.
+    """
     parts = ["BERGA core ring pair against trim code"]
     parts.append(f'.include "{header}"' if header else sim.typical_header())
+    has_core = False
     if netlist:
         parts.append(f'.include "{netlist}"')
-    else:
+        has_core = sim.defines(Path(netlist).read_text(errors="replace"), "berga_core")
+    if core and not has_core:
+        parts.append(f'.include "{Path(core).resolve()}"')
+        has_core = True
+    if not has_core:
         parts += [(sim.ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS]
-    parts += [(sim.ROOT / PAIR).read_text(), ".options method=gear reltol=1e-4", ".end"]
+    parts.append((sim.ROOT / PAIR).read_text())
+    if not has_core:
+        parts += wire_loads.lines("xdut")
+    parts += [*extra, ".options method=gear reltol=1e-4", ".end"]
     path = Path(folder) / "pair_deck.sp"
     path.write_text("\n".join(parts) + "\n")
     return path

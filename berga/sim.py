@@ -77,11 +77,11 @@ def core_source(netlist=None, core=None):
     return Path(core).read_text() if core else (ROOT / CORE).read_text()
 
 
-def ring_s_node(node, netlist=None, core=None):
-    """A node of ring S by its macro path, in the schematic's hierarchy or the extracted layout's flat names."""
+def ring_s_node(node, netlist=None, core=None, path=CORE_PATH):
+    """A node of ring S below the core instance at path, in the schematic's hierarchy or the extracted layout's flat names."""
     text = core_source(netlist, core)
     flat = re.search(r"(?im)^\s*xring_s\s", text) is None
-    return f"{CORE_PATH}.xring_s{'_' if flat else '.'}{node}"
+    return f"{path}.xring_s{'_' if flat else '.'}{node}"
 
 
 def macro_deck(folder, title, stimulus, control="", header=None, netlist=None, extra="", core=None):

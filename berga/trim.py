@@ -1,27 +1,18 @@
-"""Production trim: a binary search of the reference bank's code for N nearest the target, then one confirming reading."""
+"""Production trim: the reference bank's code for N nearest the target, from short runs of the core, then one confirming reading of the macro."""
 
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
-from berga import beat, measure, sim
+from berga import beat, measure, pair, sim
 
 TARGET = 32
 BITS = 5
 T_MEAS = 60e-9
-# Both rings start within about 20 ns; the first code is measured after 80 ns.
-START = 80e-9
-# After each code change the bank and the ring's phase settle for 10 ns, then about 8 reference cycles are counted.
-SETTLE = 10e-9
-WINDOW = 65e-9
-# The confirming run goes on in steps of about 10 reference cycles until it holds a whole reading.
-POLL = 80e-9
-POLLS = 60
-COLUMNS = [beat.REFERENCE, beat.STRESSED]
-# Smallest step of 1/N a code over a whole beat: one ring alone steps 0.242 % or more (make mismatch,
-# extracted core), and pulling rings read about 0.20 % over a whole beat (trim, tt_sample_1, CI run of c2e437c).
-LEAST_STEP = 0.0018
+# A code whose neighbour reads nearer the target moves there, and its own far neighbour is read next.
+MOVES = 4
 
 
 def inverse_count(f_ref, f_stress):
@@ -52,107 +43,107 @@ def search(inverse_at, target=TARGET, bits=BITS):
     return best, sorted(tried.items())
 
 
-def refine(code, inverse_confirmed, target=TARGET, bits=BITS, steps=2, least_step=LEAST_STEP):
-    """Step the code one at a time while a whole-beat reading of 1/N lies nearer the goal.
+def margin(read, code, target=TARGET):
+    """Least of |N - target| over the neighbours of code that were read, less code's own |N - target|."""
+    neighbours = [one for one in (code - 1, code + 1) if one in read]
+    if code not in read or not neighbours:
+        raise measure.MeasureError(f"code {code} has no reading beside a neighbour's")
+    return min(abs(read[one] - target) for one in neighbours) - abs(read[code] - target)
 
-    The search counts a few reference cycles a code, and two rings that pull each other change speed
-    within a beat, so its code can be a step or two off. inverse_confirmed(code) gives 1/N of one
-    whole beat at a code. Returns the code and every (code, 1/N) read.
+
+def best_of(code, count_at, target=TARGET, bits=BITS, moves=MOVES):
+    """The code whose whole-beat N lies nearest target among code and its neighbours.
+
+    count_at(code) gives N over one whole beat of the pair. When a neighbour wins, its far neighbour is
+    read too, so that the chosen code is always judged against both of its own neighbours. Returns the
+    code, its margin and every (code, N) read.
     """
-    goal = 1 / target
-    read = {code: inverse_confirmed(code)}
-    # skip the neighbour's reading when it must lie farther from the goal
-    if abs(read[code] - goal) <= least_step / 2:
-        return code, sorted(read.items())
-    for _ in range(steps):
-        following = code + 1 if read[code] < goal else code - 1
-        if not 0 <= following < 1 << bits or following in read:
+    top = (1 << bits) - 1
+    read = {}
+
+    def at(one):
+        if one not in read:
+            read[one] = count_at(one)
+        return read[one]
+
+    def nearest():
+        # a tie keeps the searched code
+        return min(sorted(read), key=lambda one: (abs(read[one] - target), one != code))
+
+    for one in (code - 1, code, code + 1):
+        if 0 <= one <= top:
+            at(one)
+    best = nearest()
+    for _ in range(moves):
+        unread = [one for one in (best - 1, best + 1) if 0 <= one <= top and one not in read]
+        if not unread:
             break
-        read[following] = inverse_confirmed(following)
-        if abs(read[following] - goal) >= abs(read[code] - goal):
-            break
-        code = following
-    return code, sorted(read.items())
+        at(unread[0])
+        best = nearest()
+    if any(0 <= one <= top and one not in read for one in (best - 1, best + 1)):
+        raise measure.MeasureError(f"code {best} still has an unread neighbour after {moves} moves")
+    return best, margin(read, best, target), sorted(read.items())
 
 
-class Search:
-    """One transient of the whole macro in measure mode, with the code stepped at each stop.
+def core_search(folder, header=None, netlist=None, vdd=1.2, core=None):
+    """Binary search on single-ring frequencies, then the best of three codes by whole-beat pair runs.
 
-    The run is never reset, so every code is measured on the same mismatch sample and the same warm circuit.
+    Every run is its own transient from rest in one ngspice session, so each mismatch sample keeps its
+    draw and no bank bit carries the charge of an earlier code.
     """
+    alone, whole = {}, {}
+    with sim.Session(pair.deck(folder, header, netlist, core), folder / "pair.log") as session:
+        session.command("set wr_singlescale", "set wr_vecnames", "save " + " ".join(pair.COLUMNS))
+        run = pair.Pair(session, folder, vdd)
 
-    def __init__(self, session, folder, vdd):
-        self.session, self.folder, self.vdd = session, Path(folder), vdd
-        self.code, self.now, self.f_ref = None, 0.0, None
+        # Run ring S alone once
+        f_stress = run.frequency(0, 0)
+        print(f"ring S alone: {f_stress / 1e6:.4f} MHz", flush=True)
 
-    def set_code(self, code):
-        levels = [f"alter vtrim{bit} dc={self.vdd * (code >> bit & 1):g}" for bit in reversed(range(BITS))]
-        self.session.command(*levels)
-        self.code = code
+        # Search on ring R alone
+        def inverse_at(code):
+            alone[code] = run.frequency(code, 1)
+            value = inverse_count(alone[code], f_stress)
+            shown = f"{1 / value:.3f}" if value > 0 else "none (rings crossed)"
+            print(f"code {code:2d}: ring R alone {alone[code] / 1e6:.4f} MHz, N {shown}", flush=True)
+            return value
 
-    def run_to(self, stop):
-        first = self.now == 0.0
-        self.session.command("delete all", f"stop when time > {stop:.6g}", "tran 20p 6u 0 50p uic" if first else "resume")
-        self.now = stop
+        code, _ = search(inverse_at)
 
-    def frequencies(self, code):
-        """f_ref and f_stress with the bank at code, counted over one window after the settling time."""
-        begin = T_MEAS + START if self.now == 0.0 else self.now + SETTLE
-        self.set_code(code)
-        self.run_to(begin + WINDOW)
-        self.session.command("wrdata short.txt " + " ".join(COLUMNS))
-        waves = measure.read_wrdata(self.folder / "short.txt", COLUMNS)
-        reference = measure.crossings(waves["time"], waves[beat.REFERENCE], self.vdd / 2)
-        stressed = measure.crossings(waves["time"], waves[beat.STRESSED], self.vdd / 2)
-        stop = min(reference[-1], stressed[-1])
-        self.f_ref = measure.frequency(reference, begin, stop)
-        return self.f_ref, measure.frequency(stressed, begin, stop)
+        # Read whole beats of the pair
+        def count_at(trial):
+            if trial not in alone:
+                inverse_at(trial)
+            estimate = 1 / inverse_count(alone[trial], f_stress)
+            whole[trial], f_ref = run.whole_beats(trial, pair.run_length(estimate, alone[trial]))
+            print(f"code {trial:2d}: N {whole[trial]:.3f} over one whole beat of the pair, ring R at {f_ref / 1e6:.4f} MHz",
+                  flush=True)
+            return whole[trial]
 
-    def confirm(self, code):
-        """Run on with the final code until one whole beat has been read after it was set."""
-        if code != self.code:
-            self.set_code(code)
-        settled = self.now + SETTLE
-        for _ in range(POLLS):
-            self.run_to(self.now + POLL)
-            self.session.command("wrdata beat.txt " + " ".join(beat.COLUMNS))
-            waves = measure.read_wrdata(self.folder / "beat.txt", beat.COLUMNS)
-            try:
-                return beat.analyse(waves, self.vdd, 1, after=settled)
-            except measure.NoReading:
-                continue
-        raise measure.MeasureError(f"no whole reading within {POLLS * POLL * 1e9:.0f} ns of setting code {code}")
+        code, best, _ = best_of(code, count_at)
+    return code, best, 1 / inverse_count(alone[code], f_stress), whole[code]
+
+
+def confirm(folder, code, header=None, netlist=None, vdd=1.2, core=None):
+    """The first reading of the whole macro with the code held from power-up."""
+    stimulus = (sim.ROOT / "bench/beat_stimulus.sp").read_text()
+    extra = f".param trim_code={code} t_en=5n t_meas={T_MEAS:.4g}"
+    control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames",
+                         "save " + " ".join(beat.COLUMNS) + " v(done1)", "stop when v(done1) > 0.5",
+                         "tran 20p 6u 0 50p uic", "wrdata beat.txt " + " ".join(beat.COLUMNS), ".endc"])
+    deck = sim.macro_deck(folder, "BERGA trim: confirming reading", stimulus, control, header, netlist, extra, core)
+    sim.run_batch(deck, folder / "confirm.log")
+    return beat.analyse(measure.read_wrdata(folder / "beat.txt", beat.COLUMNS), vdd, 1)
 
 
 def trim(folder, header=None, netlist=None, vdd=1.2, core=None):
-    """Search and confirm in one ngspice process and one transient, so that a mismatch sample keeps its draw."""
     folder = Path(folder)
-    stimulus = (sim.ROOT / "bench/beat_stimulus.sp").read_text()
-    extra = f".param trim_code=16 t_en=5n t_meas={T_MEAS:.4g}"
-    deck = sim.macro_deck(folder, "BERGA trim search", stimulus, header=header, netlist=netlist, extra=extra, core=core)
-    with sim.Session(deck, folder / "ngspice.log") as session:
-        session.command("set wr_singlescale", "set wr_vecnames", "save " + " ".join(beat.COLUMNS))
-        run = Search(session, folder, vdd)
-
-        def inverse_at(code):
-            f_ref, f_stress = run.frequencies(code)
-            value = inverse_count(f_ref, f_stress)
-            shown = f"{1 / value:.2f}" if value > 0 else "none (rings crossed)"
-            print(f"code {code:2d}: f_ref {f_ref / 1e6:.4f} MHz, f_stress {f_stress / 1e6:.4f} MHz, N {shown}", flush=True)
-            return value
-
-        code, tried = search(inverse_at)
-        confirmed = {}
-
-        def inverse_confirmed(trial):
-            print(f"confirming code {trial} with one beat reading", flush=True)
-            confirmed[trial] = run.confirm(trial)
-            n_ideal = confirmed[trial]["n_ideal"]
-            print(f"code {trial:2d}: N {confirmed[trial]['n'][0]}, N_ideal {n_ideal:.2f} over a whole beat", flush=True)
-            return 1 / n_ideal
-
-        code, _ = refine(code, inverse_confirmed)
-    return code, tried, confirmed[code]
+    folder.mkdir(parents=True, exist_ok=True)
+    code, best, n_alone, n_pair = core_search(folder, header, netlist, vdd, core)
+    print(f"confirming code {code} with one reading of the macro", flush=True)
+    figures = confirm(folder, code, header, netlist, vdd, core)
+    figures.update(best_margin=best, n_alone=n_alone, n_pair=n_pair)
+    return code, figures
 
 
 def write_code(path, code, extracted=True):
@@ -179,15 +170,22 @@ def main(argv=None):
         return 1
     vdd = float(os.environ["SIGNOFF_VDD"])
     where = " with the sign-off tool's corner and cells" if signoff else " at the typical corner"
-    print(f"trim search in {folder}{where}" + (f", core from {arguments.core}" if arguments.core else ""), flush=True)
+    print(f"trim in {folder}{where}" + (f", core from {arguments.core}" if arguments.core else ""), flush=True)
+    started = time.process_time()
     try:
-        code, _, figures = trim(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), vdd, arguments.core)
+        code, figures = trim(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), vdd, arguments.core)
     except (sim.SimulationError, measure.MeasureError) as error:
         print(f"Error: trim: {error}")
         return 1
     print(f"code = {code}")
     print(f"n_final = {figures['n'][0]}")
     print(f"n_ideal_final = {figures['n_ideal']:.6g}")
+    print(f"n_pair = {figures['n_pair']:.6g}")
+    print(f"n_alone = {figures['n_alone']:.6g}")
+    print(f"best_margin = {figures['best_margin']:.6g}")
+    # ngspice runs as a child, so its CPU time is counted with the children's
+    used = os.times()
+    print(f"cpu_s = {used.children_user + used.children_system + time.process_time() - started:.4g}")
     if arguments.write:
         write_code(arguments.write, code, extracted=arguments.core is not None)
         print(f"wrote {arguments.write}")

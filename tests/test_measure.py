@@ -103,6 +103,59 @@ def test_whole_beat_longer_than_the_span_fails():
         measure.whole_beat_ratio(slow[100:], fast, 1e-7, 1e-6)
 
 
+def pulled_pair(f_ref, detune, pull, stop):
+    """Edges of two rings whose phase difference slows and speeds the stressed ring around each beat.
+
+    The stressed ring's phase gains 2 pi (detune - pull sin(theta)) f_ref a second, an Adler
+    equation, so the beat is 1/sqrt(detune^2 - pull^2) reference cycles long.
+    """
+    step = 1 / f_ref / 400
+    time = np.arange(0, stop, step)
+    theta = np.zeros_like(time)
+    for index in range(1, len(time)):
+        theta[index] = theta[index - 1] + 2 * math.pi * f_ref * step * (detune - pull * math.sin(theta[index - 1]))
+    reference = np.arange(1, int(stop * f_ref)) / f_ref
+    stressed_phase = f_ref * time + theta / (2 * math.pi)
+    stressed = np.interp(np.arange(1, int(stressed_phase[-1])), stressed_phase, time)
+    return reference, stressed
+
+
+def test_whole_slips_known_pair():
+    print("two slips of a 125 MHz ring against 129 MHz, from two starting instants")
+    slow = np.arange(0, 4000) / 125e6
+    fast = np.arange(0, 4200) / 129e6
+    assert measure.whole_beat_ratio(slow, fast, 1e-7, 3e-6, slips=2) == pytest.approx(31.25, rel=1e-4)
+    assert measure.whole_beat_ratio(slow, fast, 4.1e-7, 3e-6, slips=2) == pytest.approx(31.25, rel=1e-4)
+
+
+def test_whole_slips_of_a_pulled_pair():
+    print("a pair pulled at 0.6 of its detune: whole slips give the beat, a part of one does not")
+    reference, stressed = pulled_pair(125e6, 0.01, 0.006, 2.4e-6)
+    expected = 1 / math.sqrt(0.01 ** 2 - 0.006 ** 2)
+    assert measure.whole_beat_ratio(reference, stressed, 5e-8, 2.3e-6, slips=2) == pytest.approx(expected, rel=0.01)
+    assert measure.whole_beat_ratio(reference, stressed, 3e-7, 2.3e-6, slips=2) == pytest.approx(expected, rel=0.01)
+    partial = measure.beat_ratio(reference, stressed, 5e-8, 5e-8 + 40 / 125e6)
+    assert abs(partial - expected) > 0.1 * expected
+
+
+def test_locked_pair_has_no_slip():
+    print("a pair pulled beyond its detune locks and gives no figure")
+    reference, stressed = pulled_pair(125e6, 0.004, 0.006, 2.4e-6)
+    with pytest.raises(measure.NoBeat):
+        measure.whole_beat_ratio(reference, stressed, 5e-8, 2.3e-6, slips=2)
+
+
+def test_one_slip_short_of_two_fails():
+    slow = np.arange(0, 4000) / 125e6
+    fast = np.arange(0, 4200) / 129e6
+    # 1.5 beats of 250 ns fit between 100 and 500 ns
+    assert measure.whole_beat_ratio(slow, fast, 1e-7, 5e-7) == pytest.approx(31.25, rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.whole_beat_ratio(slow, fast, 1e-7, 5e-7, slips=2)
+    with pytest.raises(measure.MeasureError):
+        measure.whole_beat_ratio(slow, fast, 1e-7, 3e-6, slips=0)
+
+
 # Buses and readings
 
 def test_bus_value_order():

@@ -74,16 +74,19 @@ class FakeSession:
     def command(self, *lines):
         self.sent += lines
         for line in lines:
-            if line.startswith("alterparam ring="):
-                self.ring = int(line.split("=")[1])
+            if line.startswith("alterparam run_s="):
+                self.ring = 0 if line.endswith("=1") else None
+            if line.startswith("alterparam run_r=") and line.endswith("=1"):
+                self.ring = 1 if self.ring is None else "both"
             if line.startswith("wrdata") and self.text is not None:
                 (self.folder / "pair.txt").write_text(self.text)
             elif line.startswith("wrdata"):
-                column = line.split()[2]
+                columns = line.split()[2:]
                 time = [index * 10e-12 for index in range(int((pair.WARM + pair.WINDOW) / 10e-12) + 1)]
-                frequency = self.frequencies[self.ring]
-                rows = [f"{t:.6e} {0.6 + 0.6 * math.sin(2 * math.pi * frequency * t):.6f}" for t in time]
-                (self.folder / "pair.txt").write_text(f"time {column}\n" + "\n".join(rows) + "\n")
+                frequencies = [self.frequencies[pair.COLUMNS.index(column)] for column in columns]
+                rows = [f"{t:.6e} " + " ".join(f"{0.6 + 0.6 * math.sin(2 * math.pi * frequency * t):.6f}"
+                                               for frequency in frequencies) for t in time]
+                (self.folder / "pair.txt").write_text(f"time {' '.join(columns)}\n" + "\n".join(rows) + "\n")
         return ""
 
 
@@ -94,7 +97,8 @@ def test_frequencies_run_each_ring_alone(tmp_path):
     assert f_stress == pytest.approx(130e6, rel=1e-4)
     assert f_ref == pytest.approx(125e6, rel=1e-4)
     assert "alterparam code=5" in session.sent
-    assert session.sent.index("alterparam ring=0") < session.sent.index("alterparam ring=1")
+    assert session.sent.index("alterparam run_s=1") < session.sent.index("alterparam run_r=1")
+    assert session.sent.count("alterparam run_s=1") == 1 and session.sent.count("alterparam run_r=1") == 1
 
 
 def test_frequencies_refuse_a_bad_wave_or_code(tmp_path):

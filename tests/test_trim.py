@@ -2,6 +2,7 @@
 import pytest
 
 from berga import drift, trim
+from berga.measure import MeasureError
 
 
 def linear(step, offset):
@@ -90,28 +91,105 @@ def test_drift_without_vdd_fails(tmp_path, monkeypatch):
     assert drift.main(["--folder", str(tmp_path)]) == 1
 
 
-def test_refine_steps_toward_the_goal_in_both_directions():
-    print("whole-beat readings of a bank with 0.25 % a code, the search two codes off")
-    inverse = lambda code: 1 / 32 + 0.0025 * (code - 12)
-    assert trim.refine(10, inverse)[0] == 12
-    assert trim.refine(14, inverse)[0] == 12
+def counts(table):
+    """count_at of a bank whose whole-beat N at each code is given, logging every code read."""
+    read = []
+
+    def count_at(code):
+        read.append(code)
+        return table[code]
+    return count_at, read
 
 
-def test_refine_stops_where_the_next_code_is_farther():
-    inverse = lambda code: 1 / 32 + 0.0025 * (code - 12) + 0.0011
-    code, read = trim.refine(12, inverse)
+def test_best_of_keeps_a_searched_code_that_is_nearest():
+    print("whole-beat N 30.6, 32.3 and 34.1 at codes 11 to 13")
+    count_at, read = counts({11: 30.6, 12: 32.3, 13: 34.1})
+    code, best, found = trim.best_of(12, count_at)
     assert code == 12
-    assert [one for one, _ in read] == [11, 12]
+    assert best == pytest.approx(1.4 - 0.3)
+    assert sorted(read) == [11, 12, 13]
+    assert dict(found) == {11: 30.6, 12: 32.3, 13: 34.1}
 
 
-def test_refine_reads_no_neighbour_within_half_a_step():
-    print("a reading 0.04 % of 1/N from the goal, inside half of the least step, on either side")
-    for offset in (0.0004, -0.0004):
-        code, read = trim.refine(12, lambda code: 1 / 32 + 0.0025 * (code - 12) + offset)
-        assert code == 12
-        assert [one for one, _ in read] == [12]
+def test_best_of_moves_either_way_and_reads_the_far_neighbour():
+    print("the search one code off, once below and once above")
+    table = {code: 32 + 1.5 * (code - 14) + 0.2 for code in range(32)}
+    for searched in (13, 15):
+        count_at, read = counts(table)
+        code, best, _ = trim.best_of(searched, count_at)
+        assert code == 14
+        assert {13, 14, 15} <= set(read)
+        # the neighbour below reads 30.7, so the margin is 1.3 - 0.2
+        assert best == pytest.approx(1.1)
 
 
-def test_refine_stays_in_range():
-    assert trim.refine(31, lambda code: 0.001)[0] == 31
-    assert trim.refine(0, lambda code: 0.2)[0] == 0
+def test_best_of_margin_takes_the_nearer_neighbour_in_both_orders():
+    print("neighbours 0.9 and 1.6 counts off, then swapped")
+    for below, above in ((31.1, 33.6), (30.4, 32.9)):
+        count_at, _ = counts({9: below, 10: 32.0, 11: above})
+        code, best, _ = trim.best_of(10, count_at)
+        assert code == 10
+        assert best == pytest.approx(0.9)
+
+
+def test_margin_is_signed_when_a_neighbour_lies_nearer():
+    read = {4: 31.8, 5: 33.0, 6: 34.5}
+    assert trim.margin(read, 5) == pytest.approx(0.2 - 1.0)
+    assert trim.margin(read, 4) == pytest.approx(1.0 - 0.2)
+
+
+def test_margin_needs_a_neighbour_and_the_code():
+    with pytest.raises(MeasureError):
+        trim.margin({5: 32.0}, 5)
+    with pytest.raises(MeasureError):
+        trim.margin({4: 32.0, 6: 33.0}, 5)
+
+
+def test_best_of_stays_in_the_bank():
+    print("a bank whose N never reaches 32 from either end")
+    count_at, read = counts({code: 20 + 0.1 * code for code in range(32)})
+    code, best, _ = trim.best_of(31, count_at)
+    assert code == 31 and set(read) == {30, 31}
+    assert best == pytest.approx(0.1)
+    count_at, read = counts({code: 30 - 0.1 * code for code in range(32)})
+    code, best, _ = trim.best_of(0, count_at)
+    assert code == 0 and set(read) == {0, 1}
+    assert best == pytest.approx(0.1)
+
+
+def test_best_of_propagates_a_missing_beat():
+    def locked(code):
+        raise MeasureError("the pair gained no whole cycle")
+    with pytest.raises(MeasureError):
+        trim.best_of(12, locked)
+
+
+def test_trim_prints_its_figures(tmp_path, monkeypatch, capsys):
+    print("the command line around a stubbed core search and confirming reading")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(trim, "core_search", lambda *arguments: (15, 0.8, 31.6, 32.2))
+    monkeypatch.setattr(trim, "confirm", lambda *arguments: {"n": [32], "n_ideal": 32.25})
+    written = tmp_path / "code.sp"
+    assert trim.main(["--folder", str(tmp_path), "--write", str(written)]) == 0
+    out = capsys.readouterr().out
+    for line in ("code = 15", "n_final = 32", "n_ideal_final = 32.25", "best_margin = 0.8", "n_pair = 32.2"):
+        assert line in out
+    assert ".param trim_code=15" in written.read_text()
+
+
+def test_trim_fails_on_a_failed_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+    def failed(*arguments):
+        raise MeasureError("the edges do not reach back to 1.5e-08 s")
+    monkeypatch.setattr(trim, "core_search", failed)
+    assert trim.main(["--folder", str(tmp_path)]) == 1
+
+
+def test_drift_aging_cap_follows_its_side():
+    print("the drift bench's aging MIM at 1.66 um and at 3 um")
+    assert drift.aging_cap(1.66) == "cap_cmim w=1.66u l=1.66u"
+    assert drift.aging_cap(3.0) == "cap_cmim w=3u l=3u"
+    for side in (1.0, float("nan")):
+        with pytest.raises(MeasureError):
+            drift.aging_cap(side)

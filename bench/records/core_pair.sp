@@ -7,11 +7,12 @@ vvdd vdd 0 pwl(0 0 1n {vdd})
 vvdd_s vvdd_s 0 pwl(0 0 1n {vdd})
 vvdd_r vvdd_r 0 pwl(0 0 1n {vdd})
 
-* enable one ring at 2 ns, ring S with ring=0 and ring R with ring=1
-* Each ring runs alone, because the extracted rings pull each other when both start in phase at once.
-.param ring=0
-ven_s en_s_src 0 pwl(0 0 2n 0 2.1n {vdd*(1 - ring)})
-ven_r en_r_src 0 pwl(0 0 2n 0 2.1n {vdd*ring})
+* enable ring S with run_s=1 and ring R with run_r=1 at 2 ns
+* A frequency against code runs each ring alone, because the extracted rings pull each other when
+* both run. A whole-beat reading runs both.
+.param run_s=1 run_r=0
+ven_s en_s_src 0 pwl(0 0 2n 0 2.1n {vdd*run_s})
+ven_r en_r_src 0 pwl(0 0 2n 0 2.1n {vdd*run_r})
 ren_s en_s_src en_s 1k
 ren_r en_r_src en_r 1k
 roen_s vdd oen_s 1k

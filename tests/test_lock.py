@@ -1,0 +1,69 @@
+# Lock edge search
+import json
+
+import pytest
+
+from berga import lock
+from berga.measure import MeasureError
+
+
+def test_shift_for_known_answer():
+    print("from a 3.2 % detune down to 1 %")
+    assert lock.shift_for(0.01, 0.032) == pytest.approx(1 - 1.01 / 1.032)
+    assert lock.shift_for(0.01, 0.032) == pytest.approx(0.02132, abs=1e-5)
+    with pytest.raises(MeasureError):
+        lock.shift_for(0.04, 0.032)
+
+
+def test_bracket_in_either_order():
+    points = {0.01: {"n_pair": 110}, 0.003: None, 0.006: {"n_pair": 240}}
+    assert lock.bracket(points) == (0.003, 0.006)
+    assert lock.bracket(dict(reversed(list(points.items())))) == (0.003, 0.006)
+    assert lock.bracket({0.01: {}, 0.006: {}, 0.003: {}}) == (0.0, 0.003)
+
+
+def test_bracket_of_a_pair_locked_everywhere_fails():
+    with pytest.raises(MeasureError):
+        lock.bracket({0.01: None, 0.006: None})
+
+
+def test_search_halves_toward_the_edge():
+    print("a pair that locks below a detune of 0.45 %")
+    asked = []
+
+    def read(detune):
+        asked.append(detune)
+        return {"n_pair": 1 / detune} if detune > 0.0045 else None
+
+    points = lock.search(read)
+    assert asked[:3] == lock.DETUNES
+    assert len(asked) == len(lock.DETUNES) + lock.EDGE_STEPS
+    locked, beat = lock.bracket(points)
+    assert locked < 0.0045 < beat
+    assert beat - locked == pytest.approx(0.003 / 2 ** lock.EDGE_STEPS)
+
+
+def test_record_lists_each_corner(tmp_path):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    point = {"detune_pct": 0.61, "n_alone": 164.0, "n_pair": 171.5, "pull_pp": 0.0267, "age_side_um": 3.1}
+    result = {"fresh_detune_pct": 3.22, "edge_pct": 0.61, "locked_below_pct": 0.3, "points": {"0.006": point, "0.003": None}}
+    (folder / "lock.json").write_text(json.dumps(result))
+    text = lock.record([folder, tmp_path / "fast_hot"], ["tt", "fast_hot"])
+    assert "tt: fresh detune 3.220 %, beats down to 0.610 %" in text
+    assert "goal 0.300 %: locked" in text
+    assert "fast_hot: no record" in text
+
+
+def test_record_refuses_a_garbled_file(tmp_path):
+    (tmp_path / "lock.json").write_text('{"edge_pct": 0.6}')
+    with pytest.raises(MeasureError):
+        lock.record([tmp_path], ["tt"])
+    (tmp_path / "lock.json").write_text("not json")
+    with pytest.raises(MeasureError):
+        lock.record([tmp_path], ["tt"])
+
+
+def test_lock_without_vdd_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert lock.main(["--folder", str(tmp_path)]) == 1

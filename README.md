@@ -87,8 +87,11 @@ You need the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice with d_cosim and Icarus
     make layout   # draws the core with Magic into build/layout/, measures rules LU.b and the wide-metal spacing, and writes doc/berga_core_layout.png
     make mismatch # 100 fixed-seed samples of the ring pair and its bank, outside CI
     make crossings # each block's bench at the crossings of the supply, temperature and passive ranges, outside CI
+    make lock     # the lock edge of the ring pair at tt, slow_cold and fast_hot, outside CI, into build/records/lock.txt
 
-`make trim` runs the production trim on the extracted core at the typical corner and writes the typical code into `bench/trim_code.sp`, which the benches include. `make trim-schematic` does the same on the schematic core for `bench/trim_code_schematic.sp`. CI builds both files again and the sign-off runs compare them with the committed ones.
+`make trim` runs the production trim on the extracted core at the typical corner and writes the typical code into `bench/trim_code.sp`, which the benches include. The trim reads ring S alone once and binary-searches the code on ring R alone, each code a short run of the core from rest. It then reads the chosen code and its two neighbours over one whole beat of the ring pair, keeps the code whose N lies nearest 32, and confirms N with one reading of the whole macro at that code. It prints the code, the macro's reading (n_final) and best_margin, the distance of the nearer neighbour's N from 32 less the chosen code's own, which the trim_best rows hold at 0 or more. `make trim-schematic` does the same on the schematic core for `bench/trim_code_schematic.sp`. CI builds both files again and the sign-off runs compare them with the committed ones.
+
+The end of the monitor's range is held by the rangeend bench. It slows ring S of the core by 2 % with an aging MIM, sized at each corner from ring S's measured shift, and compares N of the ring pair over two whole slips with N of the two rings run alone. `make lock` steps the aging MIM further toward the matched pair to find the detune at which the pair locks.
 
 ## Ports
 
