@@ -55,8 +55,8 @@ $(RECORDS)/crossings/%.log:
 	  --out $(RECORDS)/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part; mv $@.part $@
 
 # Lock edge of the ring pair
-# Each corner steps the aging MIM on ring S toward the matched pair, at most seven pair runs of up to
-# about 1300 reference cycles. make -j2 lock runs two corners at once.
+# Each corner steps the aging MIM on ring S toward the matched pair in at most six pair runs, each
+# three beats of the rings alone long (1000 reference cycles at 0.3 %). make -j2 lock runs two corners at once.
 lock: $(LAYOUT_GDS)
 	rm -rf $(RECORDS)/lock
 	$(MAKE) -f $(firstword $(MAKEFILE_LIST)) -k lock-runs || true

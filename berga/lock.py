@@ -9,12 +9,14 @@ from pathlib import Path
 
 from berga import measure, rangeend, sim
 
-# Detunes (f_S/f_R - 1 of the rings alone) read at every corner, then halved toward the edge.
+# Detunes (f_S/f_R - 1 of the rings alone) read from the top, then halved toward the edge.
 DETUNES = [0.01, 0.006, 0.003]
 EDGE_STEPS = 3
 GOAL = 0.003
-# A pair that does not slip twice within twice its beat alone counts as locked.
-LOCK_MARGIN = 2.0
+# The search stops once the edge is bracketed this closely.
+RESOLUTION = 0.0005
+# A pair that does not slip twice within 1.5 times its beat alone counts as locked.
+LOCK_MARGIN = 1.5
 
 
 def shift_for(detune, fresh_detune):
@@ -34,20 +36,23 @@ def bracket(points):
     return max(locked, default=0.0), low_beat
 
 
-def search(read, detunes=DETUNES, steps=EDGE_STEPS):
-    """Read the fixed detunes, then halve the bracket around the edge a bounded number of times.
+def search(read, detunes=DETUNES, steps=EDGE_STEPS, goal=GOAL, resolution=RESOLUTION):
+    """Read the fixed detunes from the top, then halve the bracket around the edge a bounded number of times.
 
-    read(detune) gives the figures of a beating pair, or None for a locked one. Returns every point.
+    read(detune) gives the figures of a beating pair, or None for a locked one. A fixed detune below one
+    that locked is not read, because the pull only grows as the detune falls, and the search stops once
+    the pair beats at the goal. Returns every point read.
     """
     points = {}
-    for goal in detunes:
-        points[goal] = read(goal)
+    for detune in sorted(detunes, reverse=True):
+        points[detune] = read(detune)
+        if points[detune] is None:
+            break
     for _ in range(steps):
         locked, beat = bracket(points)
-        goal = (locked + beat) / 2
-        if goal in points:
+        if beat <= goal or beat - locked <= resolution:
             break
-        points[goal] = read(goal)
+        points[(locked + beat) / 2] = read((locked + beat) / 2)
     return points
 
 
@@ -92,7 +97,7 @@ def record(folders, corners):
                          f"(goal {100 * GOAL:g} %), locked at a goal of {result['locked_below_pct']:.3f} %")
             for goal, figures in result["points"].items():
                 if figures is None:
-                    lines.append(f"  goal {100 * float(goal):.3f} %: locked (no two slips within {LOCK_MARGIN:g} times N alone)")
+                    lines.append(f"  goal {100 * float(goal):.3f} %: locked (no two slips within {LOCK_MARGIN:g} times the beat alone)")
                 else:
                     lines.append(f"  goal {100 * float(goal):.3f} %: detune alone {figures['detune_pct']:.3f} %, "
                                  f"N alone {figures['n_alone']:.2f}, N pair {figures['n_pair']:.2f}, "

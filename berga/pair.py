@@ -22,8 +22,9 @@ WARM = 15e-9
 WINDOW = 30e-9
 # A 50 ps step limit moves both rings' frequency by 0.2 %, so the step is held at 20 ps.
 TMAX = 20e-12
-# A whole-beat run lasts half as long again as the beats it must hold, since pulling lengthens a beat.
-LENGTH_MARGIN = 1.5
+# A whole-beat run lasts a quarter longer than the beats of the rings alone that it must hold, since pulling
+# lengthens a beat. A pair pulled further gives no figure, and would read well over 0.05 pp of pull anyway.
+LENGTH_MARGIN = 1.25
 
 
 def count(f_ref, f_stress):

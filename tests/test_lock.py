@@ -27,20 +27,41 @@ def test_bracket_of_a_pair_locked_everywhere_fails():
         lock.bracket({0.01: None, 0.006: None})
 
 
-def test_search_halves_toward_the_edge():
-    print("a pair that locks below a detune of 0.45 %")
+def reader(edge):
     asked = []
 
     def read(detune):
         asked.append(detune)
-        return {"n_pair": 1 / detune} if detune > 0.0045 else None
+        return {"n_pair": 1 / detune} if detune > edge else None
+    return read, asked
 
+
+def test_search_halves_toward_the_edge():
+    print("a pair that locks below a detune of 0.45 %")
+    read, asked = reader(0.0045)
     points = lock.search(read)
-    assert asked[:3] == lock.DETUNES
-    assert len(asked) == len(lock.DETUNES) + lock.EDGE_STEPS
+    assert asked[:3] == [0.01, 0.006, 0.003]
+    assert len(asked) <= len(lock.DETUNES) + lock.EDGE_STEPS
     locked, beat = lock.bracket(points)
     assert locked < 0.0045 < beat
-    assert beat - locked == pytest.approx(0.003 / 2 ** lock.EDGE_STEPS)
+    assert beat - locked <= lock.RESOLUTION
+
+
+def test_search_reads_no_fixed_detune_below_a_lock():
+    print("a pair that locks below 0.83 %: 0.3 % is not read")
+    read, asked = reader(0.0083)
+    points = lock.search(read)
+    assert asked[:2] == [0.01, 0.006]
+    assert 0.003 not in asked
+    locked, beat = lock.bracket(points)
+    assert locked < 0.0083 < beat
+
+
+def test_search_stops_at_the_goal():
+    read, asked = reader(0.001)
+    points = lock.search(read)
+    assert asked == [0.01, 0.006, 0.003]
+    assert lock.bracket(points) == (0.0, 0.003)
 
 
 def test_record_lists_each_corner(tmp_path):

@@ -123,3 +123,12 @@ def test_deck_takes_the_extracted_core(tmp_path):
     text = pair.deck(tmp_path).read_text()
     for cell in pair.CELLS:
         assert f".subckt {cell} " in text
+
+
+def test_run_length_holds_the_slips():
+    print("two slips of N = 80 at 125 MHz, a quarter longer")
+    assert pair.run_length(80, 125e6, slips=2) == pytest.approx(pair.WARM + (2 * 80 * 1.25 + 2) / 125e6)
+    assert pair.run_length(32, 125e6) < pair.run_length(32, 125e6, slips=2)
+    for count in (float("inf"), -32.0, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            pair.run_length(count, 125e6)
