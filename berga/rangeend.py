@@ -119,8 +119,8 @@ class Aged:
     def node(self):
         return sim.ring_s_node(AGED_NODE, self.netlist, self.core, path="xdut")
 
-    def at_shift(self, goal, f_fresh, slips=SLIPS, margin=pair.LENGTH_MARGIN):
-        """Size the aging MIM for goal, then read the rings alone and the pair over whole slips."""
+    def at_shift(self, goal, f_fresh, slips=SLIPS, margin=pair.LENGTH_MARGIN, both=True):
+        """Size the aging MIM for goal, then read the rings alone and, with both, the pair over whole slips."""
         session, run = self.session("aged", aging_lines(self.node()))
         with session:
             found = {}
@@ -137,14 +137,19 @@ class Aged:
             f_stress = found[side]
             f_ref = run.frequency(self.code, 1)
             n_alone = count_alone(f_ref, f_stress)
-            print(f"ring R alone {f_ref / 1e6:.4f} MHz, N alone {n_alone:.3f}; pair over {slips} whole slips", flush=True)
+            print(f"ring R alone {f_ref / 1e6:.4f} MHz, N alone {n_alone:.3f}", flush=True)
+            figures = {"age_side_um": side, "s_pct": 100 * shift, "f_s_alone_mhz": f_stress / 1e6,
+                       "f_r_alone_mhz": f_ref / 1e6, "n_alone": n_alone}
+            if not both:
+                return figures
+            print(f"pair over {slips} whole slips", flush=True)
             stop = pair.run_length(n_alone, f_ref, slips, margin)
             try:
                 n_pair, _ = run.whole_beats(self.code, stop, slips)
             except measure.NoBeat as error:
                 raise measure.NoBeat(f"no beat at a {shift:.3%} shift (N alone {n_alone:.1f}): {error}") from None
-        return {"age_side_um": side, "s_pct": 100 * shift, "f_s_alone_mhz": f_stress / 1e6, "f_r_alone_mhz": f_ref / 1e6,
-                "n_alone": n_alone, "n_pair": n_pair, "pull_pp": pull_pp(n_pair, n_alone), "run_ns": stop * 1e9}
+        figures.update(n_pair=n_pair, pull_pp=pull_pp(n_pair, n_alone), run_ns=stop * 1e9)
+        return figures
 
 
 def macro_reading(folder, header, netlist, vdd, code, side, core=None):
@@ -196,7 +201,8 @@ def main(argv=None):
             print(f"age_side_um = {side:.4g}")
             print(f"s_pct = {100 * shift:.6g}")
             return 0
-        figures = bench.at_shift(arguments.shift / 100, f_fresh)
+        # The macro's own bench needs only the rings alone from the core, since rangeend reads the pair.
+        figures = bench.at_shift(arguments.shift / 100, f_fresh, both=not arguments.macro)
         figures["n0_alone"] = count_alone(f_ref_fresh, f_fresh)
         if arguments.macro:
             print(f"macro reading with a {figures['age_side_um']:.3f} um aging MIM on ring S", flush=True)

@@ -499,3 +499,48 @@ Ring pair mismatch on the extracted core
 ----------------------------------------
 
 ``make mismatch`` ran 100 fixed-seed samples (seeds 2 to 101) of the extracted core at tt, on the layout from before the rings' shields. The pair's sigma is 0.487 % (mean -0.184 %), the step 0.249 % per LSB (0.242 to 0.256 %), the code nearest N = 32 lies between 9 and 19 (mean 12.9, sigma 2.1), and N at that code between 30.5 and 33.6. The largest departure of 1/N from its line is 0.32 LSB.
+
+Fourth round: trim and range end from short core runs
+=====================================================
+
+The production trim and the range-end benches read the core's ring pair in short runs of the pair deck (``bench/records/core_pair.sp``), each from rest. A run enables ring S, ring R or both, so a frequency against code comes from one ring running alone, and N of the pair comes from both rings running and is read over whole beats only. Figures in this section were taken on the drawn core of 14.9 fF nodes (commit 9f885a3 and later), each with ``signoff sim`` at one corner.
+
+Production trim
+---------------
+
+You run the trim with ``make trim``, or as the trim bench under the sign-off tool. It runs in this order:
+
+#. Ring S runs alone once.
+#. The code is binary-searched on ring R alone, one run a code, toward N = 32 from the two frequencies.
+#. The chosen code and its two neighbours are read over one whole beat of the ring pair, and the code whose N lies nearest 32 is kept. When a neighbour wins, its far neighbour is read too, so the kept code is always judged against both of its own neighbours.
+#. The whole macro runs at the kept code until its first reading, which is n_final.
+
+The trim prints the code, n_final, n_ideal_final (N_ideal over the macro's reading), n_pair and n_alone at the code, and best_margin. best_margin is the distance of the nearer neighbour's whole-beat N from 32 less the kept code's own. It is 0 or more by the choice, and the trim_best rows hold it at tt and in every mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - N alone
+     - N pair, whole beat
+     - n_final (N_ideal)
+     - best_margin
+     - CPU
+   * - tt
+     - 14
+     - 31.03
+     - 31.20
+     - 32 (31.44)
+     - 0.75
+     - 519 s
+   * - tt, sample 1
+     - 10
+     - 32.23
+     - 32.41
+     - 33 (33.05)
+     - 1.15
+     - 488 s
+
+Mismatch draws follow the instance order
+   The kit draws every device's mismatch in the order in which ngspice expands the instances, so the same seed gives a different draw when a device precedes the core. Ring S alone read 130.949 MHz in the pair deck at seed 3 and 130.413 MHz with one sg13_lv_nmos placed before the core's instance (pair deck copies, tt, by hand). The core must carry the same draw in the pair runs and in the confirming macro run, so the core is the first instance that draws in both decks (berga_core first in the macro), and a bench device such as an aging MIM follows the core's instance. The confirming reading then lies within 0.25 to 0.65 count of the pair's whole-beat N in the runs above, against about 5 counts for a draw one sigma off.
