@@ -544,3 +544,45 @@ The trim prints the code, n_final, n_ideal_final (N_ideal over the macro's readi
 
 Mismatch draws follow the instance order
    The kit draws every device's mismatch in the order in which ngspice expands the instances, so the same seed gives a different draw when a device precedes the core. Ring S alone read 130.949 MHz in the pair deck at seed 3 and 130.413 MHz with one sg13_lv_nmos placed before the core's instance (pair deck copies, tt, by hand). The core must carry the same draw in the pair runs and in the confirming macro run, so the core is the first instance that draws in both decks (berga_core first in the macro), and a bench device such as an aging MIM follows the core's instance. The confirming reading then lies within 0.25 to 0.65 count of the pair's whole-beat N in the runs above, against about 5 counts for a draw one sigma off.
+
+Range end
+---------
+
+The rangeend bench holds the end of the monitor's range at every corner. It hangs a square cap_cmim on node n5 of ring S, after the core's instance, and sizes it until ring S alone runs 2 % slower than without it (within 0.05 percentage point, at most five sizes, a secant on the MIM's area). It then reads ring R alone at the typical code, and N of the pair over exactly two whole slips with both rings running. The run lasts 1.25 times two beats of the rings alone (the tt run above used 1.5 times and read the same N), so a locked pair, or one pulled more than that, gives no figure and fails the bench. The figure is pull_pp = 100 |1/N_pair - 1/N_alone|, held at 0.05 by range_end_pull. The rangeend_macro bench sizes the MIM the same way, puts it on the macro's ring S from power-up and compares the macro's first reading with N of the rings alone, held at 0.05 at tt by range_end_macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Aging MIM, shift
+     - N alone
+     - N pair, two slips
+     - pull_pp
+     - CPU
+   * - tt
+     - 2.756 um, 1.999 %
+     - 86.32
+     - 90.79
+     - 0.057
+     - 437 s
+   * - slow_cold
+     - 2.652 um, 1.999 %
+     - 61.54
+     - 62.54
+     - 0.026
+     - 317 s
+   * - fast_hot
+     - 2.877 um, 1.998 %
+     - 123.41
+     - no figure, 1.95 cycles gained in 2.02 us
+     - about 0.18 from the part read
+     - 480 s
+   * - macro, tt
+     - 2.756 um, 1.999 %
+     - 86.32
+     - macro reads 93 (N_ideal 93.03)
+     - 0.083
+     - 836 s
+
+Pull at the range end on the drawn core
+   The drawn core meets range_end_pull at slow_cold (0.026 pp), misses it at tt (0.057 pp) and beats too slowly at fast_hot to give a figure, where the rings alone are only 0.81 % apart. N with the typical code lies highest at fast_hot (34.9 alone), so a 2 % slow-down takes the pair nearest the lock there. Cause: the couplings between same-stage nodes of the two rings (DC1 of the review of the drawn core). The fix is the 40 fF core with the rings kept apart, and both rows stay open until it is measured. The macro reads 2.2 counts above the ring pair at tt, because its rings run through the headers and load OUT_R with the delay chain, where the pair deck has a 5 fF load.
