@@ -1,4 +1,4 @@
-"""Lock edge of the ring pair: the least detune at which the pair still slips, approached with aging MIMs on ring S."""
+"""Lock edge of the ring pair."""
 
 import argparse
 import json

@@ -1,4 +1,4 @@
-"""Range end: the ring pair with ring S slowed by about 2 %, read over whole slips against each ring run alone."""
+"""Range end of the ring pair."""
 
 import argparse
 import math

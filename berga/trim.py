@@ -1,4 +1,4 @@
-"""Production trim: the reference bank's code for N nearest the target, from short runs of the core, then one confirming reading of the macro."""
+"""Production trim of the reference bank."""
 
 import argparse
 import os

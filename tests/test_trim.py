@@ -193,3 +193,52 @@ def test_drift_aging_cap_follows_its_side():
     for side in (1.0, float("nan")):
         with pytest.raises(MeasureError):
             drift.aging_cap(side)
+
+
+class FakePair:
+    """Ring S alone at 131 MHz, ring R slowed 0.15 % a code, and a pair pulled 0.5 % above N alone."""
+
+    def __init__(self, session, folder, vdd):
+        self.calls = FakePair.calls = []
+
+    def frequency(self, code, ring):
+        self.calls.append(("alone", "sr"[ring], code))
+        return 131e6 if ring == 0 else 131e6 / (1 + 0.012 + 0.0015 * code)
+
+    def whole_beats(self, code, stop):
+        self.calls.append(("pair", code))
+        return 1.005 / (0.012 + 0.0015 * code), 127e6
+
+
+class FakeSession:
+    def __init__(self, deck, log):
+        pass
+
+    def command(self, *lines):
+        return ""
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        pass
+
+
+def test_core_search_runs_ring_s_once_and_ring_r_per_code(tmp_path, monkeypatch):
+    print("a bank whose 1/N is 1.2 % plus 0.15 % a code: N = 32 lies at code 12.8")
+    monkeypatch.setattr(trim.sim, "Session", FakeSession)
+    monkeypatch.setattr(trim.pair, "Pair", FakePair)
+    code, best, n_alone, n_pair = trim.core_search(tmp_path)
+    assert code == 13
+    assert n_alone == pytest.approx(1 / (0.012 + 0.0015 * 13))
+    assert n_pair == pytest.approx(1.005 * n_alone)
+    ring_s = [call for call in FakePair.calls if call[:2] == ("alone", "s")]
+    ring_r = [call[2] for call in FakePair.calls if call[:2] == ("alone", "r")]
+    assert len(ring_s) == 1
+    assert len(ring_r) == len(set(ring_r))
+    assert sorted(call[1] for call in FakePair.calls if call[0] == "pair") == [12, 13, 14]
+    # the pair is read only once the search is over
+    first_pair = next(index for index, call in enumerate(FakePair.calls) if call[0] == "pair")
+    assert all(call[0] == "pair" or call[2] in (12, 14) for call in FakePair.calls[first_pair:])
+    assert best == pytest.approx(min(abs(1.005 / (0.012 + 0.0015 * one) - 32) for one in (12, 14))
+                                 - abs(n_pair - 32))
