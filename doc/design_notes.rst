@@ -650,3 +650,90 @@ Pulling of the drawn pair
      - 2.8e-4
 
 Each row is one ``signoff sim bench/records/pulling.toml`` run at its corner, by hand. With code 0 the pair sits near the end of the monitor's range (N of about 125 at fast_hot after 2 % of slow-down from the typical code). A pair of injection-locked oscillators beats at the detune d reduced to sqrt(d^2 - e^2), where e is the lock edge, so N_alone/N_pair = sqrt(1 - (e/d)^2). The runs above give e of 0.09 to 0.12 % of detune at tt, 0.09 % at slow_cold and 0.10 to 0.11 % at fast_hot, within the 0.3 % that the range end needs, and at tt the pair still beats at 0.29 % of detune. The last row was run with ``python3 -m berga.pulling --code 0 --age 2.05 --beats 1`` on the models and extracted netlist of the tt run. The lock edge was not searched, and no run at slow_cold with code 0 was made.
+
+Fourth round: trim and range end from short core runs
+=====================================================
+
+The production trim and the range-end benches read the core's ring pair in short runs of the pair deck (``bench/records/core_pair.sp``), each from rest. A run enables ring S, ring R or both, so a frequency against code comes from one ring running alone, and N of the pair comes from both rings running and is read over whole beats only. Figures in this section were taken on the drawn core of 14.9 fF nodes (commit 9f885a3 and later), each with ``signoff sim`` at one corner.
+
+Production trim
+---------------
+
+You run the trim with ``make trim``, or as the trim bench under the sign-off tool. It runs in this order:
+
+#. Ring S runs alone once.
+#. The code is binary-searched on ring R alone, one run a code, toward N = 32 from the two frequencies.
+#. The chosen code and its two neighbours are read over one whole beat of the ring pair, and the code whose N lies nearest 32 is kept. When a neighbour wins, its far neighbour is read too, so the kept code is always judged against both of its own neighbours.
+#. The whole macro runs at the kept code until its first reading, which is n_final.
+
+The trim prints the code, n_final, n_ideal_final (N_ideal over the macro's reading), n_pair and n_alone at the code, and best_margin. best_margin is the distance of the nearer neighbour's whole-beat N from 32 less the kept code's own. It is 0 or more by the choice, and the trim_best rows hold it at tt and in every mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - N alone
+     - N pair, whole beat
+     - n_final (N_ideal)
+     - best_margin
+     - CPU
+   * - tt
+     - 14
+     - 31.03
+     - 31.20
+     - 32 (31.44)
+     - 0.75
+     - 519 s
+   * - tt, sample 1
+     - 10
+     - 32.23
+     - 32.41
+     - 33 (33.05)
+     - 1.15
+     - 488 s
+
+Mismatch draws follow the instance order
+   The kit draws every device's mismatch in the order in which ngspice expands the instances, so the same seed gives a different draw when a device precedes the core. Ring S alone read 130.949 MHz in the pair deck at seed 3 and 130.413 MHz with one sg13_lv_nmos placed before the core's instance (pair deck copies, tt, by hand). The core must carry the same draw in the pair runs and in the confirming macro run, so the core is the first instance that draws in both decks (berga_core first in the macro), and a bench device such as an aging MIM follows the core's instance. The confirming reading then lies within 0.25 to 0.65 count of the pair's whole-beat N in the runs above, against about 5 counts for a draw one sigma off.
+
+Range end
+---------
+
+The rangeend bench holds the end of the monitor's range at every corner. It hangs a square cap_cmim on node n5 of ring S, after the core's instance, and sizes it until ring S alone runs 2 % slower than without it (within 0.05 percentage point, at most five sizes, a secant on the MIM's area). It then reads ring R alone at the typical code, and N of the pair over exactly two whole slips with both rings running. The run lasts 1.25 times two beats of the rings alone (the tt run above used 1.5 times and read the same N), so a locked pair, or one pulled more than that, gives no figure and fails the bench. The figure is pull_pp = 100 |1/N_pair - 1/N_alone|, held at 0.05 by range_end_pull. The rangeend_macro bench sizes the MIM the same way, puts it on the macro's ring S from power-up and compares the macro's first reading with N of the rings alone, held at 0.05 at tt by range_end_macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Aging MIM, shift
+     - N alone
+     - N pair, two slips
+     - pull_pp
+     - CPU
+   * - tt
+     - 2.756 um, 1.999 %
+     - 86.32
+     - 90.79
+     - 0.057
+     - 437 s
+   * - slow_cold
+     - 2.652 um, 1.999 %
+     - 61.54
+     - 62.54
+     - 0.026
+     - 317 s
+   * - fast_hot
+     - 2.877 um, 1.998 %
+     - 123.41
+     - no figure, 1.95 cycles gained in 2.02 us
+     - about 0.18 from the part read
+     - 480 s
+   * - macro, tt
+     - 2.756 um, 1.999 %
+     - 86.32
+     - macro reads 93 (N_ideal 93.03)
+     - 0.083
+     - 836 s
+
+Pull at the range end on the drawn core
+   The drawn core meets range_end_pull at slow_cold (0.026 pp), misses it at tt (0.057 pp) and beats too slowly at fast_hot to give a figure, where the rings alone are only 0.81 % apart. N with the typical code lies highest at fast_hot (34.9 alone), so a 2 % slow-down takes the pair nearest the lock there. Cause: the couplings between same-stage nodes of the two rings (DC1 of the review of the drawn core). The fix is the 40 fF core with the rings kept apart, and both rows stay open until it is measured. The macro reads 2.2 counts above the ring pair at tt, because its rings run through the headers and load OUT_R with the delay chain, where the pair deck has a 5 fF load.
