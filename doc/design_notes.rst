@@ -518,7 +518,7 @@ Fixed offset
    Offsets of 8, 5 and 3 units put N = 32 at codes 9, 13 and 18 (pair, tt, nominal run, by hand). Four units, in one column of the array, put it at code 16. One more unit in the same column moves the code by about 1.3 LSB, because a switched unit that is off keeps about a quarter of its capacitance. A second offset column moves it by about 3.3 LSB, because its comb strip and the longer comb bar add about two units' worth of wiring to tap_r.
 
 Drift capacitor
-   The 1.66 um aging capacitor was sized for the 15 fF nodes. A cap_cmim on ring S's n8 slowed ring S by 0.513 % at 1.8 um, 0.752 % at 2.2 um and 0.819 % at 2.3 um (``python3 -m berga.pulling --alone --age``, extracted core, tt, by hand). The drift bench's capacitor is now 1.8 um. The drift bench itself was not run on this core.
+   The 1.66 um aging capacitor was sized for the 15 fF nodes. A cap_cmim on ring S's n8 slowed ring S by 0.513 % at 1.8 um, 0.752 % at 2.2 um and 0.819 % at 2.3 um (pulling record of commit 2f50ef9, ``python3 -m berga.pulling --alone --age``, extracted core, tt, by hand; that record has since been folded into the range-end bench and ``make lock``). The drift bench's capacitor is now 1.8 um. The drift bench itself was not run on this core.
 
 Layout
 ------
@@ -615,7 +615,7 @@ The floating bottom plates of bank S (code 0 in measure mode) follow tap_s throu
 Pulling of the drawn pair
 -------------------------
 
-``make pulling`` (bench/records/pulling.toml) runs each ring of the extracted core alone, then both together, and compares N of the pair over two whole beats with N = f_R/(f_S - f_R) of the rings run alone. Its rows hold |1/N_pair - 1/N_alone| within 0.0005.
+The pulling record of commit 2f50ef9 (``make pulling``, since folded into the range-end bench and ``make lock``) ran each ring of the extracted core alone, then both together, and compared N of the pair over two whole beats with N = f_R/(f_S - f_R) of the rings run alone. Its rows held |1/N_pair - 1/N_alone| within 0.0005.
 
 .. list-table::
    :header-rows: 1
@@ -649,7 +649,7 @@ Pulling of the drawn pair
      - 383.7
      - 2.8e-4
 
-Each row is one ``signoff sim bench/records/pulling.toml`` run at its corner, by hand. With code 0 the pair sits near the end of the monitor's range (N of about 125 at fast_hot after 2 % of slow-down from the typical code). A pair of injection-locked oscillators beats at the detune d reduced to sqrt(d^2 - e^2), where e is the lock edge, so N_alone/N_pair = sqrt(1 - (e/d)^2). The runs above give e of 0.09 to 0.12 % of detune at tt, 0.09 % at slow_cold and 0.10 to 0.11 % at fast_hot, within the 0.3 % that the range end needs, and at tt the pair still beats at 0.29 % of detune. The last row was run with ``python3 -m berga.pulling --code 0 --age 2.05 --beats 1`` on the models and extracted netlist of the tt run. The lock edge was not searched, and no run at slow_cold with code 0 was made.
+Each row is one ``signoff sim bench/records/pulling.toml`` run at its corner of that commit, by hand. With code 0 the pair sits near the end of the monitor's range (N of about 125 at fast_hot after 2 % of slow-down from the typical code). A pair of injection-locked oscillators beats at the detune d reduced to sqrt(d^2 - e^2), where e is the lock edge, so N_alone/N_pair = sqrt(1 - (e/d)^2). The runs above give e of 0.09 to 0.12 % of detune at tt, 0.09 % at slow_cold and 0.10 to 0.11 % at fast_hot, within the 0.3 % that the range end needs, and at tt the pair still beats at 0.29 % of detune. The last row was run with ``python3 -m berga.pulling --code 0 --age 2.05 --beats 1`` on the models and extracted netlist of the tt run. The lock edge was not searched, and no run at slow_cold with code 0 was made.
 
 Fourth round: trim and range end from short core runs
 =====================================================

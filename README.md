@@ -86,7 +86,6 @@ You need the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice with d_cosim and Icarus
     make test     # pytest, the rebuilt trim codes and the core's and the schematic's sign-off runs, then the macro's sign-off run
     make layout   # draws the core with Magic into build/layout/, measures rules LU.b and the wide-metal spacing, and writes doc/berga_core_layout.png
     make mismatch # 100 fixed-seed samples of the ring pair and its bank, outside CI
-    make pulling  # N of the drawn pair against N of each ring alone at three corners, outside CI
     make crossings # each block's bench at the crossings of the supply, temperature and passive ranges, outside CI
     make lock     # the lock edge of the ring pair at tt, slow_cold and fast_hot, outside CI, into build/records/lock.txt
 
