@@ -3,6 +3,13 @@
 
 .include beat_stimulus.sp
 
+* leave and enter again after a MEAS gap
+* With meas_gap above 0, MEAS falls 250 ns after it rises, while ring S runs and before any reading,
+* and rises again meas_gap later, so the readings are those of the second entry. The times refer to
+* meas_gap ahead of its default, so that a later meas_gap, as from signoff sim --at, takes effect.
+.param t_exit={meas_gap > 0 ? t_meas + 250n : 1} t_meas2={meas_gap > 0 ? t_meas + 250n + meas_gap : 2}
+.param meas_gap=0
+
 .options method=gear reltol=1e-3
 .control
 set wr_singlescale

@@ -7,6 +7,7 @@ BERGA beat on the schematic core: whole macro and logic, DC stress then measure,
 .include ../spice/berga_delay.sp
 .include ../spice/berga_sense.sp
 .include ../spice/berga_sense_n.sp
+.include ../spice/berga_sense_vstr.sp
 .include ../spice/berga_vddlow.sp
 .include ../spice/berga_core.sp
 .include ../spice/berga.sp

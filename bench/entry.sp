@@ -7,6 +7,7 @@ BERGA entry: N_ideal entered from off, from AC stress, and from DC stress at the
 .include ../spice/berga_delay.sp
 .include ../spice/berga_sense.sp
 .include ../spice/berga_sense_n.sp
+.include ../spice/berga_sense_vstr.sp
 .include ../spice/berga_vddlow.sp
 .include ../spice/berga_core.sp
 .include ../spice/berga.sp

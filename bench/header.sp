@@ -4,6 +4,7 @@ BERGA header S mode changes
 .include ../spice/berga_vddlow.sp
 .include ../spice/berga_sense.sp
 .include ../spice/berga_sense_n.sp
+.include ../spice/berga_sense_vstr.sp
 .include ../spice/berga_ring.sp
 .include ../spice/berga_trim.sp
 .include ../spice/berga_pcomp.sp
@@ -48,10 +49,16 @@ xbuf_meas meas_l meas vdd 0 sg13g2_buf_1
 xbuf_ac ac_l ac vdd 0 sg13g2_buf_1
 xbuf_rst rst_l rst_n vdd 0 sg13g2_buf_1
 
+* reference clock
+* Ring R is not in this bench, so CLK_REF runs from VDD's rise at ring R's rate. The logic moves
+* header S only on its synchronised MEAS. Header R's sensed gates are held as switched, so OEN waits
+* for header S alone.
+vclk clk_src 0 pulse(0 {vdd} 60n 50p 50p 3.87n 7.84n)
+rclk clk_src clk_in 1k
+xbuf_clk clk clk_in vdd 0 sg13g2_buf_1
+
 * logic
-* CLK_REF stays low without ring R, so MEAS_ACT follows EN and MEAS at once. Header R's
-* sensed gates are held as switched, so OEN waits for header S alone.
-xlogic 0 rst_l en_l meas_l ac_l 0 0 l_strb l_nomb l_zero 0 0
+xlogic clk rst_l en_l meas_l ac_l 0 0 l_strb l_nomb l_zero 0 0
 + l_str_on l_nom_on l_zero_on l_nom_r_on l_zero_r_on l_ring_en l_ring_en_r l_ring_oen l_meas_act detect
 + n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 n_valid n_ovf
 + nsum14 nsum13 nsum12 nsum11 nsum10 nsum9 nsum8 nsum7 nsum6 nsum5 nsum4 nsum3 nsum2 nsum1 nsum0 n_done
@@ -81,10 +88,10 @@ xhold_up vdd hold_on hold_s 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2
 xhold_down hold_s l_ring_oen 0 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * header gates into the logic
-xsense_strb vdd 0 strb sense_strb berga_sense
+xsense_strb vdd vstr 0 strb sense_strb berga_sense_vstr
 xsense_nomb vdd 0 nomb sense_nomb berga_sense
 xsense_zero vdd 0 zero sense_zero berga_sense_n
-xinv_strb l_strb sense_strb vdd 0 sg13g2_inv_1
+xbuf_strb l_strb sense_strb vdd 0 sg13g2_buf_1
 xinv_nomb l_nomb sense_nomb vdd 0 sg13g2_inv_1
 xinv_zero_sense l_zero sense_zero vdd 0 sg13g2_inv_1
 

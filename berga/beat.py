@@ -31,9 +31,18 @@ def reading_spans(waves, vdd, reference):
     return spans
 
 
-def analyse(waves, vdd, wanted, after=0.0):
-    """The figures of a run from its waveforms, using its first `wanted` readings whose count starts after `after`."""
+def analyse(waves, vdd, wanted, after=0.0, entries=1):
+    """The figures of a run from its waveforms, using its first `wanted` readings whose count starts after `after`.
+
+    A run that leaves measure mode and enters it again raises MEAS `entries` times, and its figures
+    belong to the last entry.
+    """
     time = waves["time"]
+    meas_rise = measure.crossings(time, waves["v(meas)"], vdd / 2)
+    if len(meas_rise) != entries:
+        raise measure.MeasureError(f"MEAS rises {len(meas_rise)} times in the run where it should rise {entries} times")
+    entry = meas_rise[-1]
+    after = max(after, entry)
     reference = measure.crossings(time, waves[REFERENCE], vdd / 2)
     stressed = measure.crossings(time, waves[STRESSED], vdd / 2)
     spans = [span for span in reading_spans(waves, vdd, reference) if span[1] >= 0 and reference[span[1]] >= after]
@@ -46,10 +55,7 @@ def analyse(waves, vdd, wanted, after=0.0):
     start, stop = reference[spans[0][1]], reference[spans[-1][2]]
     ideal = measure.beat_ratio(reference, stressed, start, stop)
 
-    meas_rise = measure.crossings(time, waves["v(meas)"], vdd / 2)
-    if len(meas_rise) != 1:
-        raise measure.MeasureError(f"MEAS rises {len(meas_rise)} times in the run")
-    started = max(measure.rail_to_rail_start(time, waves[column], vdd, meas_rise[0]) for column in (REFERENCE, STRESSED))
+    started = max(measure.rail_to_rail_start(time, waves[column], vdd, entry) for column in (REFERENCE, STRESSED))
 
     # Peaks are read from the stress entry on, after the supplies' own ramp from 0 V.
     en_rise = measure.crossings(time, waves["v(en)"], vdd / 2)
@@ -57,7 +63,7 @@ def analyse(waves, vdd, wanted, after=0.0):
         raise measure.MeasureError("EN does not rise once before MEAS")
     after_power_up = time >= en_rise[0] - 1e-9
     stored = measure.crossings(time, waves["v(detect)"], vdd / 2)
-    stored = stored[stored > meas_rise[0]]
+    stored = stored[stored > entry]
     if len(stored) == 0:
         raise measure.MeasureError("no reading was stored after MEAS")
 
@@ -71,11 +77,11 @@ def analyse(waves, vdd, wanted, after=0.0):
         "n_gap": abs(float(np.mean(counts)) - ideal),
         "f_ref_mhz": measure.frequency(reference, start, stop) / 1e6,
         "f_stress_mhz": measure.frequency(stressed, start, stop) / 1e6,
-        "t_start_ns": (started - meas_rise[0]) * 1e9,
+        "t_start_ns": (started - entry) * 1e9,
         "i_analog_ma": supply * 1e3,
         "i_vdd_peak_ma": float(-waves["i(vvdd)"][after_power_up].min()) * 1e3,
         "i_vstr_peak_ma": float(-waves["i(vvstr)"][after_power_up].min()) * 1e3,
-        "t_first_ns": (stored[0] - meas_rise[0]) * 1e9,
+        "t_first_ns": (stored[0] - entry) * 1e9,
         "i_vstr_meas_ua": stress_rail * 1e6,
         "span_ns": (stop - start) * 1e9,
         "span_start": start,
@@ -103,9 +109,16 @@ def main(argv=None):
         print("Error: beat analysis: SIGNOFF_VDD is not set")
         return 1
     vdd = float(os.environ["SIGNOFF_VDD"])
-    print(f"reading {path} at vdd = {vdd:g} V")
+    # A run with a MEAS gap enters measure mode twice
     try:
-        figures = analyse(measure.read_wrdata(path, COLUMNS), vdd, arguments.readings)
+        gap = float(os.environ.get("SIGNOFF_MEAS_GAP", "0"))
+    except ValueError:
+        print(f"Error: beat analysis: MEAS gap {os.environ['SIGNOFF_MEAS_GAP']} is not a number of seconds")
+        return 1
+    entries = 2 if gap > 0 else 1
+    print(f"reading {path} at vdd = {vdd:g} V, {entries} entries to measure mode")
+    try:
+        figures = analyse(measure.read_wrdata(path, COLUMNS), vdd, arguments.readings, entries=entries)
     except measure.MeasureError as error:
         print(f"Error: beat analysis: {error}")
         return 1

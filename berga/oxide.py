@@ -1,4 +1,4 @@
-"""Largest gate voltage across any lv device outside ring S, in DC and then AC stress."""
+"""Largest gate voltage across any lv device outside ring S in DC and AC stress, and VDD-domain gates left off a rail in DC stress."""
 
 import argparse
 import os
@@ -13,6 +13,29 @@ RING_S = CORE + "xring_s."
 RING_S_FLAT = CORE + "xring_s_"
 RING_S_OUTPUTS = {CORE + name for name in ("tap_s", "out_s", "outb_s", "outq_s", "outqb_s")}
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
+MOS = LV + ("sg13_hv_nmos", "sg13_hv_pmos")
+
+# Both rings, by instance path in the schematic and by net in the extracted core. Their nodes sit on
+# VVDD, which is 0 V or VSTR in stress, so only the gates that they drive count.
+RINGS = (CORE + "xring_s.", CORE + "xring_r.")
+RINGS_FLAT = (CORE + "xring_s_", CORE + "xring_r_")
+RING_NETS = RING_S_OUTPUTS | {CORE + name for name in ("tap_r", "outb_r", "outq_r", "outqb_r")}
+
+# Rails of the VDD domain and the levels that its gates may rest at. The header gates and the
+# sense inputs are driven to VSTR by design, so VSTR counts as a rail.
+VDD, VSTR = "vdd", "vstr"
+SOURCES = ("0", VDD)
+RAILS = ("0", VDD, VSTR)
+
+# Gates held off the rails by design, each with its reason
+HELD = {
+    # A source follower holds bank S's switches a threshold below VDD, so that their lv oxide stays
+    # under VDD while the plates dip below ground in AC stress.
+    "xdut.xmacro.hold_s": "bank S hold, a threshold below VDD",
+}
+
+# DC stress settles from 30 ns until AC stress starts at 250 ns.
+DC_FROM, DC_STOP = 30e-9, 245e-9
 
 # DC stress from 5 ns, AC stress from 250 ns. Each mode is judged once it has settled, from 30 ns and
 # from 280 ns, because every CMOS node overshoots its rail by some tens of mV for a few ps at a mode
@@ -50,6 +73,57 @@ def pairs(devices):
     return found
 
 
+def in_ring(path, drain, gate, source):
+    """Whether a device belongs to either ring, by its place in the schematic or by its nets in the extracted core.
+
+    A ring's output drivers have their gates on the ring's own nets and drive a port of the core.
+    """
+    if path.startswith(RINGS):
+        return True
+    on_ring = any(node.startswith(RINGS_FLAT) or node in RING_NETS for node in (drain, source))
+    return path.startswith(CORE) and (on_ring or gate.startswith(RINGS_FLAT))
+
+
+def vdd_gates(devices):
+    """Gate nodes of every lv or hv device outside the rings with its source or drain on VDD or VSS, each with a device.
+
+    The extracted core names either terminal the drain, so both are taken. Rails and the nodes held
+    off the rails by design are left out.
+    """
+    found = {}
+    for path, kind, drain, gate, source, _ in devices:
+        if kind not in MOS or in_ring(path, drain, gate, source):
+            continue
+        if source in SOURCES or drain in SOURCES:
+            if gate not in RAILS and gate not in HELD:
+                found.setdefault(gate, path)
+    if not found:
+        raise measure.MeasureError("the deck holds no VDD-domain device outside the rings")
+    return found
+
+
+def float_measures(gates):
+    """A watching source and a .meas line a gate node, named fl0, fl1 and on: its distance from the nearest rail in DC stress."""
+    lines = []
+    for index, gate in enumerate(gates):
+        level = node(gate)
+        distance = f"min(min(abs({level}),abs(v({VDD})-{level})),abs(v({VSTR})-{level}))"
+        lines.append(f"bfl{index} fl{index}_watch 0 v={distance}")
+        lines.append(f".meas tran fl{index} max v(fl{index}_watch) from={DC_FROM:g} to={DC_STOP:g}")
+    return lines
+
+
+def worst_float(gates, values):
+    """The largest distance from a rail of all gates, the gate and a device on it; every gate must have a value."""
+    results = []
+    for index, (gate, path) in enumerate(gates.items()):
+        name = f"fl{index}"
+        if name not in values:
+            raise measure.MeasureError(f"no value for {name} ({gate})")
+        results.append((values[name], gate, path))
+    return max(results)
+
+
 def measures(found):
     """A watching source and a .meas line a node pair, named ox0, ox1 and on, in the order of the pairs.
 
@@ -81,11 +155,13 @@ def run(folder, header, netlist_path):
     extra = (sim.ROOT / "bench/trim_code.sp").read_text()
     control = "\n".join([".control", f"tran 20p {STOP:g} 0 50p uic", ".endc"])
     deck = sim.macro_deck(folder, "BERGA oxide: lv gates in DC and AC stress", stimulus, control, header, netlist_path, extra)
-    found = pairs(netlist.devices(netlist.read_deck(deck)))
-    text = deck.read_text().replace("\n.control\n", "\n" + "\n".join(measures(found)) + "\n.control\n", 1)
+    devices = netlist.devices(netlist.read_deck(deck))
+    found, gates = pairs(devices), vdd_gates(devices)
+    lines = measures(found) + float_measures(gates)
+    text = deck.read_text().replace("\n.control\n", "\n" + "\n".join(lines) + "\n.control\n", 1)
     deck.write_text(text)
-    print(f"running {len(found)} node pairs of lv devices outside ring S", flush=True)
-    return found, sim.values(sim.run_batch(deck, folder / "oxide.log"))
+    print(f"running {len(found)} node pairs of lv devices outside ring S and {len(gates)} VDD-domain gates", flush=True)
+    return found, gates, sim.values(sim.run_batch(deck, folder / "oxide.log"))
 
 
 def main(argv=None):
@@ -97,14 +173,20 @@ def main(argv=None):
         return 1
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build/oxide")
     try:
-        found, values = run(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
+        found, gates, values = run(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
         volts, path, pair = worst(found, values)
+        distance, gate, gate_path = worst_float(gates, values)
     except (sim.SimulationError, measure.MeasureError, netlist.NetlistError) as error:
         print(f"Error: oxide: {error}")
         return 1
     print(f"worst device {path}, between {pair[0]} and {pair[1]}")
     print(f"lv_gate_max_v = {volts:.6g}")
     print(f"lv_pairs = {len(found)}")
+    print(f"farthest VDD-domain gate from a rail in DC stress: {gate}, at {gate_path}")
+    for index, name in sorted(enumerate(gates), key=lambda item: -values[f"fl{item[0]}"])[:8]:
+        print(f"  {name}: {1e3 * values[f'fl{index}']:.4g} mV")
+    print(f"vdd_gate_float_mv = {1e3 * distance:.6g}")
+    print(f"vdd_gates = {len(gates)}")
     return 0
 
 

@@ -10,7 +10,7 @@ from berga import wire_loads
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
-LEAVES = ["berga_ring", "berga_trim", "berga_header", "berga_lshift", "berga_pcomp", "berga_delay", "berga_sense", "berga_sense_n", "berga_vddlow"]
+LEAVES = ["berga_ring", "berga_trim", "berga_header", "berga_lshift", "berga_pcomp", "berga_delay", "berga_sense", "berga_sense_n", "berga_sense_vstr", "berga_vddlow"]
 CORE = "spice/berga_core.sp"
 CORE_PATH = "xdut.xmacro.xcore"
 MACRO = ["spice/berga.sp", "bench/berga_logic_cosim.sp", "bench/berga_dut.sp", "bench/readings_stop.sp"]

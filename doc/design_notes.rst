@@ -499,3 +499,50 @@ Ring pair mismatch on the extracted core
 ----------------------------------------
 
 ``make mismatch`` ran 100 fixed-seed samples (seeds 2 to 101) of the extracted core at tt, on the layout from before the rings' shields. The pair's sigma is 0.487 % (mean -0.184 %), the step 0.249 % per LSB (0.242 to 0.256 %), the code nearest N = 32 lies between 9 and 19 (mean 12.9, sigma 2.1), and N at that code between 30.5 and 33.6. The largest departure of 1/N from its line is 0.32 LSB.
+
+Fourth round: macro repairs for the 40 fF core
+==============================================
+
+These repairs close the review of the drawn core on the macro's side: the sense of header S's VSTR switch, MEAS re-entry, ring R's outputs outside measure mode, the power-up rows, and the VDD switch for the larger ring current. They were built on the present core (0.65/1.3 um stages and 3.1 um node MIMs), because the 40 fF core was drawn at the same time.
+
+Header sense
+------------
+
+VDD switch read off above its threshold
+   The VDD switches are sensed against VDD, their own source, but the sense inverter's 2 um NMOS moved its trip point with VDD. A DC sweep of the sense against a 200 um switch read the trip at 0.479 V of gate drive at ff, 125 C and VDD 1.32 V, where the switch carries 100 nA per square (50 uA) at 0.455 V, so the logic read the switch as off while it still conducted. The clamp sense stayed 41 to 250 mV below the hv NMOS threshold at every corner and supply (sense sweep, by hand).
+
+Sense too slow with a 20 um NMOS
+   A 20 um NMOS put the trip 110 to 300 mV below the threshold, but it took 12 to 18 ns to read the switch off, because its own channel capacitance coupled the input edge into the output (sense transient, by hand). In the oxide bench the sensed VDD switch gates still sat 95 to 105 mV from ground 30 ns after power-up (oxide, tt, VDD 1.32 V, by hand). The sense now has an 8 um PMOS and a 0.3/5 um NMOS. Its trip lies 62 to 118 mV of drive below the threshold with a 1.5 V rail at ss, -40 C, ff, 125 C, ff, -40 C and tt, and with a 1.32 V rail at ff, 125 C, and it reads the switch off 2.4 to 4.0 ns after the gate crosses half of the rail (sense sweep and transient, by hand). A lower rail gives the NMOS less drive and moves the trip further down.
+
+VSTR switch sense
+   Header S's VSTR switch was read off by the same inverter on VDD, which trips about 0.45 V below VDD, so at VDD 1.08 V and VSTR 1.5 V it still had 0.87 V of drive. It is now sensed by a replica inverter on VSTR, its own source, with the sense's sizes, followed by a small hv inverter onto VDD and a kit buffer, since the two inverters keep the gate's polarity. Both settled states are static, so the cell adds only leakage in DC stress. The overlap of the header's switches is now held at 0 by a project row at every corner.
+
+MEAS re-entry
+-------------
+
+CLK_REF needs ring R's outputs
+   The lock that keeps MEAS out until header S is back off VDD must be a clocked state, so ring R has to run through the exit. Ring R's outputs opened only with RING_OEN, after header S had reached VDD, so no CLK_REF edge came until then and a header change on a synchronised request could never start. Ring R's output shifter now takes RING_EN_R, which the logic raises once header R's VDD switch is sensed on, and header S moves on the first CLK_REF edge that takes MEAS. A MEAS pulse that ends before that edge leaves header S and ring S alone.
+
+Lock
+   A captured request now runs a whole change-over: the first synchroniser stage holds until the last has taken it, the last holds until header S's VDD switch is sensed on, and the lock holds from the first edge of a measurement until the synchronised sense reads the VDD switch off after the exit. Ring R, header R and CLK_REF run while the lock is set. The logic testbench raises MEAS again after gaps of 0 to 60 ns in 1 ns steps and 70 to 200 ns in 10 ns steps, and 5 ns MEAS pulses after each exit and from stress, in DC and AC stress with fast and slow header gates, and checks before every opening of the ring outputs that RING_EN_S fell and header S's VDD switch was sensed off since the last one. The logic before the lock failed it 66 times in this case, and 8 times in the random mode changes, always by opening the ring outputs again before header S had left VDD. A first form of the check, which only asked for RING_EN_S to fall, passed that logic too, because it dropped RING_EN_S briefly at every exit.
+
+Header bench clock
+   The header bench held CLK_REF low, which no longer moves header S at all. It now has a 127.5 MHz clock from VDD's rise through a kit buffer, in place of ring R.
+
+Ring R's outputs
+----------------
+
+OUT_R
+   Outside measure mode ring R's drivers sit on VVDD_R at 0 V, and OUT_R floated into the CLK_REF buffer and the delay chain. A 1/0.13 um lv NMOS on OUT_R, driven through a kit inverter from RING_EN_R, holds it at VSS while ring R is off. A 0.3 um NMOS held it too, but OUT_R then dipped about 1 mV below ground in stress, and the CLK_REF buffer's PMOS became the worst device of lv_gate_stress with 1.32099 V (oxide, tt, VDD 1.32 V, by hand). With 1 um the worst device is a comparator's input pair again, at 1.32048 V, as in the CI run of commit 7ed45aa (1.3205 V), and OUT_R stays within 0.01 mV of VSS in DC stress (oxide, tt, VDD 1.32 V, by hand).
+
+Ring R's other outputs
+   outb_r, outq_r and outqb_r drive only the dummy comparators, whose input pairs sit on a tail node that is off with CLK and RSTB at VSS. They are nets inside the core, so they can't be held from the macro, and they still float.
+
+VDD-domain gates in DC stress
+   The oxide bench prints the largest distance of any VDD-domain gate input from its nearest rail (VSS, VDD or VSTR) in settled DC stress. A VDD-domain device is an lv or hv MOS outside both rings with its source or drain on VDD or VSS. HOLD_S is left out, because a source follower holds it a threshold below VDD by design. Its first run read 114 mV at tt on the gate of ring R's output driver inside the extracted core, which the measurement took for a VDD-domain device because the driver's drain is OUT_R and its source VSS. A device with its gate on a ring's own net now counts as part of the ring.
+
+Header for the larger rings
+---------------------------
+
+VDD switch width
+   The 1.0/2.0 um stages of the 40 fF core draw about 1.5 times the ring current of today's stages, and the 440 um VDD switch read a 0.650 % drop at slow_cold against the 1 % row. The switch is now 680 um, sized for 1.6 times today's ring current.

@@ -340,8 +340,8 @@ Ring S's enable is ``ring_oen | (en & ac & ~meas_act & ~strb_s_hi)``. Ring S the
    * - RS1
      - MEAS raised again before header S's VDD switch is sensed off makes RING_OEN rise with MEAS_ACT, so ring S never stops and bank S opens at a random phase again.
      - major
-     - Not closed in the logic. The datasheet's timing asks for MEAS to stay low for at least 100 ns between measurements (three reference cycles of the synchroniser and about 25 ns of header change-over at slow_cold).
-     - README, mode changes. No bench runs a shorter gap.
+     - Closed in the logic: a clocked lock takes no new MEAS until header S's VDD switch is sensed off, and ring R keeps CLK_REF running until then (see the design notes, MEAS re-entry).
+     - Logic testbench case ``meas_gaps`` (gaps of 0 to 200 ns and a 5 ns MEAS pulse), which the logic before the lock fails; beat bench with a 20 ns gap at tt.
    * - RS2
      - No logic test required ring S to stop at the change-over, so the old equation passed every logic test.
      - major

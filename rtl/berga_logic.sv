@@ -12,8 +12,9 @@ module berga_logic (
   localparam int unsigned BLANK_CYCLES = 8;
   localparam logic [11:0] COUNT_MAX = 12'hfff;
 
-  logic meas_req;
-  logic meas_first, meas_sync, meas_keep;
+  logic meas_req, meas_s, run_r;
+  logic meas_first, meas_sync, meas_keep, lock;
+  logic nomb_first, nomb_sync;
   logic entry, active;
   logic [4:0] window;
   logic vote, beat_prev, rise;
@@ -25,47 +26,74 @@ module berga_logic (
   // Measure request
   assign meas_req = en & meas;
 
+  // Synchronise header S's VDD switch sense
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      nomb_first <= 1'b1;
+      nomb_sync  <= 1'b1;
+    end else begin
+      nomb_first <= nomb_s_hi;
+      nomb_sync  <= nomb_first;
+    end
+
   // Synchronise MEAS to CLK_REF
-  // The first stage holds a captured request until meas_keep has taken it, so
-  // meas_act never drops while any stage is set and the clock is never lost.
+  // A new request is taken only while the lock is clear. The first stage then
+  // follows MEAS and holds until meas_keep has taken it, so a captured
+  // request always runs a whole change-over. meas_keep waits for header S's
+  // VDD switch to be sensed on, so the way back never starts from a header
+  // that is still on its way to VDD.
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n) begin
       meas_first <= 1'b0;
       meas_sync  <= 1'b0;
       meas_keep  <= 1'b0;
     end else begin
-      meas_first <= meas_req | (meas_first & ~meas_keep);
+      meas_first <= (meas_req & (meas_first | ~lock)) | (meas_first & ~meas_keep);
       meas_sync  <= meas_first;
-      meas_keep  <= meas_sync;
+      meas_keep  <= meas_sync | (meas_keep & nomb_sync);
     end
+
+  // Lock out MEAS until header S is back off VDD
+  // The lock is set from the first edge of a measurement and clears once the
+  // synchronised sense reads the VDD switch off after the exit. Ring R keeps
+  // running meanwhile, so the lock is always cleared by its own clock.
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n)
+      lock <= 1'b0;
+    else
+      lock <= meas_first | meas_keep | (lock & ~nomb_sync);
 
   assign entry  = meas_sync & ~meas_keep;
   assign active = meas_sync;
 
-  // Keep ring R running through the exit
-  // meas_keep falls on the same edge that clears the beat state, so every flop
-  // holds its value on any later or runt CLK_REF edge.
-  assign meas_act = meas_req | meas_first | meas_keep;
+  // Run ring R while a measurement is requested, runs or is locked out
+  // MEAS starts ring R at once, because CLK_REF comes from it. Header S moves
+  // only on the synchronised state, so a MEAS pulse that no CLK_REF edge
+  // takes leaves header S and ring S alone.
+  assign meas_s   = meas_first | meas_keep;
+  assign run_r    = meas_req | meas_first | meas_keep | lock;
+  assign meas_act = run_r;
 
   // Decode the S header with break-before-make
-  assign str_s_on  = ~meas_act & en  & nomb_s_hi & ~zero_s_hi;
-  assign nom_s_on  =  meas_act       & strb_s_hi & ~zero_s_hi;
-  assign zero_s_on = ~meas_act & ~en & strb_s_hi &  nomb_s_hi;
+  assign str_s_on  = ~meas_s & en  & nomb_s_hi & ~zero_s_hi;
+  assign nom_s_on  =  meas_s       & strb_s_hi & ~zero_s_hi;
+  assign zero_s_on = ~meas_s & ~en & strb_s_hi &  nomb_s_hi;
   // Ring S stops while its header changes over in either direction. It restarts
   // in measure mode with its outputs, so bank S is released with the ring's tap
   // at 0 V and not at the phase that AC stress left, and in AC stress once the
-  // VSTR switch is sensed on, so a short MEAS pulse never reaches the ring.
-  assign ring_en_s =  ring_oen | (en & ac & ~meas_act & ~strb_s_hi);
+  // VSTR switch is sensed on.
+  assign ring_en_s =  ring_oen | (en & ac & ~meas_s & ~strb_s_hi);
 
   // Decode the R header with break-before-make
-  assign nom_r_on  =  meas_act & ~zero_r_hi;
-  assign zero_r_on = ~meas_act &  nomb_r_hi;
-  assign ring_en_r =  meas_act;
+  // Ring R's outputs open with its enable, once its VDD switch is sensed on.
+  assign nom_r_on  =  run_r & ~zero_r_hi;
+  assign zero_r_on = ~run_r &  nomb_r_hi;
+  assign ring_en_r =  run_r & ~nomb_r_hi;
 
-  // Open the ring outputs
+  // Open ring S's outputs
   // Only once both VDD switches are sensed on, so ring S's outputs never
   // carry VSTR into the comparators while its header changes over.
-  assign ring_oen  =  meas_act & ~nomb_s_hi & ~nomb_r_hi;
+  assign ring_oen  =  meas_s & ~nomb_s_hi & ~nomb_r_hi;
 
   // Vote over five samples of PC_I
   assign vote = (window[0] + window[1] + window[2] + window[3] + window[4]) >= 3'd3;

@@ -24,7 +24,8 @@ xls_oen_s VDD VSTR vvdd_s VSS vddlow ring_oen oen_s ls_oenb_s berga_lshift
 xls_nom_r VDD VSTR VSTR VSS vddlow nom_r_on ls_nom_r nomb_r berga_lshift
 xls_zero_r VDD VSTR VSTR VSS vddlow zero_r_off ls_zerob_r zero_r berga_lshift
 xls_en_r VDD VSTR vvdd_r VSS vddlow ring_en_r en_r ls_enb_r berga_lshift
-xls_oen_r VDD VSTR vvdd_r VSS vddlow ring_oen oen_r ls_oenb_r berga_lshift
+* Ring R's outputs open with its enable, because CLK_REF must run before header S changes over.
+xls_oen_r VDD VSTR vvdd_r VSS vddlow ring_en_r oen_r ls_oenb_r berga_lshift
 
 * delay chain
 xdelay VDD VSS meas_act out_r clkd berga_delay
@@ -50,6 +51,13 @@ xinv_hold hold_on L_RING_OEN VDD VSS sg13g2_inv_1
 xhold_up VDD hold_on hold_s VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhold_down hold_s L_RING_OEN VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* hold ring R's output outside measure mode
+* Ring R's drivers sit on VVDD_R, which is 0 V in stress and off, so OUT_R would float into the
+* CLK_REF buffer and the delay chain on VDD. 1 um keeps the dips that ring S couples into OUT_R in AC
+* stress small against the CLK_REF buffer's oxide, and adds about 1 fF to OUT_R in measure mode.
+xinv_close_r close_r L_RING_EN_R VDD VSS sg13g2_inv_1
+xhold_out_r out_r close_r VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * trim pins into the reference bank
 xbuf_t4 t4 TRIM4 VDD VSS sg13g2_buf_1
 xbuf_t3 t3 TRIM3 VDD VSS sg13g2_buf_1
@@ -64,12 +72,13 @@ xbuf_pc_q L_PC_Q pc_q VDD VSS sg13g2_buf_1
 
 * header gates into the logic
 * each gate swings to VSTR, so an hv inverter on VDD senses it before the kit inverter
-xsense_strb_s VDD VSS strb_s sense_strb_s berga_sense
+* The VSTR switch is sensed by a replica on VSTR, its own source, and keeps the gate's polarity.
+xsense_strb_s VDD VSTR VSS strb_s sense_strb_s berga_sense_vstr
 xsense_nomb_s VDD VSS nomb_s sense_nomb_s berga_sense
 xsense_zero_s VDD VSS zero_s sense_zero_s berga_sense_n
 xsense_nomb_r VDD VSS nomb_r sense_nomb_r berga_sense
 xsense_zero_r VDD VSS zero_r sense_zero_r berga_sense_n
-xinv_strb_s L_STRB_S sense_strb_s VDD VSS sg13g2_inv_1
+xbuf_strb_s L_STRB_S sense_strb_s VDD VSS sg13g2_buf_1
 xinv_nomb_s L_NOMB_S sense_nomb_s VDD VSS sg13g2_inv_1
 xinv_zero_s L_ZERO_S sense_zero_s VDD VSS sg13g2_inv_1
 xinv_nomb_r L_NOMB_R sense_nomb_r VDD VSS sg13g2_inv_1

@@ -6,8 +6,9 @@
 xstress VVDD STRB VSTR NW sg13_hv_pmos w=200u l=0.4u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 
 * switch to VDD
-* 440 um keeps the drop under 1 % at slow_cold
-xnominal VVDD NOMB VDD NW sg13_hv_pmos w=440u l=0.4u ng=44 as=86.6p ad=83.6p ps=477.3u pd=456.7u
+* 680 um keeps the drop under 1 % at slow_cold for 1.6 times the ring current of the 0.65/1.3 um stages,
+* which the 1.0/2.0 um stages of the 40 fF core need (440 um read 0.65 % with today's stages)
+xnominal VVDD NOMB VDD NW sg13_hv_pmos w=680u l=0.4u ng=68 as=132.2p ad=129.2p ps=726.4u pd=705.8u
 
 * clamp to VSS
 xzero VVDD ZERO VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u

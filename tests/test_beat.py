@@ -115,3 +115,33 @@ def test_command_without_waveforms_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert beat.main([]) == 1
+
+
+def test_second_entry_after_a_gap():
+    print("MEAS low from 300 to 320 ns, readings of the second entry")
+    waves = synthetic_run(stop=1.6e-6)
+    time = waves["time"]
+    waves["v(meas)"] = np.where((time > 60e-9) & ((time < 300e-9) | (time > 320e-9)), VDD, 0.0)
+    figures = beat.analyse(waves, VDD, 2, entries=2)
+    assert figures["span_start"] > 320e-9
+    assert all(count in (31, 32) for count in figures["n"])
+    first = measure.crossings(time, waves["v(detect)"], VDD / 2)
+    first = first[first > 320e-9][0]
+    assert figures["t_first_ns"] == pytest.approx((first - 320e-9) * 1e9, abs=0.05)
+
+
+def test_entry_count_must_match():
+    waves = synthetic_run(stop=1.6e-6)
+    time = waves["time"]
+    waves["v(meas)"] = np.where((time > 60e-9) & ((time < 300e-9) | (time > 320e-9)), VDD, 0.0)
+    with pytest.raises(measure.MeasureError):
+        beat.analyse(waves, VDD, 2)
+    with pytest.raises(measure.MeasureError):
+        beat.analyse(synthetic_run(), VDD, 2, entries=2)
+
+
+def test_command_with_a_garbled_gap_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_MEAS_GAP", "twenty")
+    assert beat.main([]) == 1

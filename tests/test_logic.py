@@ -10,6 +10,7 @@ RTL = ROOT / "rtl" / "berga_logic.sv"
 BENCH = ROOT / "tests" / "logic" / "tb_berga_logic.sv"
 RESET_BENCH = ROOT / "tests" / "logic" / "tb_berga_logic_reset.sv"
 NAIVE = ROOT / "tests" / "logic" / "berga_logic_naive.sv"
+UNLOCKED = ROOT / "tests" / "logic" / "berga_logic_unlocked.sv"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/absent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 REVIEW_CASES = {
@@ -18,6 +19,7 @@ REVIEW_CASES = {
     "stopped_beat": "old N kept on a stopped beat",
     "sum_of_eight": "no held sum of eight readings",
     "ring_s_stop": "ring S runs through the change-over from AC stress",
+    "meas_gaps": "MEAS taken again before header S is back off VDD",
 }
 
 
@@ -77,6 +79,16 @@ def test_naive_design_fails_each_review_case(tmp_path):
         assert cases[name] > 0, f"{name} did not catch: {fault}"
     assert cases["break_before_make"] == 0
     assert figure(log, "failures") > 0
+
+
+def test_logic_without_lockout_fails_meas_gaps(tmp_path):
+    log = simulate(tmp_path, [UNLOCKED, BENCH], "unlocked")
+    cases = case_failures(log)
+    print(cases)
+    assert cases["meas_gaps"] > 0
+    assert "ring outputs opened again before header S's VDD switch was sensed off" in log
+    for name in ("entry_phases", "back_to_back", "exit_phases", "stopped_beat", "sum_of_eight", "ring_s_stop"):
+        assert cases[name] == 0, f"{name} fails without the lockout too"
 
 
 def kit_models_for_icarus(tmp_path):

@@ -1,7 +1,7 @@
 # Flattening the macro's devices, and the worst lv gate voltage
 import pytest
 
-from berga import measure, netlist, oxide
+from berga import measure, netlist, oxide, sim
 
 DECK = """BERGA flattening case
 .subckt inverter A Y VDD VSS
@@ -92,3 +92,62 @@ def test_measure_lines_name_ground_once():
     lines = oxide.measures({("a", "0"): "x", ("0", "b"): "y", ("a", "b"): "z"})
     assert "abs(v(a))" in lines[0] and "abs(v(b))" in lines[2] and "abs(v(a)-v(b))" in lines[4]
     assert lines[1].startswith(".meas tran ox0 max v(ox0_watch)")
+
+
+def test_vdd_gates_are_those_of_devices_on_the_rails():
+    core = oxide.CORE
+    devices = [("xdut.xmacro.xbuf_clk.xn", "sg13_lv_nmos", "xdut.xmacro.xbuf_clk.mid", "xdut.xmacro.out_r", "0", "0"),
+               ("xdut.xmacro.xsense.xp", "sg13_hv_pmos", "xdut.xmacro.sense", "xdut.xmacro.strb_s", "vdd", "vdd"),
+               ("xdut.xmacro.xls.xout_p", "sg13_hv_pmos", "xdut.xmacro.strb_s", "xdut.xmacro.xls.hold_b", "vstr", "vstr"),
+               (core + "xring_r.xs1.xn", "sg13_lv_nmos", core + "xring_r.n1", core + "xring_r.n0", "0", "0"),
+               (core + "x7", "sg13_lv_nmos", "0", core + "xring_r_n3", core + "xring_r_n4", "0"),
+               (core + "x10", "sg13_lv_nmos", "xdut.xmacro.out_r", core + "xring_r_t2", "0", "0"),
+               (core + "x8", "sg13_lv_nmos", core + "xcomp_i_xp", core + "out_s", core + "xcomp_i_tail", "0"),
+               ("xdut.xmacro.xtie", "sg13_lv_nmos", "0", "vdd", "0", "0"),
+               (core + "x9", "sg13_lv_nmos", core + "xtrim_s_bot0", "xdut.xmacro.hold_s", "0", "0")]
+    gates = oxide.vdd_gates(devices)
+    assert gates == {"xdut.xmacro.out_r": "xdut.xmacro.xbuf_clk.xn", "xdut.xmacro.strb_s": "xdut.xmacro.xsense.xp"}
+
+
+def test_vdd_gates_without_any_fail():
+    with pytest.raises(measure.MeasureError):
+        oxide.vdd_gates([("xdut.xmacro.xls.xout_p", "sg13_hv_pmos", "a", "b", "vstr", "vstr")])
+
+
+def test_float_measure_takes_the_nearest_rail():
+    lines = oxide.float_measures({"xdut.xmacro.out_r": "x"})
+    assert lines[0] == ("bfl0 fl0_watch 0 v=min(min(abs(v(xdut.xmacro.out_r)),abs(v(vdd)-v(xdut.xmacro.out_r))),"
+                        "abs(v(vstr)-v(xdut.xmacro.out_r)))")
+    assert lines[1] == ".meas tran fl0 max v(fl0_watch) from=3e-08 to=2.45e-07"
+
+
+def test_worst_float_in_both_orders():
+    gates = {"a": "first", "b": "second"}
+    assert oxide.worst_float(gates, {"fl0": 0.45, "fl1": 0.002}) == (0.45, "a", "first")
+    assert oxide.worst_float(gates, {"fl0": 0.002, "fl1": 0.45}) == (0.45, "b", "second")
+
+
+def test_worst_float_missing_value_fails():
+    with pytest.raises(measure.MeasureError):
+        oxide.worst_float({"a": "first", "b": "second"}, {"fl0": 0.1, "fl2": 0.2})
+
+
+def test_float_measure_known_answers(tmp_path):
+    print("measuring three gate levels in ngspice")
+    gates = {"low": "a", "high": "b", "stress": "c", "late": "d"}
+    deck = tmp_path / "float.sp"
+    deck.write_text("\n".join([
+        "float known answers",
+        "vvdd vdd 0 1.2", "vvstr vstr 0 1.5",
+        "vlow low 0 0.25", "vhigh high 0 1.1", "vstress stress 0 1.45",
+        # 0.6 V only after DC stress, so the window must leave it out
+        "vlate late 0 pwl(0 0.01 246n 0.01 247n 0.6)",
+        *oxide.float_measures(gates),
+        ".control", "set num_threads=1", "tran 1n 260n", ".endc", ".end", ""]))
+    values = sim.values(sim.run_batch(deck, tmp_path / "float.log"))
+    distance, gate, path = oxide.worst_float(gates, values)
+    assert (gate, path) == ("low", "a")
+    assert distance == pytest.approx(0.25, abs=1e-3)
+    assert values["fl1"] == pytest.approx(0.1, abs=1e-3)
+    assert values["fl2"] == pytest.approx(0.05, abs=1e-3)
+    assert values["fl3"] == pytest.approx(0.01, abs=1e-3)

@@ -198,6 +198,37 @@ module tb_berga_logic;
     if (meas_act === 1'b1 && ring_oen !== 1'b1 && ring_en_s === 1'b0)
       s_stopped = 1'b1;
 
+  // Watch ring S stop before each opening of the ring outputs
+  // Between two openings RING_EN_S must fall, and header S's VDD switch must be
+  // sensed off, so that a new measurement starts only from a finished change-over.
+  realtime s_fall = 0.0, s_rise = 0.0, oen_rise = -1.0;
+  bit header_back = 1'b1;
+  int oen_rises = 0;
+
+  always @(ring_en_s)
+    if (ring_en_s === 1'b0)
+      s_fall = $realtime;
+    else if (ring_en_s === 1'b1)
+      s_rise = $realtime;
+
+  always @(nomb_s_hi)
+    if (nomb_s_hi === 1'b1)
+      header_back = 1'b1;
+
+  always @(posedge ring_oen) begin
+    realtime now;
+    now = $realtime;
+    #0.001;
+    if (reset_done) begin
+      oen_rises++;
+      check(s_fall > oen_rise && s_fall < now && (s_rise < s_fall || s_rise >= now),
+            "ring S not stopped before the ring outputs opened");
+      check(header_back, "ring outputs opened again before header S's VDD switch was sensed off");
+    end
+    oen_rise = now;
+    header_back = 1'b0;
+  end
+
   // Wait in reference periods
   // Waits count T_ref in simulated time, because CLK_REF stops outside measure mode.
   task automatic wait_refs(input real count);
@@ -241,7 +272,7 @@ module tb_berga_logic;
   task automatic leave(input string label);
     int held;
     meas = 1'b0;
-    for (int i = 0; i < 12 && meas_act !== 1'b0; i++)
+    for (int i = 0; i < 24 && meas_act !== 1'b0; i++)
       wait_refs(1.0);
     check(meas_act === 1'b0, {label, ": meas_act stays high"});
     held = n;
@@ -276,6 +307,7 @@ module tb_berga_logic;
   bit  mode_meas[4] = '{1'b0, 1'b0, 1'b0, 1'b1};
   bit  mode_ac[4]   = '{1'b0, 1'b0, 1'b1, 1'b0};
   int  first, held_sum, sum8;
+  real meas_gaps[$];
 
   initial begin
     set_ratio(32.3);
@@ -434,6 +466,50 @@ module tb_berga_logic;
     set_mode(1, 0, 0);
     wait_refs(40.0);
     end_case("ring_s_stop");
+
+    // Raise MEAS again at every gap after an exit, and pulse it for 5 ns
+    // Each new measurement must wait for header S to be back off VDD, so ring S
+    // stops at every change-over, and must then give a valid reading.
+    begin_case("meas_gaps");
+    for (int gap = 0; gap <= 200; gap += (gap < 60 ? 1 : 10))
+      meas_gaps.push_back(gap);
+    for (int pass = 0; pass < 4; pass++) begin
+      slow = pass / 2;
+      set_mode(1, 0, pass % 2);
+      wait_refs(40.0);
+      foreach (meas_gaps[g]) begin
+        start_s = 4.0 + t_s * (g % 7) / 7.0;
+        measure(2, $sformatf("before gap %0.0f ns", meas_gaps[g]));
+        meas = 1'b0;
+        #(meas_gaps[g]);
+        if (pass >= 2) begin
+          meas = 1'b1;
+          #5.0;
+          meas = 1'b0;
+          wait_refs(40.0);
+          check_mode(1, 0, ac, $sformatf("after a 5 ns pulse %0.0f ns after the exit", meas_gaps[g]));
+        end
+        first = readings.size();
+        measure(2, $sformatf("after gap %0.0f ns", meas_gaps[g]));
+        check(n_valid === 1'b1, $sformatf("after gap %0.0f ns: N_VALID low", meas_gaps[g]));
+        leave($sformatf("after gap %0.0f ns", meas_gaps[g]));
+      end
+      wait_refs(20.0);
+      meas = 1'b1;
+      #5.0;
+      meas = 1'b0;
+      wait_refs(40.0);
+      check_mode(1, 0, ac, "after a 5 ns pulse from stress");
+      measure(2, "after a 5 ns pulse from stress");
+      check(n_valid === 1'b1, "after a 5 ns pulse from stress: N_VALID low");
+      leave("after a 5 ns pulse from stress");
+      $display("  pass %0d done, %s gates, %s stress, %0d openings of the ring outputs so far", pass,
+               slow ? "slow" : "fast", ac ? "AC" : "DC", oen_rises);
+    end
+    slow = 1'b0;
+    set_mode(1, 0, 0);
+    wait_refs(40.0);
+    end_case("meas_gaps");
 
     // Switch modes with slow gates
     begin_case("break_before_make");

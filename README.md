@@ -4,7 +4,7 @@ BERGA is an aging monitor macro for the digital controller of a power-management
 
 Both rings are 15-stage sg13_lv rings (a NAND enable and 14 inverters of 0.65/1.3 um at L = 0.26 um) with a 3.1 um cap_cmim (about 14.9 fF) on every node, and they run at about 134 MHz on the drawn core. The specification's 40 fF node MIM gave the drawn core too small a trim step, which is listed as open in `signoff/pending`. In stress the stressed ring sits on the stress rail VSTR, stopped (DC stress) or running (AC stress), and the reference ring is unpowered. In measure mode both run from VDD. A 5-bit binary-weighted MIM bank slows the reference ring, a current-starved delay chain delays its output, and that delayed clock drives two precharged StrongARM comparators that sample the stressed ring. The beat logic cleans the comparator output with a 5-sample majority vote and stores the reference count of each beat as N.
 
-The header switches are hv devices whose wells sit on VSTR, and their level shifters run from VSTR. Each ring's enable and output enable come from shifters whose output stage runs on that ring's own virtual supply, so nothing but VVDD is in a ring's path, and the ring outputs sit at 0 V outside measure mode. The logic senses the header gates through hv inverters on VDD, and a VDD-absent detector on VSTR holds every shifter off while VDD is down.
+The header switches are hv devices whose wells sit on VSTR, and their level shifters run from VSTR. Each ring's enable and output enable come from shifters whose output stage runs on that ring's own virtual supply, so nothing but VVDD is in a ring's path, and the ring outputs sit at 0 V outside measure mode. Ring R's output OUT_R, which drives the CLK_REF buffer and the delay chain, is also held at VSS from VDD while ring R is off. The logic senses every header switch against its own source rail, so it reads a switch as off only once the switch's gate drive is below the hv threshold: the VDD switches and the clamps through hv inverters on VDD, and header S's VSTR switch through a replica PMOS on VSTR followed by an hv inverter on VDD. A VDD-absent detector on VSTR holds every shifter off while VDD is down.
 
 ```
  VSTR ──┬─────────────────────────┐
@@ -24,7 +24,7 @@ VSTR must stay at or above VDD - 0.12 V at all times, during power-up and power-
 
 ### Mode changes
 
-Change modes with EN, MEAS and AC while the supplies are within their ranges. Ring S stops while its header changes over, and a measurement starts once both rings run from VDD. Hold MEAS low for at least 100 ns between two measurements, so that both headers are back on their stress switches before the next entry. After a shorter gap ring S does not stop at the change-over, and at -40 C the first readings can lie about 0.3 count high.
+Change modes with EN, MEAS and AC while the supplies are within their ranges. MEAS starts ring R at once, and header S moves to VDD on the first CLK_REF edges that take the request. Ring S stops while its header changes over, and a measurement starts once both rings run from VDD. When MEAS falls, header S returns to its stress switch while ring R keeps running, and the logic takes no new MEAS until header S's VDD switch is sensed off again. You can therefore raise MEAS again at any time after it falls: a measurement requested during the return waits for it and then starts from a stopped ring S. A MEAS pulse that ends before ring R's first CLK_REF edge is ignored.
 
 ## Results
 
