@@ -526,6 +526,12 @@ CLK_REF needs ring R's outputs
 Lock
    A captured request now runs a whole change-over: the first synchroniser stage holds until the last has taken it, the last holds until header S's VDD switch is sensed on, and the lock holds from the first edge of a measurement until the synchronised sense reads the VDD switch off after the exit. Ring R, header R and CLK_REF run while the lock is set. The logic testbench raises MEAS again after gaps of 0 to 60 ns in 1 ns steps and 70 to 200 ns in 10 ns steps, and 5 ns MEAS pulses after each exit and from stress, in DC and AC stress with fast and slow header gates, and checks before every opening of the ring outputs that RING_EN_S fell and header S's VDD switch was sensed off since the last one. The logic before the lock failed it 66 times in this case, and 8 times in the random mode changes, always by opening the ring outputs again before header S had left VDD. A first form of the check, which only asked for RING_EN_S to fall, passed that logic too, because it dropped RING_EN_S briefly at every exit.
 
+Start-up
+   Header S now waits for ring R's first CLK_REF edge, so start-up from DC stress takes 62.5 ns at slow_cold against 35.0 ns before, and 38.9 ns at fast_hot (beat, each corner, by hand), within the 100 ns row.
+
+Entry after a 20 ns gap
+   The beat run's parameter ``meas_gap`` drops MEAS 250 ns after it rises and raises it again ``meas_gap`` later. With 20 ns at tt (``signoff sim signoff/berga.toml beat --corner tt --at meas_gap=2e-8``) ring S stops at 333 ns, 23 ns after MEAS falls and 3 ns after it rises again, VVDD_S returns to VSTR from 350 to 380 ns, ring R runs throughout, and ring S restarts at 389 ns. The readings are 32 and 31 with N_ideal 31.52 (a gap of 0.018 count). Note that the times of a measurement window follow ``meas_gap`` only because they refer to it ahead of its default, since ngspice evaluates a parameter where it is defined.
+
 Header bench clock
    The header bench held CLK_REF low, which no longer moves header S at all. It now has a 127.5 MHz clock from VDD's rise through a kit buffer, in place of ring R.
 
@@ -545,4 +551,7 @@ Header for the larger rings
 ---------------------------
 
 VDD switch width
-   The 1.0/2.0 um stages of the 40 fF core draw about 1.5 times the ring current of today's stages, and the 440 um VDD switch read a 0.650 % drop at slow_cold against the 1 % row. The switch is now 680 um, sized for 1.6 times today's ring current.
+   The 1.0/2.0 um stages of the 40 fF core draw about 1.5 times the ring current of today's stages, and the 440 um VDD switch read a 0.650 % drop at slow_cold against the 1 % row. The switch is now 680 um, sized for 1.6 times today's ring current. With today's ring it reads 0.420 % at slow_cold and 0.238 % at tt (header, each corner, by hand), so 1.6 times the current gives about 0.67 % at slow_cold. The larger gate slows the header gate shifter at fast_hot from 9.7 to 12.3 ns against the 15 ns row (lshift, fast_hot, by hand).
+
+Forward bias at the supply crossing
+   The larger switch also couples more of NOMB's rise into VVDD while it briefly floats. At VDD 1.32 V, VSTR 1.2 V and -40 C the VDD switch's drain now reaches 147.5 mV over its well, against 142.2 mV with 440 um and the 150 mV row (header, tt, by hand).
