@@ -60,7 +60,9 @@ cn_valid n_valid 0 10f
 cn_ovf n_ovf 0 10f
 cn0 n0 0 10f
 
-.options method=gear reltol=1e-3
+* reltol 1e-4, because at 1e-3 the logic with the MEAS lock stopped with 'timestep too small' on VDD
+* at 1.6 ns, inside the supplies' ramp, at tt and 27 C
+.options method=gear reltol=1e-4
 .tran 10n 8u 0 10n uic
 * settled after 3 us of each mode
 .meas tran i_dd_stress avg i(vvdd) from=3u to=4u

@@ -521,7 +521,7 @@ MEAS re-entry
 -------------
 
 CLK_REF needs ring R's outputs
-   The lock that keeps MEAS out until header S is back off VDD must be a clocked state, so ring R has to run through the exit. Ring R's outputs opened only with RING_OEN, after header S had reached VDD, so no CLK_REF edge came until then and a header change on a synchronised request could never start. Ring R's output shifter now takes RING_EN_R, which the logic raises once header R's VDD switch is sensed on, and header S moves on the first CLK_REF edge that takes MEAS. A MEAS pulse that ends before that edge leaves header S and ring S alone.
+   The lock that keeps MEAS out until header S is back off VDD must be a clocked state, so ring R has to run through the exit. Ring R's outputs opened only with RING_OEN, after header S had reached VDD, so no CLK_REF edge came until then and a header change on a synchronised request could never start. Ring R's output shifter now takes RING_EN_R, which the logic raises with the request, and header S moves on the first CLK_REF edge that takes MEAS. A MEAS pulse that ends before that edge leaves header S and ring S alone.
 
 Lock
    A captured request now runs a whole change-over: the first synchroniser stage holds until the last has taken it, the last holds until header S's VDD switch is sensed on, and the lock holds from the first edge of a measurement until the synchronised sense reads the VDD switch off after the exit. Ring R, header R and CLK_REF run while the lock is set. The logic testbench raises MEAS again after gaps of 0 to 60 ns in 1 ns steps and 70 to 200 ns in 10 ns steps, and 5 ns MEAS pulses after each exit and from stress, in DC and AC stress with fast and slow header gates, and checks before every opening of the ring outputs that RING_EN_S fell and header S's VDD switch was sensed off since the last one. The logic before the lock failed it 66 times in this case, and 8 times in the random mode changes, always by opening the ring outputs again before header S had left VDD. A first form of the check, which only asked for RING_EN_S to fall, passed that logic too, because it dropped RING_EN_S briefly at every exit.
@@ -531,6 +531,12 @@ Start-up
 
 Entry after a 20 ns gap
    The beat run's parameter ``meas_gap`` drops MEAS 250 ns after it rises and raises it again ``meas_gap`` later. With 20 ns at tt (``signoff sim signoff/berga.toml beat --corner tt --at meas_gap=2e-8``) ring S stops at 333 ns, 23 ns after MEAS falls and 3 ns after it rises again, VVDD_S returns to VSTR from 350 to 380 ns, ring R runs throughout, and ring S restarts at 389 ns. The readings are 32 and 31 with N_ideal 31.52 (a gap of 0.018 count). Note that the times of a measurement window follow ``meas_gap`` only because they refer to it ahead of its default, since ngspice evaluates a parameter where it is defined.
+
+Ring R's start
+   RING_EN_R first waited for header R's VDD switch to be sensed on. At slow_cold with VSTR at 1.2 V the entry bench's third measurement then saw ring R's first edge 47 ns after MEAS and ring S's 90 ns after it, later than the bench's 80 ns of settling, and its window held less than one beat (entry, slow_cold, by hand). Both of ring R's shifters run from VVDD_R, so RING_EN_R now rises with the request and ring R starts as its header reaches VDD.
+
+Standby deck at tt
+   With the lock's three flip-flops the standby deck stopped with 'timestep too small' on VDD at 1.6 ns, inside the supplies' ramp, at tt and 27 C. A copy of the run with the earlier logic ran to its end, and so did the run with reltol = 1e-4 (50.06 nA against 48.83 nA with the earlier logic, by hand), which the deck now uses. It takes about 115 s against 70 s at tt.
 
 Header bench clock
    The header bench held CLK_REF low, which no longer moves header S at all. It now has a 127.5 MHz clock from VDD's rise through a kit buffer, in place of ring R.

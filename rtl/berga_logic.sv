@@ -85,10 +85,11 @@ module berga_logic (
   assign ring_en_s =  ring_oen | (en & ac & ~meas_s & ~strb_s_hi);
 
   // Decode the R header with break-before-make
-  // Ring R's outputs open with its enable, once its VDD switch is sensed on.
+  // Ring R's enable and outputs rise with the request, and their shifters run
+  // from VVDD_R, so ring R starts as soon as its header reaches VDD.
   assign nom_r_on  =  run_r & ~zero_r_hi;
   assign zero_r_on = ~run_r &  nomb_r_hi;
-  assign ring_en_r =  run_r & ~nomb_r_hi;
+  assign ring_en_r =  run_r;
 
   // Open ring S's outputs
   // Only once both VDD switches are sensed on, so ring S's outputs never
