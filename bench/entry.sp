@@ -24,19 +24,19 @@ BERGA entry: N_ideal entered from off, from AC stress, and from DC stress at the
 .include beat_stimulus.sp
 
 * sequence the modes
-* Measure from off at 5 ns, AC stress at 450 ns, measure from AC stress at 550 ns, DC stress at 995 ns
-* with VSTR moved to the other end of its range, and measure again at 1120 ns. AC moves only in
-* measure mode, where the logic ignores it. Each measurement holds 355 ns after its 80 ns of
+* Measure from off at 5 ns, AC stress at 480 ns, measure from AC stress at 580 ns, DC stress at 1055 ns
+* with VSTR moved to the other end of its range, and measure again at 1180 ns. AC moves only in
+* measure mode, where the logic ignores it. Each measurement holds 355 ns after its 110 ns of
 * settling, over one beat at every corner (about 306 ns at slow_cold).
-.param t_en=5n t_meas=5n t_exit=450n t_meas2=550n t_exit2=995n t_meas3=1120n
-.param t_ac=445n t_dc=800n t_vstr=1020n vstress_next={2.7-vstress}
+.param t_en=5n t_meas=5n t_exit=480n t_meas2=580n t_exit2=1055n t_meas3=1180n
+.param t_ac=475n t_dc=830n t_vstr=1080n vstress_next={2.7-vstress}
 
 .options method=gear reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
 save v(meas) v(ac) v(xdut.xmacro.out_r) v(xdut.xmacro.xcore.out_s) v(vstr)
-tran 20p 1565n 0 50p uic
+tran 20p 1655n 0 50p uic
 wrdata entry.txt v(meas) v(ac) v(xdut.xmacro.out_r) v(xdut.xmacro.xcore.out_s) v(vstr)
 .endc
 .end

@@ -14,7 +14,8 @@ ENTERED_FROM_AC = [False, True, False]
 
 # Each window starts this long after MEAS, once both rings run from VDD, and ends this long before MEAS falls.
 # N_ideal is read over the first whole beat in it, so a window must hold one beat at the slowest corner.
-SETTLE = 80e-9
+# Ring S starts up to 90 ns after MEAS at slow_cold with VSTR at 1.2 V, once ring R's first edge has moved header S.
+SETTLE = 110e-9
 GUARD = 10e-9
 
 

@@ -532,8 +532,8 @@ Start-up
 Entry after a 20 ns gap
    The beat run's parameter ``meas_gap`` drops MEAS 250 ns after it rises and raises it again ``meas_gap`` later. With 20 ns at tt (``signoff sim signoff/berga.toml beat --corner tt --at meas_gap=2e-8``) ring S stops at 333 ns, 23 ns after MEAS falls and 3 ns after it rises again, VVDD_S returns to VSTR from 350 to 380 ns, ring R runs throughout, and ring S restarts at 389 ns. The readings are 32 and 31 with N_ideal 31.52 (a gap of 0.018 count). Note that the times of a measurement window follow ``meas_gap`` only because they refer to it ahead of its default, since ngspice evaluates a parameter where it is defined.
 
-Ring R's start
-   RING_EN_R first waited for header R's VDD switch to be sensed on. At slow_cold with VSTR at 1.2 V the entry bench's third measurement then saw ring R's first edge 47 ns after MEAS and ring S's 90 ns after it, later than the bench's 80 ns of settling, and its window held less than one beat (entry, slow_cold, by hand). Both of ring R's shifters run from VVDD_R, so RING_EN_R now rises with the request and ring R starts as its header reaches VDD.
+Start-up at the low stress rail
+   At slow_cold with VSTR at 1.2 V the entry bench's third measurement saw ring R's first edge 47 ns after MEAS and ring S's 90 ns after it, later than the bench's 80 ns of settling, so its window held less than one beat (entry, slow_cold, by hand). Raising RING_EN_R with the request instead of after header R's VDD switch is sensed on changed neither this nor the beat bench's start-up (62.4 against 62.5 ns at slow_cold). The entry bench now settles for 110 ns and its schedule is 90 ns longer. The startup row (100 ns) is held at VSTR 1.5 V only.
 
 Standby deck at tt
    With the lock's three flip-flops the standby deck stopped with 'timestep too small' on VDD at 1.6 ns, inside the supplies' ramp, at tt and 27 C. A copy of the run with the earlier logic ran to its end, and so did the run with reltol = 1e-4 (50.06 nA against 48.83 nA with the earlier logic, by hand), which the deck now uses. It takes about 115 s against 70 s at tt.

@@ -5,8 +5,8 @@ import pytest
 from berga import beat, entry, measure
 
 VDD = 1.2
-STARTS = (5e-9, 550e-9, 1120e-9)
-STOPS = (450e-9, 995e-9, 1565e-9)
+STARTS = (5e-9, 580e-9, 1180e-9)
+STOPS = (480e-9, 1055e-9, 1655e-9)
 
 
 def synthetic_run(ratios=(32.0, 32.0, 32.0), f_ref=125e6, step=20e-12, pull=0.0):
@@ -31,8 +31,8 @@ def synthetic_run(ratios=(32.0, 32.0, 32.0), f_ref=125e6, step=20e-12, pull=0.0)
         "v(meas)": meas,
         beat.REFERENCE: VDD / 2 * (1 + np.sin(phase_ref)),
         beat.STRESSED: VDD / 2 * (1 + np.sin(phase_stress)),
-        "v(ac)": np.where((time > 445e-9) & (time < 800e-9), VDD, 0.0),
-        "v(vstr)": np.where(time < 1020e-9, 1.5, 1.2),
+        "v(ac)": np.where((time > 475e-9) & (time < 830e-9), VDD, 0.0),
+        "v(vstr)": np.where(time < 1080e-9, 1.5, 1.2),
     }
 
 
