@@ -517,6 +517,8 @@ You run the trim with ``make trim``, or as the trim bench under the sign-off too
 
 The trim prints the code, n_final, n_ideal_final (N_ideal over the macro's reading), n_pair and n_alone at the code, and best_margin. best_margin is the distance of the nearer neighbour's whole-beat N from 32 less the kept code's own. It is 0 or more by the choice, and the trim_best rows hold it at tt and in every mismatch sample.
 
+The table gives the trim bench at tt and its ten mismatch samples (``signoff sim signoff/berga.toml trim --corner tt``, drawn core, tt on commit 9f885a3 and the samples with the whole-beat run length of commit f3c90ac). Every sample lands at N = 32 to 34 with a best_margin of 0.24 to 2.10 counts. A sample takes 6.6 to 8.1 CPU-minutes, about half in the core runs and half in the confirming reading, where the trim that stepped the code inside one macro transient took about 9 to 13.5 minutes a run.
+
 .. list-table::
    :header-rows: 1
 
@@ -534,16 +536,79 @@ The trim prints the code, n_final, n_ideal_final (N_ideal over the macro's readi
      - 32 (31.44)
      - 0.75
      - 519 s
-   * - tt, sample 1
+   * - sample 1
      - 10
      - 32.23
      - 32.41
      - 33 (33.05)
      - 1.15
      - 488 s
+   * - sample 2
+     - 13
+     - 32.27
+     - 32.46
+     - 33 (33.02)
+     - 1.38
+     - 436 s
+   * - sample 3
+     - 15
+     - 31.51
+     - 31.68
+     - 32 (31.80)
+     - 1.41
+     - 445 s
+   * - sample 4
+     - 15
+     - 31.91
+     - 32.08
+     - 32 (32.42)
+     - 2.08
+     - 418 s
+   * - sample 5
+     - 15
+     - 32.19
+     - 32.37
+     - 33 (32.75)
+     - 1.81
+     - 435 s
+   * - sample 6
+     - 13
+     - 32.20
+     - 32.37
+     - 33 (32.69)
+     - 1.44
+     - 397 s
+   * - sample 7
+     - 14
+     - 32.69
+     - 32.88
+     - 34 (33.22)
+     - 0.24
+     - 439 s
+   * - sample 8
+     - 13
+     - 32.55
+     - 32.73
+     - 33 (33.06)
+     - 0.81
+     - 422 s
+   * - sample 9
+     - 14
+     - 32.51
+     - 32.70
+     - 33 (33.02)
+     - 0.55
+     - 428 s
+   * - sample 10
+     - 15
+     - 32.00
+     - 32.18
+     - 32 (32.32)
+     - 2.10
+     - 422 s
 
 Mismatch draws follow the instance order
-   The kit draws every device's mismatch in the order in which ngspice expands the instances, so the same seed gives a different draw when a device precedes the core. Ring S alone read 130.949 MHz in the pair deck at seed 3 and 130.413 MHz with one sg13_lv_nmos placed before the core's instance (pair deck copies, tt, by hand). The core must carry the same draw in the pair runs and in the confirming macro run, so the core is the first instance that draws in both decks (berga_core first in the macro), and a bench device such as an aging MIM follows the core's instance. The confirming reading then lies within 0.25 to 0.65 count of the pair's whole-beat N in the runs above, against about 5 counts for a draw one sigma off.
+   The kit draws every device's mismatch in the order in which ngspice expands the instances, so the same seed gives a different draw when a device precedes the core. Ring S alone read 130.949 MHz in the pair deck at seed 3 and 130.413 MHz with one sg13_lv_nmos placed before the core's instance (pair deck copies, tt, by hand). The core must carry the same draw in the pair runs and in the confirming macro run, so the core is the first instance that draws in both decks (berga_core first in the macro), and a bench device such as an aging MIM follows the core's instance. The confirming reading's N_ideal then lies 0.12 to 0.64 count above the pair's whole-beat N in the runs above, against about 5 counts for a draw one sigma off.
 
 Range end
 ---------
