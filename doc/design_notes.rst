@@ -651,3 +651,57 @@ The rangeend bench holds the end of the monitor's range at every corner. It hang
 
 Pull at the range end on the drawn core
    The drawn core meets range_end_pull at slow_cold (0.026 pp), misses it at tt (0.057 pp) and beats too slowly at fast_hot to give a figure, where the rings alone are only 0.81 % apart. N with the typical code lies highest at fast_hot (34.9 alone), so a 2 % slow-down takes the pair nearest the lock there. Cause: the couplings between same-stage nodes of the two rings (DC1 of the review of the drawn core). The fix is the 40 fF core with the rings kept apart, and both rows stay open until it is measured. The macro reads 2.2 counts above the ring pair at tt, because its rings run through the headers and load OUT_R with the delay chain, where the pair deck has a 5 fF load.
+
+Lock edge
+---------
+
+``make lock`` searches the lock edge at tt, slow_cold and fast_hot (``bench/records/lock.toml``, outside CI). With ring R fixed at the typical code, bank R cannot bring the rings nearer than its code 0, so the search slows ring S with the aging MIM of the range-end bench, sized for each detune goal from ring S's measured shift. It reads the pair over two whole slips at detunes of 1.0 %, 0.6 % and 0.3 % of the rings alone, from the top, and stops at the first that locks. It then halves the bracket at most three times, down to 0.05 %, and stops early once the pair beats at 0.3 %. A pair that does not slip twice within 1.5 times two beats of the rings alone counts as locked, so the edge found lies a little above the true lock, where the beat grows without bound. ``build/records/lock.txt`` lists every point. The edge is the detune of the rings alone at the lowest point that beat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Goal
+     - Detune alone
+     - N alone
+     - N pair, two slips
+     - pull_pp
+   * - tt
+     - 1.0 %
+     - 1.002 %
+     - 99.76
+     - 107.68
+     - 0.074
+   * - tt
+     - 0.8 %
+     - 0.803 %
+     - 124.53
+     - 149.03
+     - 0.132
+   * - tt
+     - 0.75 %
+     - 0.753 %
+     - 132.72
+     - 174.76
+     - 0.181
+   * - tt
+     - 0.7 %
+     - 0.705 %
+     - 141.9
+     - no two slips (0.76 cycle gained in 3.36 us)
+     -
+   * - tt
+     - 0.6 %
+     - 0.605 %
+     - 165.3
+     - locked (0.006 cycle gained in 3.92 us)
+     -
+
+Lock edge of the drawn core
+   At tt the drawn core beats down to a detune of 0.753 % and stops slipping at 0.705 %, against the 0.3 % that the range end needs at every corner (make lock, tt, commit cd584d3, 2786 CPU-seconds). This agrees with the lock at 0.71 % found with bank R at code 4 in the review of the drawn core. The 40 fF core with the rings kept apart is the fix, and the record must be made again on it.
+
+Drift capacitor
+   The drift bench's aging MIM is now a side in one place (``AGING_SIDE`` in ``berga/drift.py``, or ``--side`` for one run). ``python3 -m berga.rangeend --shift 0.5 --size-only`` sizes a MIM for a given shift of ring S on the core alone. On the drawn core it gives 1.353 um for 0.520 % at tt (by hand), where the drift bench needs 1.66 um for 0.48 to 0.59 % over the corners on the whole macro, whose MIM goes to ground through the bench's NMOS switch. Take about 1.23 times the core's side for the drift bench, and check it with the drift bench at tt against the drift_shift row.
+
+Schematic trim code
+   The new trim keeps code 16 on the schematic core, where the trim that stepped the code inside one macro transient kept 17. Ring R alone reads N = 32.45 at code 16 and 31.13 at 17, and the pair over one whole beat 32.44 and 31.12, so 16 lies nearer 32 (make trim-schematic, best_margin 0.45, n_final 33, N_ideal 32.74).
