@@ -26,33 +26,38 @@ def shift_for(detune, fresh_detune):
     return 1 - (1 + detune) / (1 + fresh_detune)
 
 
+def locked(figures):
+    """Whether a point's figures, None or marked locked, stand for a pair that did not slip."""
+    return figures is None or bool(figures.get("locked"))
+
+
 def bracket(points):
-    """The lowest detune that beat and the highest below it that locked (0 if none), from {goal: figures or None}."""
-    beating = [goal for goal, figures in points.items() if figures is not None]
+    """The lowest detune that beat and the highest below it that locked (0 if none), from {goal: figures}."""
+    beating = [goal for goal, figures in points.items() if not locked(figures)]
     if not beating:
         raise measure.MeasureError(f"the pair locked at every detune read ({', '.join(f'{goal:.3%}' for goal in sorted(points))})")
     low_beat = min(beating)
-    locked = [goal for goal, figures in points.items() if figures is None and goal < low_beat]
-    return max(locked, default=0.0), low_beat
+    below = [goal for goal, figures in points.items() if locked(figures) and goal < low_beat]
+    return max(below, default=0.0), low_beat
 
 
 def search(read, detunes=DETUNES, steps=EDGE_STEPS, goal=GOAL, resolution=RESOLUTION):
     """Read the fixed detunes from the top, then halve the bracket around the edge a bounded number of times.
 
-    read(detune) gives the figures of a beating pair, or None for a locked one. A fixed detune below one
+    read(detune) gives the figures of the pair, None or marked locked where it did not slip. A fixed detune below one
     that locked is not read, because the pull only grows as the detune falls, and the search stops once
     the pair beats at the goal. Returns every point read.
     """
     points = {}
     for detune in sorted(detunes, reverse=True):
         points[detune] = read(detune)
-        if points[detune] is None:
+        if locked(points[detune]):
             break
     for _ in range(steps):
-        locked, beat = bracket(points)
-        if beat <= goal or beat - locked <= resolution:
+        below, beat = bracket(points)
+        if beat <= goal or beat - below <= resolution:
             break
-        points[(locked + beat) / 2] = read((locked + beat) / 2)
+        points[(below + beat) / 2] = read((below + beat) / 2)
     return points
 
 
@@ -71,16 +76,19 @@ def edge(folder, header, netlist, core, vdd, code):
             figures = bench.at_shift(shift_for(goal, fresh_detune), f_stress, margin=LOCK_MARGIN)
         except measure.NoBeat as error:
             print(f"locked: {error}", flush=True)
-            return None
+            figures = dict(getattr(error, "figures", {}), locked=True)
+            if "n_alone" in figures:
+                figures["detune_pct"] = 100 / figures["n_alone"]
+            return figures
         figures["detune_pct"] = 100 / figures["n_alone"]
         print(f"beats: N pair {figures['n_pair']:.2f}, N alone {figures['n_alone']:.2f}, pull {figures['pull_pp']:.4f} pp",
               flush=True)
         return figures
 
     points = search(read)
-    locked, beat = bracket(points)
+    below, beat = bracket(points)
     return {"fresh_detune_pct": 100 * fresh_detune, "edge_pct": 100 / points[beat]["n_alone"],
-            "locked_below_pct": 100 * locked, "points": {f"{goal:.6g}": figures for goal, figures in sorted(points.items())}}
+            "locked_below_pct": 100 * below, "points": {f"{goal:.6g}": figures for goal, figures in sorted(points.items())}}
 
 
 def record(folders, corners):
@@ -96,8 +104,11 @@ def record(folders, corners):
             lines.append(f"{corner}: fresh detune {result['fresh_detune_pct']:.3f} %, beats down to {result['edge_pct']:.3f} % "
                          f"(goal {100 * GOAL:g} %), locked at a goal of {result['locked_below_pct']:.3f} %")
             for goal, figures in result["points"].items():
-                if figures is None:
-                    lines.append(f"  goal {100 * float(goal):.3f} %: locked (no two slips within {LOCK_MARGIN:g} times the beat alone)")
+                if locked(figures):
+                    alone = (f"detune alone {figures['detune_pct']:.3f} %, N alone {figures['n_alone']:.2f}, "
+                             if figures and "n_alone" in figures else "")
+                    lines.append(f"  goal {100 * float(goal):.3f} %: {alone}locked "
+                                 f"(no two slips within {LOCK_MARGIN:g} times the beat alone)")
                 else:
                     lines.append(f"  goal {100 * float(goal):.3f} %: detune alone {figures['detune_pct']:.3f} %, "
                                  f"N alone {figures['n_alone']:.2f}, N pair {figures['n_pair']:.2f}, "

@@ -147,7 +147,9 @@ class Aged:
             try:
                 n_pair, _ = run.whole_beats(self.code, stop, slips)
             except measure.NoBeat as error:
-                raise measure.NoBeat(f"no beat at a {shift:.3%} shift (N alone {n_alone:.1f}): {error}") from None
+                failure = measure.NoBeat(f"no beat at a {shift:.3%} shift (N alone {n_alone:.1f}): {error}")
+                failure.figures = figures
+                raise failure from None
         figures.update(n_pair=n_pair, pull_pp=pull_pp(n_pair, n_alone), run_ns=stop * 1e9)
         return figures
 

@@ -701,7 +701,7 @@ Lock edge of the drawn core
    At tt the drawn core beats down to a detune of 0.753 % and stops slipping at 0.705 %, against the 0.3 % that the range end needs at every corner (make lock, tt, commit cd584d3, 2786 CPU-seconds). This agrees with the lock at 0.71 % found with bank R at code 4 in the review of the drawn core. The 40 fF core with the rings kept apart is the fix, and the record must be made again on it.
 
 Drift capacitor
-   The drift bench's aging MIM is now a side in one place (``AGING_SIDE`` in ``berga/drift.py``, or ``--side`` for one run). ``python3 -m berga.rangeend --shift 0.5 --size-only`` sizes a MIM for a given shift of ring S on the core alone. On the drawn core it gives 1.353 um for 0.520 % at tt (by hand), where the drift bench needs 1.66 um for 0.48 to 0.59 % over the corners on the whole macro, whose MIM goes to ground through the bench's NMOS switch. Take about 1.23 times the core's side for the drift bench, and check it with the drift bench at tt against the drift_shift row.
+   The drift bench's aging MIM is now a side in one place (``AGING_SIDE`` in ``berga/drift.py``, or ``--side`` for one run). ``python3 -m berga.rangeend --shift 0.5 --size-only`` sizes a MIM for a given shift of ring S on the core alone. On the drawn core it gives 1.353 um for 0.520 % at tt (by hand), where the drift bench needs 1.66 um for 0.48 to 0.59 % over the corners on the whole macro, whose MIM goes to ground through the bench's NMOS switch. On the drawn core the drift bench's side is 1.23 times the core's, so start from that ratio on another core and check the side with the drift bench at tt against the drift_shift row.
 
 Schematic trim code
    The new trim keeps code 16 on the schematic core, where the trim that stepped the code inside one macro transient kept 17. Ring R alone reads N = 32.45 at code 16 and 31.13 at 17, and the pair over one whole beat 32.44 and 31.12, so 16 lies nearer 32 (make trim-schematic, best_margin 0.45, n_final 33, N_ideal 32.74).

@@ -22,6 +22,11 @@ def test_bracket_in_either_order():
     assert lock.bracket({0.01: {}, 0.006: {}, 0.003: {}}) == (0.0, 0.003)
 
 
+def test_bracket_takes_points_marked_locked():
+    points = {0.01: {"n_pair": 110}, 0.006: {"n_alone": 166, "locked": True}}
+    assert lock.bracket(points) == (0.006, 0.01)
+
+
 def test_bracket_of_a_pair_locked_everywhere_fails():
     with pytest.raises(MeasureError):
         lock.bracket({0.01: None, 0.006: None})
@@ -68,11 +73,14 @@ def test_record_lists_each_corner(tmp_path):
     folder = tmp_path / "tt"
     folder.mkdir()
     point = {"detune_pct": 0.61, "n_alone": 164.0, "n_pair": 171.5, "pull_pp": 0.0267, "age_side_um": 3.1}
-    result = {"fresh_detune_pct": 3.22, "edge_pct": 0.61, "locked_below_pct": 0.3, "points": {"0.006": point, "0.003": None}}
+    marked = {"detune_pct": 0.302, "n_alone": 331.0, "locked": True}
+    result = {"fresh_detune_pct": 3.22, "edge_pct": 0.61, "locked_below_pct": 0.3,
+              "points": {"0.006": point, "0.003": marked, "0.002": None}}
     (folder / "lock.json").write_text(json.dumps(result))
     text = lock.record([folder, tmp_path / "fast_hot"], ["tt", "fast_hot"])
     assert "tt: fresh detune 3.220 %, beats down to 0.610 %" in text
-    assert "goal 0.300 %: locked" in text
+    assert "goal 0.300 %: detune alone 0.302 %, N alone 331.00, locked" in text
+    assert "goal 0.200 %: locked" in text
     assert "fast_hot: no record" in text
 
 
