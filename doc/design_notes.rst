@@ -650,7 +650,7 @@ The rangeend bench holds the end of the monitor's range at every corner. It hang
      - 836 s
 
 Pull at the range end on the drawn core
-   The drawn core meets range_end_pull at slow_cold (0.026 pp), misses it at tt (0.057 pp) and beats too slowly at fast_hot to give a figure, where the rings alone are only 0.81 % apart. N with the typical code lies highest at fast_hot (34.9 alone), so a 2 % slow-down takes the pair nearest the lock there. Cause: the couplings between same-stage nodes of the two rings (DC1 of the review of the drawn core). The fix is the 40 fF core with the rings kept apart, and both rows stay open until it is measured. The macro reads 2.2 counts above the ring pair at tt, because its rings run through the headers and load OUT_R with the delay chain, where the pair deck has a 5 fF load.
+   The drawn core meets range_end_pull at slow_cold (0.026 pp), misses it at tt (0.057 pp) and beats too slowly at fast_hot to give a figure, where the rings alone are only 0.81 % apart. N with the typical code lies highest at fast_hot (34.9 alone), so a 2 % slow-down takes the pair nearest the lock there. Cause: the couplings between same-stage nodes of the two rings (DC1 of the review of the drawn core). The fix is the 40 fF core with the rings kept apart, and both rows stay open until it is measured. The macro reads 2.2 counts above the ring pair at tt. Its rings run through the headers and OUT_R drives the delay chain, where the pair deck has a 5 fF load, and which of these makes the difference was not measured.
 
 Lock edge
 ---------
@@ -698,7 +698,7 @@ Lock edge
      -
 
 Lock edge of the drawn core
-   At tt the drawn core beats down to a detune of 0.753 % and stops slipping at 0.705 %, against the 0.3 % that the range end needs at every corner (make lock, tt, commit cd584d3, 2786 CPU-seconds). This agrees with the lock at 0.71 % found with bank R at code 4 in the review of the drawn core. The 40 fF core with the rings kept apart is the fix, and the record must be made again on it.
+   At tt the drawn core beats down to a detune of 0.753 % and stops slipping at 0.705 %, against the 0.3 % that the range end needs at every corner (the lock bench at tt as make lock runs it, commit f3c90ac, 2786 CPU-seconds). This agrees with the lock at 0.71 % found with bank R at code 4 in the review of the drawn core. The 40 fF core with the rings kept apart is the fix, and the record must be made again on it.
 
 Drift capacitor
    The drift bench's aging MIM is now a side in one place (``AGING_SIDE`` in ``berga/drift.py``, or ``--side`` for one run). ``python3 -m berga.rangeend --shift 0.5 --size-only`` sizes a MIM for a given shift of ring S on the core alone. On the drawn core it gives 1.353 um for 0.520 % at tt (by hand), where the drift bench needs 1.66 um for 0.48 to 0.59 % over the corners on the whole macro, whose MIM goes to ground through the bench's NMOS switch. On the drawn core the drift bench's side is 1.23 times the core's, so start from that ratio on another core and check the side with the drift bench at tt against the drift_shift row.
