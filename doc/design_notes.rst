@@ -647,7 +647,7 @@ The rangeend bench holds the end of the monitor's range at every corner. It hang
      - 86.32
      - macro reads 93 (N_ideal 93.03)
      - 0.083
-     - 836 s
+     - 572 s
 
 Pull at the range end on the drawn core
    The drawn core meets range_end_pull at slow_cold (0.026 pp), misses it at tt (0.057 pp) and beats too slowly at fast_hot to give a figure, where the rings alone are only 0.81 % apart. N with the typical code lies highest at fast_hot (34.9 alone), so a 2 % slow-down takes the pair nearest the lock there. Cause: the couplings between same-stage nodes of the two rings (DC1 of the review of the drawn core). The fix is the 40 fF core with the rings kept apart, and both rows stay open until it is measured. The macro reads 2.2 counts above the ring pair at tt. Its rings run through the headers and OUT_R drives the delay chain, where the pair deck has a 5 fF load, and which of these makes the difference was not measured.
