@@ -668,6 +668,8 @@ You run the trim with ``make trim``, or as the trim bench under the sign-off too
 
 The trim prints the code, n_final, n_ideal_final (N_ideal over the macro's reading), n_pair and n_alone at the code, and best_margin. best_margin is the distance of the nearer neighbour's whole-beat N from 32 less the kept code's own. It is 0 or more by the choice, and the trim_best rows hold it at tt and in every mismatch sample.
 
+The table gives the trim bench at tt and its ten mismatch samples (``signoff sim signoff/berga.toml trim --corner tt``, drawn core, tt on commit 9f885a3 and the samples with the whole-beat run length of commit f3c90ac). Every sample lands at N = 32 to 34 with a best_margin of 0.24 to 2.10 counts. A sample takes 6.6 to 8.1 CPU-minutes, about half in the core runs and half in the confirming reading, where the trim that stepped the code inside one macro transient took about 9 to 13.5 minutes a run.
+
 .. list-table::
    :header-rows: 1
 
@@ -685,16 +687,79 @@ The trim prints the code, n_final, n_ideal_final (N_ideal over the macro's readi
      - 32 (31.44)
      - 0.75
      - 519 s
-   * - tt, sample 1
+   * - sample 1
      - 10
      - 32.23
      - 32.41
      - 33 (33.05)
      - 1.15
      - 488 s
+   * - sample 2
+     - 13
+     - 32.27
+     - 32.46
+     - 33 (33.02)
+     - 1.38
+     - 436 s
+   * - sample 3
+     - 15
+     - 31.51
+     - 31.68
+     - 32 (31.80)
+     - 1.41
+     - 445 s
+   * - sample 4
+     - 15
+     - 31.91
+     - 32.08
+     - 32 (32.42)
+     - 2.08
+     - 418 s
+   * - sample 5
+     - 15
+     - 32.19
+     - 32.37
+     - 33 (32.75)
+     - 1.81
+     - 435 s
+   * - sample 6
+     - 13
+     - 32.20
+     - 32.37
+     - 33 (32.69)
+     - 1.44
+     - 397 s
+   * - sample 7
+     - 14
+     - 32.69
+     - 32.88
+     - 34 (33.22)
+     - 0.24
+     - 439 s
+   * - sample 8
+     - 13
+     - 32.55
+     - 32.73
+     - 33 (33.06)
+     - 0.81
+     - 422 s
+   * - sample 9
+     - 14
+     - 32.51
+     - 32.70
+     - 33 (33.02)
+     - 0.55
+     - 428 s
+   * - sample 10
+     - 15
+     - 32.00
+     - 32.18
+     - 32 (32.32)
+     - 2.10
+     - 422 s
 
 Mismatch draws follow the instance order
-   The kit draws every device's mismatch in the order in which ngspice expands the instances, so the same seed gives a different draw when a device precedes the core. Ring S alone read 130.949 MHz in the pair deck at seed 3 and 130.413 MHz with one sg13_lv_nmos placed before the core's instance (pair deck copies, tt, by hand). The core must carry the same draw in the pair runs and in the confirming macro run, so the core is the first instance that draws in both decks (berga_core first in the macro), and a bench device such as an aging MIM follows the core's instance. The confirming reading then lies within 0.25 to 0.65 count of the pair's whole-beat N in the runs above, against about 5 counts for a draw one sigma off.
+   The kit draws every device's mismatch in the order in which ngspice expands the instances, so the same seed gives a different draw when a device precedes the core. Ring S alone read 130.949 MHz in the pair deck at seed 3 and 130.413 MHz with one sg13_lv_nmos placed before the core's instance (pair deck copies, tt, by hand). The core must carry the same draw in the pair runs and in the confirming macro run, so the core is the first instance that draws in both decks (berga_core first in the macro), and a bench device such as an aging MIM follows the core's instance. The confirming reading's N_ideal then lies 0.12 to 0.64 count above the pair's whole-beat N in the runs above, against about 5 counts for a draw one sigma off.
 
 Range end
 ---------
@@ -733,10 +798,64 @@ The rangeend bench holds the end of the monitor's range at every corner. It hang
      - 86.32
      - macro reads 93 (N_ideal 93.03)
      - 0.083
-     - 836 s
+     - 572 s
 
 Pull at the range end on the drawn core
-   The drawn core meets range_end_pull at slow_cold (0.026 pp), misses it at tt (0.057 pp) and beats too slowly at fast_hot to give a figure, where the rings alone are only 0.81 % apart. N with the typical code lies highest at fast_hot (34.9 alone), so a 2 % slow-down takes the pair nearest the lock there. Cause: the couplings between same-stage nodes of the two rings (DC1 of the review of the drawn core). The fix is the 40 fF core with the rings kept apart, and both rows stay open until it is measured. The macro reads 2.2 counts above the ring pair at tt, because its rings run through the headers and load OUT_R with the delay chain, where the pair deck has a 5 fF load.
+   The drawn core meets range_end_pull at slow_cold (0.026 pp), misses it at tt (0.057 pp) and beats too slowly at fast_hot to give a figure, where the rings alone are only 0.81 % apart. N with the typical code lies highest at fast_hot (34.9 alone), so a 2 % slow-down takes the pair nearest the lock there. Cause: the couplings between same-stage nodes of the two rings (DC1 of the review of the drawn core). The fix is the 40 fF core with the rings kept apart, and both rows stay open until it is measured. The macro reads 2.2 counts above the ring pair at tt. Its rings run through the headers and OUT_R drives the delay chain, where the pair deck has a 5 fF load, and which of these makes the difference was not measured.
+
+Lock edge
+---------
+
+``make lock`` searches the lock edge at tt, slow_cold and fast_hot (``bench/records/lock.toml``, outside CI). With ring R fixed at the typical code, bank R cannot bring the rings nearer than its code 0, so the search slows ring S with the aging MIM of the range-end bench, sized for each detune goal from ring S's measured shift. It reads the pair over two whole slips at detunes of 1.0 %, 0.6 % and 0.3 % of the rings alone, from the top, and stops at the first that locks. It then halves the bracket at most three times, down to 0.05 %, and stops early once the pair beats at 0.3 %. A pair that does not slip twice within 1.5 times two beats of the rings alone counts as locked, so the edge found lies a little above the true lock, where the beat grows without bound. ``build/records/lock.txt`` lists every point. The edge is the detune of the rings alone at the lowest point that beat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Goal
+     - Detune alone
+     - N alone
+     - N pair, two slips
+     - pull_pp
+   * - tt
+     - 1.0 %
+     - 1.002 %
+     - 99.76
+     - 107.68
+     - 0.074
+   * - tt
+     - 0.8 %
+     - 0.803 %
+     - 124.53
+     - 149.03
+     - 0.132
+   * - tt
+     - 0.75 %
+     - 0.753 %
+     - 132.72
+     - 174.76
+     - 0.181
+   * - tt
+     - 0.7 %
+     - 0.705 %
+     - 141.9
+     - no two slips (0.76 cycle gained in 3.36 us)
+     -
+   * - tt
+     - 0.6 %
+     - 0.605 %
+     - 165.3
+     - locked (0.006 cycle gained in 3.92 us)
+     -
+
+Lock edge of the drawn core
+   At tt the drawn core beats down to a detune of 0.753 % and stops slipping at 0.705 %, against the 0.3 % that the range end needs at every corner (the lock bench at tt as make lock runs it, commit f3c90ac, 2786 CPU-seconds). This agrees with the lock at 0.71 % found with bank R at code 4 in the review of the drawn core. The 40 fF core with the rings kept apart is the fix, and the record must be made again on it.
+
+Drift capacitor
+   The drift bench's aging MIM is now a side in one place (``AGING_SIDE`` in ``berga/drift.py``, or ``--side`` for one run). ``python3 -m berga.rangeend --shift 0.5 --size-only`` sizes a MIM for a given shift of ring S on the core alone. On the drawn core it gives 1.353 um for 0.520 % at tt (by hand), where the drift bench needs 1.66 um for 0.48 to 0.59 % over the corners on the whole macro, whose MIM goes to ground through the bench's NMOS switch. On the drawn core the drift bench's side is 1.23 times the core's, so start from that ratio on another core and check the side with the drift bench at tt against the drift_shift row.
+
+Schematic trim code
+   The new trim keeps code 16 on the schematic core, where the trim that stepped the code inside one macro transient kept 17. Ring R alone reads N = 32.45 at code 16 and 31.13 at 17, and the pair over one whole beat 32.44 and 31.12, so 16 lies nearer 32 (make trim-schematic, best_margin 0.45, n_final 33, N_ideal 32.74). The schematic ring pair's N_ideal at code 16 reads 32.43 at tt (core bench, schematic configuration, by hand).
 
 Fourth round: macro repairs for the 40 fF core
 ==============================================
