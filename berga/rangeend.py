@@ -10,8 +10,9 @@ from pathlib import Path
 
 from berga import beat, measure, pair, sim, trim
 
-SHIFT = 0.02
-# The aging MIM is resized until its shift lies within 0.05 percentage point of the goal.
+SHIFT = 0.0205
+# The goal lies 0.05 percentage point above the range end, and the aging MIM is resized until its shift
+# lies within 0.05 percentage point of the goal, so the pair is read at 2.0 to 2.1 % of slow-down.
 TOLERANCE = 0.0005
 SIZING_STEPS = 5
 FIRST_SIDE = 2.0
@@ -175,7 +176,7 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/rangeend)")
     parser.add_argument("--core", help="netlist of berga_core to use where the sign-off tool gives none")
     parser.add_argument("--code", help="trim code file (default bench/trim_code.sp)")
-    parser.add_argument("--shift", type=float, default=100 * SHIFT, help="slow-down of ring S in %% (default 2)")
+    parser.add_argument("--shift", type=float, default=100 * SHIFT, help="slow-down of ring S in %% (default 2.05)")
     parser.add_argument("--macro", action="store_true", help="read N on the whole macro as well")
     parser.add_argument("--size-only", action="store_true", help="size the aging MIM and stop")
     arguments = parser.parse_args(argv)
