@@ -613,7 +613,7 @@ Mismatch draws follow the instance order
 Range end
 ---------
 
-The rangeend bench holds the end of the monitor's range at every corner. It hangs a square cap_cmim on node n5 of ring S, after the core's instance, and sizes it until ring S alone runs 2 % slower than without it (within 0.05 percentage point, at most five sizes, a secant on the MIM's area). It then reads ring R alone at the typical code, and N of the pair over exactly two whole slips with both rings running. The run lasts 1.25 times two beats of the rings alone (the tt run above used 1.5 times and read the same N), so a locked pair, or one pulled more than that, gives no figure and fails the bench. The figure is pull_pp = 100 |1/N_pair - 1/N_alone|, held at 0.05 by range_end_pull. The rangeend_macro bench sizes the MIM the same way, puts it on the macro's ring S from power-up and compares the macro's first reading with N of the rings alone, held at 0.05 at tt by range_end_macro.
+The rangeend bench holds the end of the monitor's range at every corner. It hangs a square cap_cmim on node n5 of ring S, after the core's instance, and sizes it until ring S alone runs 2 % slower than without it (within 0.05 percentage point, at most five sizes, a secant on the MIM's area). It then reads ring R alone at the typical code, and N of the pair over exactly two whole slips with both rings running. The run lasts 1.25 times two beats of the rings alone, so a locked pair, or one pulled more than that, gives no figure and fails the bench. The figure is pull_pp = 100 |1/N_pair - 1/N_alone|, held at 0.05 by range_end_pull. The rangeend_macro bench sizes the MIM the same way, puts it on the macro's ring S from power-up and compares the macro's first reading with N of the rings alone, held at 0.05 at tt by range_end_macro.
 
 .. list-table::
    :header-rows: 1
@@ -629,7 +629,7 @@ The rangeend bench holds the end of the monitor's range at every corner. It hang
      - 86.32
      - 90.79
      - 0.057
-     - 437 s
+     - 353 s
    * - slow_cold
      - 2.652 um, 1.999 %
      - 61.54
