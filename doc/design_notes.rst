@@ -704,4 +704,4 @@ Drift capacitor
    The drift bench's aging MIM is now a side in one place (``AGING_SIDE`` in ``berga/drift.py``, or ``--side`` for one run). ``python3 -m berga.rangeend --shift 0.5 --size-only`` sizes a MIM for a given shift of ring S on the core alone. On the drawn core it gives 1.353 um for 0.520 % at tt (by hand), where the drift bench needs 1.66 um for 0.48 to 0.59 % over the corners on the whole macro, whose MIM goes to ground through the bench's NMOS switch. On the drawn core the drift bench's side is 1.23 times the core's, so start from that ratio on another core and check the side with the drift bench at tt against the drift_shift row.
 
 Schematic trim code
-   The new trim keeps code 16 on the schematic core, where the trim that stepped the code inside one macro transient kept 17. Ring R alone reads N = 32.45 at code 16 and 31.13 at 17, and the pair over one whole beat 32.44 and 31.12, so 16 lies nearer 32 (make trim-schematic, best_margin 0.45, n_final 33, N_ideal 32.74). The schematic ring pair's N_ideal at code 16 reads 32.43 at tt (core bench, schematic configuration, by hand).
+   The new trim keeps code 16 on the schematic core, where the trim that stepped the code inside one macro transient kept 17. Ring R alone reads N = 32.45 at code 16 and 31.13 at 17, and the pair over one whole beat 32.44 and 31.12, so 16 lies nearer 32 (make trim-schematic, best_margin 0.45, n_final 33, N_ideal 32.74). The schematic ring pair's N_ideal at code 16 reads 32.43 at tt, 29.61 at slow_cold and 34.60 at fast_hot (core bench, schematic configuration, each corner by hand).
