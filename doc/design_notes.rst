@@ -697,8 +697,37 @@ Lock edge
      - locked (0.006 cycle gained in 3.92 us)
      -
 
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Goal
+     - N alone
+     - N pair, two slips
+     - pull_pp
+   * - fast_hot
+     - 1.0 %
+     - 99.86
+     - 110.49
+     - 0.096
+   * - fast_hot
+     - 0.8 %
+     - 124.69
+     - 165.57
+     - 0.198
+   * - fast_hot
+     - 0.7 %
+     - 142.4
+     - locked (0.009 cycle gained in 2.80 us)
+     -
+   * - fast_hot
+     - 0.6 %
+     - 165.7
+     - locked (0.003 cycle gained in 3.25 us)
+     -
+
 Lock edge of the drawn core
-   At tt the drawn core beats down to a detune of 0.753 % and stops slipping at 0.705 %, against the 0.3 % that the range end needs at every corner (the lock bench at tt as make lock runs it, commit f3c90ac, 2786 CPU-seconds). This agrees with the lock at 0.71 % found with bank R at code 4 in the review of the drawn core. The 40 fF core with the rings kept apart is the fix, and the record must be made again on it.
+   At fast_hot the pair beats at 0.80 % and locks at 0.70 % (the lock bench at fast_hot, commit f3c90ac). That run was stopped during its last point, at 0.75 %, so it wrote no record, and slow_cold has not been run. At tt the drawn core beats down to a detune of 0.753 % and stops slipping at 0.705 %, against the 0.3 % that the range end needs at every corner (the lock bench at tt as make lock runs it, commit f3c90ac, 2786 CPU-seconds). This agrees with the lock at 0.71 % found with bank R at code 4 in the review of the drawn core. The 40 fF core with the rings kept apart is the fix, and the record must be made again on it.
 
 Drift capacitor
    The drift bench's aging MIM is now a side in one place (``AGING_SIDE`` in ``berga/drift.py``, or ``--side`` for one run). ``python3 -m berga.rangeend --shift 0.5 --size-only`` sizes a MIM for a given shift of ring S on the core alone. On the drawn core it gives 1.353 um for 0.520 % at tt (by hand), where the drift bench needs 1.66 um for 0.48 to 0.59 % over the corners on the whole macro, whose MIM goes to ground through the bench's NMOS switch. On the drawn core the drift bench's side is 1.23 times the core's, so start from that ratio on another core and check the side with the drift bench at tt against the drift_shift row.
