@@ -764,7 +764,7 @@ Mismatch draws follow the instance order
 Range end
 ---------
 
-The rangeend bench holds the end of the monitor's range at every corner. It hangs a square cap_cmim on node n5 of ring S, after the core's instance, and sizes it until ring S alone runs 2 % slower than without it (within 0.05 percentage point, at most five sizes, a secant on the MIM's area). It then reads ring R alone at the typical code, and N of the pair over exactly two whole slips with both rings running. The run lasts 1.25 times two beats of the rings alone (the tt run above used 1.5 times and read the same N), so a locked pair, or one pulled more than that, gives no figure and fails the bench. The figure is pull_pp = 100 |1/N_pair - 1/N_alone|, held at 0.05 by range_end_pull. The rangeend_macro bench sizes the MIM the same way, puts it on the macro's ring S from power-up and compares the macro's first reading with N of the rings alone, held at 0.05 at tt by range_end_macro.
+The rangeend bench holds the end of the monitor's range at every corner. It hangs a square cap_cmim on node n5 of ring S, after the core's instance, and sizes it until ring S alone runs 2 % slower than without it (within 0.05 percentage point, at most five sizes, a secant on the MIM's area). It then reads ring R alone at the typical code, and N of the pair over exactly two whole slips with both rings running. The run lasts 1.25 times two beats of the rings alone, so a locked pair, or one pulled more than that, gives no figure and fails the bench. The figure is pull_pp = 100 |1/N_pair - 1/N_alone|, held at 0.05 by range_end_pull. The rangeend_macro bench sizes the MIM the same way, puts it on the macro's ring S from power-up and compares the macro's first reading with N of the rings alone, held at 0.05 at tt by range_end_macro.
 
 .. list-table::
    :header-rows: 1
@@ -780,7 +780,7 @@ The rangeend bench holds the end of the monitor's range at every corner. It hang
      - 86.32
      - 90.79
      - 0.057
-     - 437 s
+     - 353 s
    * - slow_cold
      - 2.652 um, 1.999 %
      - 61.54
@@ -848,14 +848,43 @@ Lock edge
      - locked (0.006 cycle gained in 3.92 us)
      -
 
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Goal
+     - N alone
+     - N pair, two slips
+     - pull_pp
+   * - fast_hot
+     - 1.0 %
+     - 99.86
+     - 110.49
+     - 0.096
+   * - fast_hot
+     - 0.8 %
+     - 124.69
+     - 165.57
+     - 0.198
+   * - fast_hot
+     - 0.7 %
+     - 142.4
+     - locked (0.009 cycle gained in 2.80 us)
+     -
+   * - fast_hot
+     - 0.6 %
+     - 165.7
+     - locked (0.003 cycle gained in 3.25 us)
+     -
+
 Lock edge of the drawn core
-   At tt the drawn core beats down to a detune of 0.753 % and stops slipping at 0.705 %, against the 0.3 % that the range end needs at every corner (the lock bench at tt as make lock runs it, commit f3c90ac, 2786 CPU-seconds). This agrees with the lock at 0.71 % found with bank R at code 4 in the review of the drawn core. The 40 fF core with the rings kept apart is the fix, and the record must be made again on it.
+   At fast_hot the pair beats at 0.80 % and locks at 0.70 % (the lock bench at fast_hot, commit f3c90ac). That run was stopped during its last point, at 0.75 %, so it wrote no record, and slow_cold has not been run. At tt the drawn core beats down to a detune of 0.753 % and stops slipping at 0.705 %, against the 0.3 % that the range end needs at every corner (the lock bench at tt as make lock runs it, commit f3c90ac, 2786 CPU-seconds). This agrees with the lock at 0.71 % found with bank R at code 4 in the review of the drawn core. The 40 fF core with the rings kept apart is the fix, and the record must be made again on it.
 
 Drift capacitor
    The drift bench's aging MIM is now a side in one place (``AGING_SIDE`` in ``berga/drift.py``, or ``--side`` for one run). ``python3 -m berga.rangeend --shift 0.5 --size-only`` sizes a MIM for a given shift of ring S on the core alone. On the drawn core it gives 1.353 um for 0.520 % at tt (by hand), where the drift bench needs 1.66 um for 0.48 to 0.59 % over the corners on the whole macro, whose MIM goes to ground through the bench's NMOS switch. On the drawn core the drift bench's side is 1.23 times the core's, so start from that ratio on another core and check the side with the drift bench at tt against the drift_shift row.
 
 Schematic trim code
-   The new trim keeps code 16 on the schematic core, where the trim that stepped the code inside one macro transient kept 17. Ring R alone reads N = 32.45 at code 16 and 31.13 at 17, and the pair over one whole beat 32.44 and 31.12, so 16 lies nearer 32 (make trim-schematic, best_margin 0.45, n_final 33, N_ideal 32.74). The schematic ring pair's N_ideal at code 16 reads 32.43 at tt (core bench, schematic configuration, by hand).
+   The new trim keeps code 16 on the schematic core, where the trim that stepped the code inside one macro transient kept 17. Ring R alone reads N = 32.45 at code 16 and 31.13 at 17, and the pair over one whole beat 32.44 and 31.12, so 16 lies nearer 32 (make trim-schematic, best_margin 0.45, n_final 33, N_ideal 32.74). The schematic ring pair's N_ideal at code 16 reads 32.43 at tt, 29.61 at slow_cold and 34.60 at fast_hot (core bench, schematic configuration, each corner by hand).
 
 Fourth round: macro repairs for the 40 fF core
 ==============================================
