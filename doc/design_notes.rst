@@ -650,3 +650,44 @@ Pulling of the drawn pair
      - 2.8e-4
 
 Each row is one ``signoff sim bench/records/pulling.toml`` run at its corner, by hand. With code 0 the pair sits near the end of the monitor's range (N of about 125 at fast_hot after 2 % of slow-down from the typical code). A pair of injection-locked oscillators beats at the detune d reduced to sqrt(d^2 - e^2), where e is the lock edge, so N_alone/N_pair = sqrt(1 - (e/d)^2). The runs above give e of 0.09 to 0.12 % of detune at tt, 0.09 % at slow_cold and 0.10 to 0.11 % at fast_hot, within the 0.3 % that the range end needs, and at tt the pair still beats at 0.29 % of detune. The last row was run with ``python3 -m berga.pulling --code 0 --age 2.05 --beats 1`` on the models and extracted netlist of the tt run. The lock edge was not searched, and no run at slow_cold with code 0 was made.
+
+Ring pair mismatch on the 40 fF core
+------------------------------------
+
+``make mismatch`` runs fixed-seed mismatch samples of the extracted core at tt and records the pair's sigma, the step, the codes nearest N = 32 and the bank's coverage: for the typical code k, k times the step over sigma below it and (31 - k) times the step over sigma above it, each at least 4 for the specification's 0 to 2 % range and the pair's spread. A first run of 20 samples (seeds 2 to 21, ``make mismatch MISMATCH_SAMPLES=20 RECORD_JOBS=1``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - Pair mismatch (f_S - f_R)/f at code 0
+     - 0.963 %
+     - 0.369 %
+     - 0.314 %
+     - 1.667 %
+   * - Step of 1/N per LSB
+     - 0.1308 %
+     - 0.0011 %
+     - 0.1283 %
+     - 0.1326 %
+   * - Largest departure of 1/N from its line
+     - 0.21 LSB
+     - 0.03 LSB
+     - 0.14 LSB
+     - 0.28 LSB
+   * - Code whose N lies nearest 32
+     - 16.3
+     - 2.9
+     - 11
+     - 21
+   * - N at that code
+     - 31.86
+     - 0.38
+     - 31.38
+     - 32.68
+
+With the nominal run's code 16, the bank reaches 5.67 sigma below the typical code and 5.32 sigma above it. The mean mismatch at code 0 is the fixed offset, which the code absorbs.
