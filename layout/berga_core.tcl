@@ -338,8 +338,8 @@ set ring_right [expr {$x0 + 30 * $pitch - 3.5}]
 
 # Shields between columns
 # Every two columns have a VSS Metal4 strip between their node links and a TopMetal1 strip between
-# their plate drops, both tied down to the MIMs' Metal5 sheet or its cover. Without them each node
-# faced the other ring's links and plates 7 um away on either side, about 0.46 fF to each.
+# their plates and plate drops, both tied down to the MIMs' Metal5 sheet or its cover. Without them
+# each node faced the other ring's links and plates 7 um away on either side, about 0.46 fF to each.
 set shield_bottom [expr {$grp(ring,B0) - 0.3}]
 set shield_top [expr {$grp(ring,T3) + 0.3}]
 # The TopMetal1 strip runs from the plates' bottom edge up past their drops.
@@ -390,9 +390,10 @@ rect m5 [expr {$x0 - 4.3}] $bar_clear $ring_right [expr {[lindex $guard_y end] +
 ptap ring [expr {$x0 - 4.3}] $ring_right
 
 # Trim banks
-# Bank columns alternate between the two banks with a dummy column between each pair, so no top
-# plate of one bank faces the other's. Each bank column holds four units of one bit (the last holds
-# bits 1 and 0). Top plates join in Metal6 combs, ring S's bank from above and ring R's from below.
+# Bank columns alternate between the two banks with two dummy columns between a column of one bank
+# and the next of the other, so no top plate of one bank faces the other's. Each bank column holds
+# four units of one bit (the last holds bits 1 and 0), and ring R's fixed offset columns follow at
+# the end. Top plates join in Metal6 combs, ring S's bank from above and ring R's from below.
 # Dummy columns hold no units. Each is a Metal6 strip over a 0.6 um Metal5 strip, both on VSS,
 # because full dummy bottom plates beside a bank column add to the wiring that a bit's units see
 # in series when the bit is off. The narrow Metal5 still keeps the two banks' bottom plates apart.
@@ -433,8 +434,8 @@ set columns {}
 for {set k 0} {$k < 16} {incr k} {
     lappend columns [list [expr {$k % 2 ? "R" : "S"}] [lindex $bits [expr {$k / 2}]]]
 }
-for {set left $offset_units} {$left > 0} {incr left -4} {
-    lappend columns [list O [expr {min($left, 4)}]]
+for {set remaining $offset_units} {$remaining > 0} {incr remaining -4} {
+    lappend columns [list O [expr {min($remaining, 4)}]]
 }
 set passing [list $node_x(tap_S) $node_x(tap_R)]
 foreach out {out_s outb_s outb_r outq_s outq_r outqb_s outqb_r} {lappend passing $output_x($out)}
@@ -865,7 +866,6 @@ pin VSS m1 [expr {$x0 - 4.3}] [expr {$grp(ring,railn) - 0.15}] [expr {$x0 - 4.0}
 set x $output_x(OUT_R)
 pin OUT_R m4 [expr {$x - 0.1}] [expr {$trk(ring,OUT_R,B) - 0.1}] [expr {$x + 0.1}] [expr {$trk(ring,OUT_R,B) + 0.1}]
 
-puts "slots: $slots"
 # Output
 file mkdir build/layout
 select top cell
