@@ -654,7 +654,7 @@ Each row is one ``signoff sim bench/records/pulling.toml`` run at its corner, by
 Ring pair mismatch on the 40 fF core
 ------------------------------------
 
-``make mismatch`` runs fixed-seed mismatch samples of the extracted core at tt and records the pair's sigma, the step, the codes nearest N = 32 and the bank's coverage: for the typical code k, k times the step over sigma below it and (31 - k) times the step over sigma above it, each at least 4 for the specification's 0 to 2 % range and the pair's spread. A first run of 20 samples (seeds 2 to 21, ``make mismatch MISMATCH_SAMPLES=20 RECORD_JOBS=1``) gave:
+``make mismatch RECORD_JOBS=2`` ran 100 fixed-seed mismatch samples (seeds 2 to 101) of the extracted core at tt, about 1.3 minutes a sample on one thread. It records the pair's sigma, the step, the codes nearest N = 32 and the bank's coverage: for the typical code k, k times the step over sigma below it and (31 - k) times the step over sigma above it, each at least 4 for the specification's 0 to 2 % range and the pair's spread.
 
 .. list-table::
    :header-rows: 1
@@ -665,29 +665,29 @@ Ring pair mismatch on the 40 fF core
      - Least
      - Greatest
    * - Pair mismatch (f_S - f_R)/f at code 0
-     - 0.963 %
-     - 0.369 %
-     - 0.314 %
-     - 1.667 %
+     - 0.990 %
+     - 0.404 %
+     - 0.207 %
+     - 2.066 %
    * - Step of 1/N per LSB
-     - 0.1308 %
+     - 0.1306 %
      - 0.0011 %
-     - 0.1283 %
-     - 0.1326 %
+     - 0.1281 %
+     - 0.1329 %
    * - Largest departure of 1/N from its line
      - 0.21 LSB
      - 0.03 LSB
      - 0.14 LSB
-     - 0.28 LSB
+     - 0.29 LSB
    * - Code whose N lies nearest 32
-     - 16.3
-     - 2.9
-     - 11
-     - 21
+     - 16.1
+     - 3.2
+     - 8
+     - 22
    * - N at that code
-     - 31.86
-     - 0.38
-     - 31.38
-     - 32.68
+     - 31.99
+     - 0.39
+     - 31.34
+     - 32.69
 
-With the nominal run's code 16, the bank reaches 5.67 sigma below the typical code and 5.32 sigma above it. The mean mismatch at code 0 is the fixed offset, which the code absorbs.
+The pair's sigma of 0.404 % is within the 0.45 % budget. With the nominal run's code 16 and the mean step, the bank reaches 5.17 sigma below the typical code and 4.84 sigma above it, so both sides hold 4 sigma. The mean mismatch at code 0 is the fixed offset, which the code absorbs. A first run of 20 samples had given a sigma of 0.369 %.
