@@ -651,6 +651,47 @@ The pulling record of commit 2f50ef9 (``make pulling``, since folded into the ra
 
 Each row is one ``signoff sim bench/records/pulling.toml`` run at its corner of that commit, by hand. With code 0 the pair sits near the end of the monitor's range (N of about 125 at fast_hot after 2 % of slow-down from the typical code). A pair of injection-locked oscillators beats at the detune d reduced to sqrt(d^2 - e^2), where e is the lock edge, so N_alone/N_pair = sqrt(1 - (e/d)^2). The runs above give e of 0.09 to 0.12 % of detune at tt, 0.09 % at slow_cold and 0.10 to 0.11 % at fast_hot, within the 0.3 % that the range end needs, and at tt the pair still beats at 0.29 % of detune. The last row was run with ``python3 -m berga.pulling --code 0 --age 2.05 --beats 1`` on the models and extracted netlist of the tt run. The lock edge was not searched, and no run at slow_cold with code 0 was made.
 
+Ring pair mismatch on the 40 fF core
+------------------------------------
+
+``make mismatch RECORD_JOBS=2`` ran 100 fixed-seed mismatch samples (seeds 2 to 101) of the extracted core at tt, about 1.3 minutes a sample on one thread. It records the pair's sigma, the step, the codes nearest N = 32 and the bank's coverage: for the typical code k, k times the step over sigma below it and (31 - k) times the step over sigma above it, each at least 4 for the specification's 0 to 2 % range and the pair's spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - Pair mismatch (f_S - f_R)/f at code 0
+     - 0.990 %
+     - 0.404 %
+     - 0.207 %
+     - 2.066 %
+   * - Step of 1/N per LSB
+     - 0.1306 %
+     - 0.0011 %
+     - 0.1281 %
+     - 0.1329 %
+   * - Largest departure of 1/N from its line
+     - 0.21 LSB
+     - 0.03 LSB
+     - 0.14 LSB
+     - 0.29 LSB
+   * - Code whose N lies nearest 32
+     - 16.1
+     - 3.2
+     - 8
+     - 22
+   * - N at that code
+     - 31.99
+     - 0.39
+     - 31.34
+     - 32.69
+
+The pair's sigma of 0.404 % is within the 0.45 % budget. With the nominal run's code 16 and the mean step, the bank reaches 5.17 sigma below the typical code and 4.84 sigma above it, so both sides hold 4 sigma. The mean mismatch at code 0 is the fixed offset, which the code absorbs. A first run of 20 samples had given a sigma of 0.369 %.
+
 Fourth round: trim and range end from short core runs
 =====================================================
 
