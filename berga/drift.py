@@ -8,9 +8,9 @@ from pathlib import Path
 
 from berga import beat, measure, rangeend, sim
 
-# Side in um of the square aging MIM. 1.8 um (about 5.2 fF) on one node of the drawn 62 fF ring slows it by
-# about 0.5 %; python3 -m berga.rangeend --shift 0.5 --size-only gives the side for another core.
-AGING_SIDE = 1.8
+# Side in um of the square aging MIM. In the macro it reaches ground through a bench switch, so it needs a
+# larger side than on the core alone: 2.2 um gave 0.545 % and 1.8 um 0.338 % on the 40 fF ring at tt.
+AGING_SIDE = 2.1
 AGED_NODE = "n5"
 SETTLE = 10e-9
 

@@ -468,3 +468,84 @@ The changes above were given, with the specification, to a reviewer who had no p
      - Rows ``header_drop`` and ``lshift_delay``.
 
 The reviewer also checked and found sound: the step and the reach of the offset (one offset unit is about 1.33 LSB, so the typical code can be placed in 14 to 17, with 4.2 to 4.6 sigma either side), the measure current (about 0.54 mA), N at most 40 at every corner, the replica sense at the supply crossings, the pull-downs on ring R's outputs, and the mismatch draws shared by the core and macro decks of one sample.
+
+As built
+   The stages came out at 1.3/2.6 um, because 1.0/2.0 um gave only 108 MHz on the drawn ring, and each node MIM is 4.1 by 6.35 um (the area of a 5.1 um square, about 39.8 fF), so that a grounded TopMetal1 strip fits between two columns. Four offset units put the typical code at 16. The replica sense, the lockout and the pull-down on OUT_R were built as the findings NC3 and NC4 propose, and both header VDD switches are 680 um wide (NC8).
+
+Findings of the review of the drawn core
+----------------------------------------
+
+The review of the drawn core (DC1 to DC11) and of the plan changed after it (PC1 to PC5) is kept in the project's review of the plan. The table gives the fix of each finding and the run that covers it. Runs marked "by hand" are ``signoff sim`` runs of one bench at one corner on the merged design with the 40 fF core, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - #
+     - Finding
+     - Fix
+     - Covered by
+   * - DC1
+     - The drawn pair locked inside the monitor's range (no beat at 0.71 % of detune at tt).
+     - 40 fF nodes, column shields on TopMetal1, shielded tap drops and comb ends, a VSS track between the virtual supplies. The coherent sum of the couplings between ring nodes fell from 2.01 to 0.57 fF and the taps' coupling from 1.74 to 0.44 fF (``berga.couplings``).
+     - Rows ``range_end_pull`` (every corner), ``range_end_shift``, ``range_end_macro`` (tt) and ``n_corners_margin``. By hand: 0.0059 pp at tt (N 102.97 over two slips against 102.34 alone) and 0.0031 pp at slow_cold, and the macro reads 105 against 102.34 alone at tt (0.025 pp). The lock record of ``make lock`` is in the design notes.
+   * - DC2
+     - The node MIM had been cut to 14.9 fF against the specification's 40 fF.
+     - 40 fF nodes again and a fixed offset of four units on ring R. One LSB is one unit, 0.131 % of 1/N.
+     - ``make mismatch`` (100 samples): sigma 0.404 %, typical code 16, 5.17 sigma below and 4.84 above. ``ring_node_mim`` left the pending list.
+   * - DC3
+     - Header S's VSTR switch was read as off with 0.75 to 0.87 V of gate drive left.
+     - A replica inverter on VSTR senses it against its own rail (``berga_sense_vstr``), and the VDD switch sense trips 62 to 118 mV of drive below the threshold.
+     - Row ``header_overlap`` at every corner (slow_cold is ss, 1.08 V, VSTR 1.5 V, -40 C).
+   * - DC4
+     - The trim read codes inside one transient of the pulled pair.
+     - Binary search on single-ring runs of the core, each from rest, the kept code judged against both neighbours over whole beats of the pair, and one macro reading to confirm.
+     - Rows ``n_trimmed``, ``trim_mismatch``, ``trim_best`` and ``trim_best_mismatch``. ``make trim`` at tt: code 16, N 32, best_margin 0.52, 575 CPU-seconds.
+   * - DC5
+     - N on the schematic was judged on the ring-pair deck.
+     - The schematic configuration runs the beat bench of the whole macro on the schematic core with its own code (21).
+     - Row ``n_corners_schematic`` on ``beat.n`` at three corners; by hand at tt before the 40 fF core, N 31 and 32.
+   * - DC6
+     - A second MEAS could enter before header S had changed over.
+     - A clocked lock keeps ring R and CLK_REF running after MEAS falls until header S's VDD switch is sensed off (NC3).
+     - Logic testbench case ``meas_gaps`` (the earlier logic fails it 66 times); beat bench with a 20 ns gap at tt, N 32 and 31 against N_ideal 31.52 (by hand, before the 40 fF core). ``meas_reentry`` left the pending list.
+   * - DC7
+     - The power-up bench's VVDD and header-gate figures were held by no row.
+     - Rows on both.
+     - Rows ``vvdd_without_vdd`` (10 mV) and ``gates_without_vdd`` (50 mV) at every corner.
+   * - DC8
+     - The pending reason of lv_gate_stress was true only at tt.
+     - The reason names the worst device and node at each corner.
+     - The pending list, from the oxide bench's log of the CI run.
+   * - DC9
+     - The review and the README gave codes and a ring frequency that the runs did not.
+     - Text corrected from the runs.
+     - Reading.
+   * - DC10
+     - CI had no room for the model, logic and flow benches.
+     - The trim from short core runs (575 against 520 to 810 CPU-seconds a run, with the pair readings added), reltol = 1e-3 in the core pair runs, and the lock search kept outside CI.
+     - The elapsed time that ``.ci/run`` prints, and the CPU table in the design notes.
+   * - DC11
+     - Ring R's outputs floated outside measure mode.
+     - A 1.0 um lv NMOS driven from VDD holds OUT_R at VSS outside measure mode. The other three outputs of ring R, which reach only the dummy comparators, are not held yet (``ring_r_inner_outputs`` in the pending list).
+     - Row ``vdd_gate_float`` at every corner.
+   * - PC1
+     - A lock edge held only at tt gives up the range end at the corners.
+     - The range end is held at every corner, and N with the typical code at most 40.
+     - Rows ``range_end_pull``, ``range_end_shift`` and ``n_corners_margin``.
+   * - PC2
+     - A typical code of 12 to 19 does not centre the range.
+     - Typical code 16 and sigma 0.404 %.
+     - ``make mismatch`` record in the design notes.
+   * - PC3
+     - Bank R cannot reach the matched pair once ring R carries its offset.
+     - The lock search and the range end slow ring S with an aging MIM sized from ring S's own shift.
+     - ``make lock`` and the range-end bench.
+   * - PC4
+     - A 1-count trim row fights the bank's own quantisation.
+     - The chosen code must be the best of itself and both neighbours on whole-beat readings.
+     - Rows ``trim_best`` and ``trim_best_mismatch``.
+   * - PC5
+     - A lock bench over several codes is long, and a short window reads a pull-in as a beat.
+     - One range-end point per corner in CI, read over two whole slips, and the edge search as a make target.
+     - Range-end bench (408 CPU-seconds at tt, by hand) and ``make lock``.
