@@ -988,3 +988,23 @@ VDD switch width
 
 Forward bias at the supply crossing
    The larger switch also couples more of NOMB's rise into VVDD while it briefly floats. At VDD 1.32 V, VSTR 1.2 V and -40 C the VDD switch's drain now reaches 147.5 mV over its well, against 142.2 mV with 440 um and the 150 mV row (header, tt, by hand).
+
+Fourth round: the merged design on the 40 fF core
+=================================================
+
+The 40 fF core, the trim from short core runs and the macro repairs were built side by side and then merged. The runs below were made on the merged design (commits 0d95083 to the one that adds this section), each with ``signoff sim`` at one corner by hand unless it names a make target.
+
+Typical codes
+   ``make trim`` chose code 16 on the extracted core: ring S alone at 133.38 MHz, whole-beat N of the pair 34.31, 32.43 and 31.05 at codes 15, 16 and 17, and the macro read N = 32 (N_ideal 32.61), in 575 CPU-seconds. ``make trim-schematic`` chose code 21 on the schematic core (N = 32, N_ideal 31.99, 559 CPU-seconds). The schematic's code moved from 17 because its estimated wire loads now come from the 40 fF core. The beat bench of the schematic configuration reads N = 32 against N_ideal 32.00 at tt.
+
+Drift capacitor in the macro
+   The 1.8 um capacitor, sized on the core alone, slowed the macro's ring S by only 0.338 % at tt (drift), because in the drift bench it reaches ground through the bench switch. 2.2 um gave 0.545 % at tt. The capacitor is now 2.1 um, which gives 0.524 % at slow_cold and 0.446 % at fast_hot (drift, each corner).
+
+Range end
+   The range-end bench sizes its aging MIM to 2.05 ± 0.05 % of slow-down at each corner. The pair then reads 0.0059 pp of pull at tt (N 102.97 over two whole slips against 102.34 alone, 3.93 um MIM, 408 CPU-seconds), 0.0031 pp at slow_cold (78.62 against 78.43, 432 CPU-seconds) and 0.0105 pp at fast_hot (135.69 against 133.78, 551 CPU-seconds). The macro reads N = 105 (N_ideal 104.47) at tt against 102.34 alone, 0.025 pp, in 915 CPU-seconds (rangeend_macro).
+
+Comparator bench at slow_cold
+   With the smaller step of the 40 fF core, bank R at code 31 gives N of about 19 at slow_cold where it gave about 14, so ring S's edges slip more slowly through CLK. The bench reads 0.068 T_ref from one clear and 14 near decisions, with no undecided or wrong-polarity cycle (pcomp, slow_cold). One clear decision is the least that gives a figure, so a slower slip would leave the rows without a value.
+
+Header at the supply crossing
+   The 680 um VDD switches couple more of NOMB's edge into VVDD, and the forward bias at tt, VDD 1.32 V, VSTR 1.2 V, -40 C reads 145.5 mV against 150 mV (header, tt). Drop 0.442 % and overlap 0 at tt.
