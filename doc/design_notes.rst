@@ -1008,3 +1008,32 @@ Comparator bench at slow_cold
 
 Header at the supply crossing
    The 680 um VDD switches couple more of NOMB's edge into VVDD, and the forward bias at tt, VDD 1.32 V, VSTR 1.2 V, -40 C reads 145.5 mV against 150 mV (header, tt). Drop 0.442 % and overlap 0 at tt.
+
+Lock edge of the 40 fF core
+   ``make lock`` (53 minutes with the three corners side by side, 2412 to 3128 CPU-seconds a corner) slowed ring S with an aging MIM to detunes of 1.0, 0.6 and 0.3 % between the rings alone, from the typical code, and read the pair over two whole slips at each. The pair beat at every point, so the search stopped at its goal: the lock edge lies below 0.31 % at every corner. Taken through N_alone/N_pair = sqrt(1 - (e/d)^2), the 0.31 % points put the edge e at about 0.12 % at tt, 0.10 % at slow_cold and 0.14 % at fast_hot. The edge itself was not searched further.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Detune alone
+        - N alone
+        - N of the pair
+        - Pull (pp)
+      * - tt
+        - 1.004 %, 0.608 %, 0.310 %
+        - 99.55, 164.58, 322.19
+        - 100.10, 167.05, 349.60
+        - 0.0054, 0.0090, 0.0243
+      * - slow_cold
+        - 1.005 %, 0.607 %, 0.310 %
+        - 99.52, 164.63, 322.18
+        - 99.92, 166.50, 340.42
+        - 0.0040, 0.0068, 0.0166
+      * - fast_hot
+        - 1.004 %, 0.607 %, 0.310 %
+        - 99.62, 164.80, 323.05
+        - 100.40, 168.37, 362.37
+        - 0.0078, 0.0129, 0.0336
+
+   The record prints "locked at a goal of 0.000 %" for each corner, which only means that no point locked before the search stopped.
