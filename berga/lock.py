@@ -101,8 +101,10 @@ def record(folders, corners):
             continue
         try:
             result = json.loads(path.read_text())
+            below = result["locked_below_pct"]
+            lock_text = f"locked at a goal of {below:.3f} %" if below > 0 else "no point read locked"
             lines.append(f"{corner}: fresh detune {result['fresh_detune_pct']:.3f} %, beats down to {result['edge_pct']:.3f} % "
-                         f"(goal {100 * GOAL:g} %), locked at a goal of {result['locked_below_pct']:.3f} %")
+                         f"(goal {100 * GOAL:g} %), {lock_text}")
             for goal, figures in result["points"].items():
                 if locked(figures):
                     alone = (f"detune alone {figures['detune_pct']:.3f} %, N alone {figures['n_alone']:.2f}, "

@@ -1036,4 +1036,4 @@ Lock edge of the 40 fF core
         - 100.40, 168.37, 362.37
         - 0.0078, 0.0129, 0.0336
 
-   The record prints "locked at a goal of 0.000 %" for each corner, which only means that no point locked before the search stopped.
+   The record of this run printed "locked at a goal of 0.000 %" for each corner, where no point had locked. The record now says so in words.

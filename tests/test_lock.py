@@ -82,6 +82,16 @@ def test_record_lists_each_corner(tmp_path):
     assert "goal 0.300 %: detune alone 0.302 %, N alone 331.00, locked" in text
     assert "goal 0.200 %: locked" in text
     assert "fast_hot: no record" in text
+    assert "locked at a goal of 0.300 %" in text
+
+
+def test_record_of_a_search_that_never_locked(tmp_path):
+    point = {"detune_pct": 0.31, "n_alone": 322.0, "n_pair": 349.6, "pull_pp": 0.0243, "age_side_um": 4.5}
+    result = {"fresh_detune_pct": 3.08, "edge_pct": 0.31, "locked_below_pct": 0.0, "points": {"0.003": point}}
+    (tmp_path / "lock.json").write_text(json.dumps(result))
+    text = lock.record([tmp_path], ["tt"])
+    assert "no point read locked" in text
+    assert "locked at a goal" not in text
 
 
 def test_record_refuses_a_garbled_file(tmp_path):
