@@ -1037,3 +1037,50 @@ Lock edge of the 40 fF core
         - 0.0078, 0.0129, 0.0336
 
    The record of this run printed "locked at a goal of 0.000 %" for each corner, where no point had locked. The record now says so in words.
+
+CPU time of the benches on the 40 fF core
+   The table gives the CPU time of one run of each bench, one ngspice thread, from the runs by hand named above: the figures that the command benches print (cpu_s) for trim, rangeend and lock, and the wall time of ``signoff sim`` on a shared machine for the rest, which for beat, entry, header, oxide and standby were made on the core before the 40 fF one. The clean-clone CI run of commit 5b04576 took 54 min 31 s on 8 cores, with ``make lock`` sharing the machine for its first 10 minutes. The macro's rows took 2260 s of it, after about 13 minutes in which the typical codes were rebuilt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - slow_cold
+        - fast_hot
+      * - trim (a mismatch sample about the same)
+        - 575 s
+        -
+        -
+      * - rangeend
+        - 408 s
+        - 432 s
+        - 551 s
+      * - rangeend_macro
+        - 915 s
+        -
+        -
+      * - beat (tt with the logic-current deck)
+        - 879 s
+        - 325 s
+        - 375 s
+      * - entry
+        - 763 s
+        - 514 s
+        - 914 s
+      * - header (tt with the four crossing points)
+        - 1208 s
+        - 1011 s
+        - 1235 s
+      * - oxide
+        - 162 s
+        - 169 s
+        - 124 s
+      * - standby (27 C and 125 C at tt)
+        - 228 s
+        -
+        -
+      * - lock record (outside CI)
+        - 2412 s
+        - 3128 s
+        - 2454 s
