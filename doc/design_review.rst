@@ -504,7 +504,7 @@ The review of the drawn core (DC1 to DC11) and of the plan changed after it (PC1
    * - DC5
      - N on the schematic was judged on the ring-pair deck.
      - The schematic configuration runs the beat bench of the whole macro on the schematic core with its own code (21).
-     - Row ``n_corners_schematic`` on ``beat.n`` at three corners; by hand at tt before the 40 fF core, N 31 and 32.
+     - Row ``n_corners_schematic`` on ``beat.n`` at three corners: N 29 to 34 in the CI run of commit 5b04576.
    * - DC6
      - A second MEAS could enter before header S had changed over.
      - A clocked lock keeps ring R and CLK_REF running after MEAS falls until header S's VDD switch is sensed off (NC3).
@@ -516,7 +516,7 @@ The review of the drawn core (DC1 to DC11) and of the plan changed after it (PC1
    * - DC8
      - The pending reason of lv_gate_stress was true only at tt.
      - The reason names the worst device and node at each corner.
-     - The pending list, from the oxide bench's log of the CI run.
+     - The pending list, from the oxide bench's log at each corner (by hand); the CI run of commit 5b04576 reads the same 1.3205 to 1.3288 V.
    * - DC9
      - The review and the README gave codes and a ring frequency that the runs did not.
      - Text corrected from the runs.
@@ -524,7 +524,7 @@ The review of the drawn core (DC1 to DC11) and of the plan changed after it (PC1
    * - DC10
      - CI had no room for the model, logic and flow benches.
      - The trim from short core runs (575 against 520 to 810 CPU-seconds a run, with the pair readings added), reltol = 1e-3 in the core pair runs, and the lock search kept outside CI.
-     - The elapsed time that ``.ci/run`` prints, and the CPU table in the design notes.
+     - The elapsed time that ``.ci/run`` prints (54 min 31 s for commit 5b04576, over the 50 minutes it aims at, listed as ``cpu_budget``), and the CPU table in the design notes.
    * - DC11
      - Ring R's outputs floated outside measure mode.
      - A 1.0 um lv NMOS driven from VDD holds OUT_R at VSS outside measure mode. The other three outputs of ring R, which reach only the dummy comparators, are not held yet (``ring_r_inner_outputs`` in the pending list).
