@@ -102,26 +102,37 @@ def vdd_gates(devices):
     return found
 
 
+def watches(prefix, expressions, start, stop):
+    """A watching source and a .meas line an expression, named PREFIX0, PREFIX1 and on, each its largest value."""
+    lines = []
+    for index, expression in enumerate(expressions):
+        lines.append(f"b{prefix}{index} {prefix}{index}_watch 0 v={expression}")
+        lines.append(f".meas tran {prefix}{index} max v({prefix}{index}_watch) from={start:g} to={stop:g}")
+    return lines
+
+
+def largest(prefix, items, values):
+    """The largest value read for the items, in order, with its index; every item must have a value."""
+    missing = [index for index in range(len(items)) if f"{prefix}{index}" not in values]
+    if missing:
+        raise measure.MeasureError(f"no value for {prefix}{missing[0]} ({items[missing[0]]})")
+    return max((values[f"{prefix}{index}"], index) for index in range(len(items)))
+
+
 def float_measures(gates):
     """A watching source and a .meas line a gate node, named fl0, fl1 and on: its distance from the nearest rail in DC stress."""
-    lines = []
-    for index, gate in enumerate(gates):
+    def distance(gate):
         level = node(gate)
-        distance = f"min(min(abs({level}),abs(v({VDD})-{level})),abs(v({VSTR})-{level}))"
-        lines.append(f"bfl{index} fl{index}_watch 0 v={distance}")
-        lines.append(f".meas tran fl{index} max v(fl{index}_watch) from={DC_FROM:g} to={DC_STOP:g}")
-    return lines
+        return f"min(min(abs({level}),abs(v({VDD})-{level})),abs(v({VSTR})-{level}))"
+    return watches("fl", [distance(gate) for gate in gates], DC_FROM, DC_STOP)
 
 
 def worst_float(gates, values):
     """The largest distance from a rail of all gates, the gate and a device on it; every gate must have a value."""
-    results = []
-    for index, (gate, path) in enumerate(gates.items()):
-        name = f"fl{index}"
-        if name not in values:
-            raise measure.MeasureError(f"no value for {name} ({gate})")
-        results.append((values[name], gate, path))
-    return max(results)
+    items = list(gates.items())
+    value, index = largest("fl", [gate for gate, _ in items], values)
+    gate, path = items[index]
+    return value, gate, path
 
 
 def measures(found):
@@ -130,23 +141,17 @@ def measures(found):
     ngspice takes at most 99 par() expressions, so each difference is a behavioural source of its own.
     The sources only observe and load nothing.
     """
-    lines = []
-    for index, (first, second) in enumerate(found):
-        difference = node(first) if second == "0" else node(second) if first == "0" else f"{node(first)}-{node(second)}"
-        lines.append(f"box{index} ox{index}_watch 0 v=abs({difference})*v(settled)")
-        lines.append(f".meas tran ox{index} max v(ox{index}_watch) from={FROM:g} to={STOP:g}")
-    return lines
+    def difference(first, second):
+        return node(first) if second == "0" else node(second) if first == "0" else f"{node(first)}-{node(second)}"
+    return watches("ox", [f"abs({difference(*pair)})*v(settled)" for pair in found], FROM, STOP)
 
 
 def worst(found, values):
     """The largest voltage of all pairs and a device that sees it; every pair must have a value."""
-    results = []
-    for index, (pair, path) in enumerate(found.items()):
-        name = f"ox{index}"
-        if name not in values:
-            raise measure.MeasureError(f"no value for {name} ({pair[0]} against {pair[1]})")
-        results.append((values[name], path, pair))
-    return max(results)
+    items = list(found.items())
+    value, index = largest("ox", [f"{first} against {second}" for (first, second), _ in items], values)
+    pair, path = items[index]
+    return value, path, pair
 
 
 def run(folder, header, netlist_path):
