@@ -37,7 +37,7 @@ trim: logic $(EXTRACTED_CORE)
 	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --core $(EXTRACTED_CORE) --folder build/trim/run --write bench/trim_code.sp
 
 build/trim/trim_code.sp: $(LOGIC)/berga_logic.vvp $(EXTRACTED_CORE) $(wildcard spice/*.sp) bench/beat_stimulus.sp bench/records/core_pair.sp berga/trim.py berga/pair.py berga/sim.py
-	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --core $(EXTRACTED_CORE) --folder build/trim/check --write $@
+	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --core $(EXTRACTED_CORE) --folder build/trim/check --code-only --write $@
 
 # Estimated wire loads of the schematic core in the macro's beat bench
 bench/macro_wire_loads.sp: berga/wire_loads.py
@@ -48,15 +48,14 @@ trim-schematic: logic
 	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/run_schematic --write bench/trim_code_schematic.sp
 
 build/trim/trim_code_schematic.sp: $(LOGIC)/berga_logic.vvp $(wildcard spice/*.sp) bench/beat_stimulus.sp bench/records/core_pair.sp berga/trim.py berga/pair.py berga/sim.py berga/wire_loads.py
-	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/check_schematic --write $@
+	SIGNOFF_VDD=1.2 $(PYTHON) -m berga.trim --folder build/trim/check_schematic --code-only --write $@
 
 # Tests and sign-off
-# pytest, the rebuilt trim codes, the core's and the schematic's sign-off runs side by side, then the
-# macro's sign-off run takes every core. Every step runs even when an earlier one fails.
+# Each sign-off run starts as soon as its rebuilt trim code exists, beside pytest and the others, and
+# prints as one block when it ends. Every step runs even when an earlier one fails.
 test: logic
 	@status=0; \
-	$(MAKE) -k -j5 pytest build/trim/trim_code.sp signoff-schematic signoff-core || status=1; \
-	$(MAKE) signoff-macro || status=1; \
+	$(MAKE) -k -j6 -Otarget pytest signoff-core signoff-schematic signoff-macro || status=1; \
 	$(MAKE) pending; \
 	exit $$status
 

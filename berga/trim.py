@@ -136,13 +136,14 @@ def confirm(folder, code, header=None, netlist=None, vdd=1.2, core=None):
     return beat.analyse(measure.read_wrdata(folder / "beat.txt", beat.COLUMNS), vdd, 1)
 
 
-def trim(folder, header=None, netlist=None, vdd=1.2, core=None):
+def trim(folder, header=None, netlist=None, vdd=1.2, core=None, confirmed=True):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     code, best, n_alone, n_pair = core_search(folder, header, netlist, vdd, core)
-    print(f"confirming code {code} with one reading of the macro", flush=True)
-    figures = confirm(folder, code, header, netlist, vdd, core)
-    figures.update(best_margin=best, n_alone=n_alone, n_pair=n_pair)
+    figures = dict(best_margin=best, n_alone=n_alone, n_pair=n_pair)
+    if confirmed:
+        print(f"confirming code {code} with one reading of the macro", flush=True)
+        figures.update(confirm(folder, code, header, netlist, vdd, core))
     return code, figures
 
 
@@ -162,6 +163,8 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/trim)")
     parser.add_argument("--write", help="write the found code as a deck parameter file")
     parser.add_argument("--core", help="netlist of berga_core to use in place of its schematic, such as the extracted layout")
+    parser.add_argument("--code-only", action="store_true",
+                        help="stop after the core runs, which choose the code, and leave out the macro's confirming reading")
     arguments = parser.parse_args(argv)
     signoff = "SIGNOFF_HEADER" in os.environ
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build/trim")
@@ -173,13 +176,17 @@ def main(argv=None):
     print(f"trim in {folder}{where}" + (f", core from {arguments.core}" if arguments.core else ""), flush=True)
     started = time.process_time()
     try:
-        code, figures = trim(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), vdd, arguments.core)
+        code, figures = trim(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), vdd, arguments.core,
+                             confirmed=not arguments.code_only)
     except (sim.SimulationError, measure.MeasureError) as error:
         print(f"Error: trim: {error}")
         return 1
     print(f"code = {code}")
-    print(f"n_final = {figures['n'][0]}")
-    print(f"n_ideal_final = {figures['n_ideal']:.6g}")
+    if arguments.code_only:
+        print("no confirming reading of the macro (--code-only)")
+    else:
+        print(f"n_final = {figures['n'][0]}")
+        print(f"n_ideal_final = {figures['n_ideal']:.6g}")
     print(f"n_pair = {figures['n_pair']:.6g}")
     print(f"n_alone = {figures['n_alone']:.6g}")
     print(f"best_margin = {figures['best_margin']:.6g}")

@@ -242,3 +242,45 @@ def test_core_search_runs_ring_s_once_and_ring_r_per_code(tmp_path, monkeypatch)
     assert all(call[0] == "pair" or call[2] in (12, 14) for call in FakePair.calls[first_pair:])
     assert best == pytest.approx(min(abs(1.005 / (0.012 + 0.0015 * one) - 32) for one in (12, 14))
                                  - abs(n_pair - 32))
+
+
+def test_code_only_writes_the_searched_code_without_a_macro_reading(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(trim, "core_search", lambda *arguments: (17, 0.4, 31.2, 31.3))
+
+    def confirm(*arguments):
+        raise AssertionError("the macro was read")
+
+    monkeypatch.setattr(trim, "confirm", confirm)
+    written = tmp_path / "code.sp"
+    assert trim.main(["--folder", str(tmp_path), "--code-only", "--write", str(written)]) == 0
+    assert ".param trim_code=17" in written.read_text()
+
+
+def test_full_trim_reads_the_macro(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(trim, "core_search", lambda *arguments: (17, 0.4, 31.2, 31.3))
+    read = []
+
+    def confirm(folder, code, *arguments):
+        read.append(code)
+        return {"n": [31], "n_ideal": 31.4}
+
+    monkeypatch.setattr(trim, "confirm", confirm)
+    assert trim.main(["--folder", str(tmp_path)]) == 0
+    assert read == [17]
+
+
+def test_code_only_keeps_a_failed_search_failing(tmp_path, monkeypatch):
+    from berga.measure import MeasureError
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+    def broken(*arguments):
+        raise MeasureError("no whole beat")
+
+    monkeypatch.setattr(trim, "core_search", broken)
+    written = tmp_path / "code.sp"
+    assert trim.main(["--folder", str(tmp_path), "--code-only", "--write", str(written)]) == 1
+    assert not written.exists()
