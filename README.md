@@ -93,13 +93,13 @@ The whole macro on the core's schematic, with its estimated wire loads and its o
 You need the kit under `$PDK_ROOT` (ihp-sg13g2), ngspice with d_cosim and Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout, Python 3 with numpy, scipy, pytest and matplotlib, and the project's sign-off tool `signoff`, which the project needs and does not contain. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failure listed in `signoff/pending`.
 
     make          # builds the logic and runs the beat bench at the typical corner, printing N
-    make test     # pytest, the rebuilt trim codes and the core's and the schematic's sign-off runs, then the macro's sign-off run
+    make test     # pytest and the three sign-off runs side by side, each once its rebuilt trim code exists
     make layout   # draws the core with Magic into build/layout/, measures rules LU.b and the wide-metal spacing, and writes doc/berga_core_layout.png
     make mismatch # 100 fixed-seed samples of the ring pair and its bank, outside CI
     make crossings # each block's bench at the crossings of the supply, temperature and passive ranges, outside CI
     make lock     # the lock edge of the ring pair at tt, slow_cold and fast_hot, outside CI, into build/records/lock.txt
 
-`make trim` runs the production trim on the extracted core at the typical corner and writes the typical code into `bench/trim_code.sp`, which the benches include. The trim reads ring S alone once and binary-searches the code on ring R alone, each code a short run of the core from rest. It then reads the chosen code and its two neighbours over one whole beat of the ring pair, keeps the code whose N lies nearest 32, and confirms N with one reading of the whole macro at that code. It prints the code, the macro's reading (n_final) and best_margin, the distance of the nearer neighbour's N from 32 less the chosen code's own, which the trim_best rows hold at 0 or more. `make trim-schematic` does the same on the schematic core for `bench/trim_code_schematic.sp`. CI builds both files again and the sign-off runs compare them with the committed ones.
+`make trim` runs the production trim on the extracted core at the typical corner and writes the typical code into `bench/trim_code.sp`, which the benches include. The trim reads ring S alone once and binary-searches the code on ring R alone, each code a short run of the core from rest. It then reads the chosen code and its two neighbours over one whole beat of the ring pair, keeps the code whose N lies nearest 32, and confirms N with one reading of the whole macro at that code. It prints the code, the macro's reading (n_final) and best_margin, the distance of the nearer neighbour's N from 32 less the chosen code's own, which the trim_best rows hold at 0 or more. `make trim-schematic` does the same on the schematic core for `bench/trim_code_schematic.sp`. CI builds both files again from the core runs alone (`--code-only`, which leaves out the confirming reading that the trim bench makes), and the sign-off runs compare them with the committed ones.
 
 The end of the monitor's range is held by the rangeend bench. It slows ring S of the core by 2 % with an aging MIM, sized at each corner from ring S's measured shift, and compares N of the ring pair over two whole slips with N of the two rings run alone. `make lock` steps the aging MIM further toward the matched pair to find the detune at which the pair locks.
 
