@@ -36,7 +36,8 @@ BERGA entry: N_ideal entered from off, from AC stress, and from DC stress at the
 set wr_singlescale
 set wr_vecnames
 save v(meas) v(ac) v(xdut.xmacro.out_r) v(xdut.xmacro.xcore.out_s) v(vstr)
+save v(xdut.ring_oen) v(xdut.xmacro.hold_s) v(xdut.xmacro.xcore.tap_s)
 tran 20p 1655n 0 50p uic
-wrdata entry.txt v(meas) v(ac) v(xdut.xmacro.out_r) v(xdut.xmacro.xcore.out_s) v(vstr)
+wrdata entry.txt v(meas) v(ac) v(xdut.xmacro.out_r) v(xdut.xmacro.xcore.out_s) v(vstr) v(xdut.ring_oen) v(xdut.xmacro.hold_s) v(xdut.xmacro.xcore.tap_s)
 .endc
 .end

@@ -33,6 +33,13 @@ rvdd vdd_src vdd 0.5
 vvstr vstr_src 0 pwl(0 0 2n {vstress})
 rvstr vstr_src vstr 0.5
 
+* decouple the rails at the pins
+* Each rail carries 100 pF, as it would on a chip. Fed through 0.5 Ohm alone, with VDD = VSTR = 1.2 V
+* and -40 C the run stopped with 'timestep too small' on VDD at about 0.7 V of the ramp, where the
+* logic and the sense cells resolve from about half of VDD. 50 ps of RC keeps the 2 ns ramp.
+cdec_vdd vdd 0 100p
+cdec_vstr vstr 0 100p
+
 * controller
 * DC stress from 5 ns, off from 4 us
 * reset pulses low once the supplies are up, so the logic sees its falling edge

@@ -1,4 +1,4 @@
-"""N_ideal of the ring pair over the first whole beat of each measurement of a run, and their spread."""
+"""Entry readings of the ring pair and bank S's release."""
 
 import argparse
 import os
@@ -7,7 +7,10 @@ from pathlib import Path
 
 from berga import beat, measure
 
-COLUMNS = ["v(meas)", "v(ac)", beat.REFERENCE, beat.STRESSED, "v(vstr)"]
+RING_OEN = "v(xdut.ring_oen)"
+HOLD_S = "v(xdut.xmacro.hold_s)"
+TAP_S = "v(xdut.xmacro.xcore.tap_s)"
+COLUMNS = ["v(meas)", "v(ac)", beat.REFERENCE, beat.STRESSED, "v(vstr)", RING_OEN, HOLD_S, TAP_S]
 NAMES = ["n_ideal_off", "n_ideal_ac", "n_ideal_dc"]
 # AC as each measurement is entered: from off, from AC stress, from DC stress
 ENTERED_FROM_AC = [False, True, False]
@@ -17,6 +20,10 @@ ENTERED_FROM_AC = [False, True, False]
 # Ring S starts up to 90 ns after MEAS at slow_cold with VSTR at 1.2 V, once ring R's first edge has moved header S.
 SETTLE = 110e-9
 GUARD = 10e-9
+
+# Bank S's switches count as off once HOLD_S is below 0.30 V, the gate voltage at which one 1.2/0.13 um
+# switch passes 100 nA per square at 0.1 V drain bias at ff and 125 C, the lowest of the bench's corners.
+SWITCH_THRESHOLD = 0.30
 
 
 def windows(time, meas, vdd):
@@ -53,6 +60,44 @@ def spread(waves, vdd, entered_from_ac=ENTERED_FROM_AC):
     return ideals, rails, max(ideals) - min(ideals)
 
 
+def release_margins(waves, vdd, entries=len(ENTERED_FROM_AC)):
+    """For each rise of RING_OEN, the time from HOLD_S falling through the switches' threshold to ring S's
+    tap first crossing half of VDD, and the tap's voltage at that release."""
+    time = waves["time"]
+    opens = measure.crossings(time, waves[RING_OEN], vdd / 2, rising=True)
+    closes = measure.crossings(time, waves[RING_OEN], vdd / 2, rising=False)
+    if len(opens) != entries:
+        raise measure.MeasureError(f"RING_OEN rises {len(opens)} times in the run where it needs {entries}")
+    hold_falls = measure.crossings(time, waves[HOLD_S], SWITCH_THRESHOLD, rising=False)
+    tap_rises = measure.crossings(time, waves[TAP_S], vdd / 2, rising=True)
+    margins, taps = [], []
+    for opened in opens:
+        earlier = closes[closes < opened]
+        later = closes[closes > opened]
+        start = earlier[-1] if len(earlier) else time[0]
+        stop = later[0] if len(later) else time[-1]
+
+        # check that ring S is stopped
+        tap_open = measure.sample_at(time, waves[TAP_S], opened)
+        if tap_open > vdd / 2:
+            raise measure.MeasureError(f"ring S's tap sits at {tap_open:.3f} V as RING_OEN rises at "
+                                       f"{opened * 1e9:.4g} ns, where ring S should be stopped with its tap low")
+
+        # Take the last fall, so that a HOLD_S that bounces back above the threshold is not read as released.
+        falls = hold_falls[(hold_falls > start) & (hold_falls < stop)]
+        if not len(falls):
+            raise measure.MeasureError(f"HOLD_S never falls through {SWITCH_THRESHOLD:g} V while RING_OEN is high "
+                                       f"from {opened * 1e9:.4g} ns")
+        release = falls[-1]
+        edges = tap_rises[(tap_rises > opened) & (tap_rises < stop)]
+        if not len(edges):
+            raise measure.MeasureError(f"ring S's tap never rises through half of VDD after RING_OEN rises at "
+                                       f"{opened * 1e9:.4g} ns")
+        margins.append(float(edges[0] - release))
+        taps.append(measure.sample_at(time, waves[TAP_S], release))
+    return margins, taps
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--file", default="entry.txt", help="wrdata file, in $SIGNOFF_DIR unless a path is given")
@@ -64,7 +109,9 @@ def main(argv=None):
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.file
     print(f"reading {path} at vdd = {vdd:g} V")
     try:
-        ideals, rails, gap = spread(measure.read_wrdata(path, COLUMNS), vdd)
+        waves = measure.read_wrdata(path, COLUMNS)
+        ideals, rails, gap = spread(waves, vdd)
+        margins, taps = release_margins(waves, vdd)
     except measure.MeasureError as error:
         print(f"Error: entry analysis: {error}")
         return 1
@@ -72,6 +119,11 @@ def main(argv=None):
         print(f"{name} = {ideal:.6g}")
         print(f"{name.replace('n_ideal', 'vstr')}_v = {rail:.4g}")
     print(f"n_entry_spread = {gap:.6g}")
+    for name, margin, tap in zip(NAMES, margins, taps):
+        print(f"{name.replace('n_ideal', 'release')}: HOLD_S off {margin * 1e9:.4g} ns before the tap edge, "
+              f"tap at {tap * 1e3:.4g} mV")
+    print(f"hold_release_margin_ns = {min(margins) * 1e9:.4g}")
+    print(f"tap_at_release_mv = {max(taps) * 1e3:.4g}")
     return 0
 
 

@@ -1084,3 +1084,50 @@ CPU time of the benches on the 40 fF core
         - 2412 s
         - 3128 s
         - 2454 s
+
+Fourth round: bank S release and the cold standby run
+=====================================================
+
+The runs below were made with ``signoff sim`` at one corner by hand, on the commit that adds this section, unless they name deck copies.
+
+Bank S release
+   The entry bench printed only the spread of its three readings, so the race between HOLD_S and ring S's first edge was not measured. It now saves RING_OEN, HOLD_S and ring S's tap, and for each entry it takes the time from HOLD_S falling through 0.3 V to the tap's first rising crossing of half of VDD. 0.3 V is the gate voltage at which one 1.2/0.13 um bank switch passes 100 nA per square with 0.1 V across it at ff and 125 C. It is 0.44 V at tt and 0.54 V at ss and -40 C (DC sweep of one switch, by hand), so the lowest value marks the latest release at every corner. The row ``hold_release_margin`` holds the least of the three entries at 1 ns or more, because the tap's first edge takes 0.28 to 0.41 ns from 5 % to half of its rail.
+
+   HOLD_S falls through 0.3 V 0.07 to 0.09 ns after RING_OEN crosses half of VDD, and the tap starts about 2 to 5 ns later, after RING_EN_S has passed its shifter, the ring's enable NAND and seven stages. The falling HOLD_S pulls the tap 8 to 11 mV below ground through the switches' overlap, and the tap is back at ground before its edge.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Margin from off
+        - From AC stress
+        - From DC stress at the other rail
+        - Tap from 5 % to half
+        - Spread
+      * - tt
+        - 3.132 ns
+        - 3.138 ns
+        - 2.919 ns
+        - 0.32 ns
+        - 0.060 count
+      * - slow_cold
+        - 5.201 ns
+        - 5.198 ns
+        - 4.629 ns
+        - 0.41 ns
+        - 0.080 count
+      * - fast_hot
+        - 2.273 ns
+        - 2.266 ns
+        - 2.392 ns
+        - 0.28 ns
+        - 0.047 count
+
+   The entries from stress at VSTR 1.2 V start the tap 0.12 to 0.56 ns sooner than those at 1.5 V. That is the third entry at tt and slow_cold and the first two at fast_hot, where VSTR starts at 1.2 V. The runs took 700, 600 and 875 CPU-seconds (entry, tt, slow_cold and fast_hot).
+
+Standby power-up at the equal rails
+   The stop described under "Standby power-up at -40 C" came from the bench, not from the circuit. Copies of the standby deck with the rails ramped in 200 ns stopped with "timestep too small" on VDD at 0.727 V with reltol = 1e-4 and at 0.773 V with 1e-3, and the deck itself stopped at 1.60 ns of its 2 ns ramp (0.96 V) with 1e-3 (tt, VDD = VSTR = 1.2 V, -40 C, by hand). At that point the lv devices conduct (0.48 V threshold at -40 C) but the hv devices barely do (0.64 V NMOS, 0.69 V PMOS, both at 100 nA per square). The sense cells' outputs sit between the levels (0.43 V on NOMB_S's sense at 0.73 V of VDD), and the logic's gates and flip-flops resolve from about half of VDD within a few ns.
+
+   The 200 ns copy at reltol = 1e-4 ran past the stop with a 10 ps step cap (to 122 ns), and to 300 ns with VSTR at 1.25 V, with ideal rails in place of the 0.5 Ohm feeds, or with 100 pF on each rail. It stopped as before with a linear 115 kOhm resistor in place of the delay chain's rppd, whose vmax warnings appeared only in the failed runs. The 2 ns deck at reltol = 1e-3 also ran through its ramp (to 100 ns) with the 100 pF. The stop therefore came from equal rails fed through 0.5 Ohm with no capacitance of the bench's own, at 1 ns steps, while the logic resolves. The deck at reltol = 1e-4 happened to run through its 2 ns ramp (16.987 nA at that crossing, before the change). Once VDD is up no node stays between two states, because a kit gate held there at 1.2 V would draw far more than the 17 nA of the whole macro.
+
+   The standby bench now decouples each rail with 100 pF at the macro's pins, as a chip's rails are decoupled, and keeps its 2 ns ramp. The crossing runs to its end and reads 16.987 nA (standby, crossings configuration, tt, VDD = VSTR = 1.2 V, -40 C, 113 CPU-seconds). standby_dc reads 54.990 nA at tt, and a copy of that run without the capacitors reads the same, as does standby_hot with 1598.6 nA at 125 C (standby, tt, 257 CPU-seconds for both runs, and the copies by hand).

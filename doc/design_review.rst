@@ -365,8 +365,8 @@ Ring S's enable is ``ring_oen | (en & ac & ~meas_act & ~strb_s_hi)``. Ring S the
    * - RS6
      - The race between HOLD_S falling and ring S's first tap edge is not measured.
      - minor
-     - Not closed. HOLD_S falls about 0.1 ns after RING_OEN, and the tap moves only after a level-shifter delay and seven stages.
-     - Entry bench at slow_cold (spread 0.044 count, by hand), which shows the outcome and not the margin.
+     - The entry bench measures the margin. HOLD_S falls through 0.3 V, where bank S's switches are off, 0.07 to 0.09 ns after RING_OEN, and ring S's tap first crosses half of VDD 2.27 to 5.20 ns after that.
+     - Row ``hold_release_margin``, at least 1 ns at every corner (2.919 ns at tt, 4.629 at slow_cold, 2.266 at fast_hot, entry, by hand).
    * - RS7
      - Oxide stress in the settled modes.
      - none found

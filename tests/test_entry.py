@@ -1,4 +1,4 @@
-# N_ideal of each measurement in an entry run, from synthetic waveforms
+# Entry readings and bank S's release, from synthetic waveforms
 import numpy as np
 import pytest
 
@@ -7,10 +7,43 @@ from berga import beat, entry, measure
 VDD = 1.2
 STARTS = (5e-9, 580e-9, 1180e-9)
 STOPS = (480e-9, 1055e-9, 1655e-9)
+OPEN_DELAY = 40e-9
+HOLD_FALL = 0.2e-9
+TAP_RISE = 0.3e-9
 
 
-def synthetic_run(ratios=(32.0, 32.0, 32.0), f_ref=125e6, step=20e-12, pull=0.0):
-    """MEAS pulses, and two sine rings whose beat ratio is set for each measurement.
+def ramp(time, start, width, low, high):
+    """A linear edge from low to high over width, starting at start."""
+    return low + (high - low) * np.clip((time - start) / width, 0, 1)
+
+
+def release_waves(time, hold_lags=(0.1e-9,) * 3, tap_lags=(8e-9,) * 3):
+    """RING_OEN high through each measurement from OPEN_DELAY after MEAS, HOLD_S released and the tap
+    started at the given lags after each RING_OEN rise."""
+    oen = np.zeros_like(time)
+    hold = np.full_like(time, VDD - 0.4)
+    tap = np.zeros_like(time)
+    for start, stop, hold_lag, tap_lag in zip(STARTS, STOPS, hold_lags, tap_lags):
+        opened, closed = start + OPEN_DELAY, stop - 5e-9
+        inside = (time >= opened) & (time < closed)
+        oen[inside] = VDD
+        hold[inside] = ramp(time[inside], opened + hold_lag, HOLD_FALL, VDD - 0.4, 0)
+        tap[inside] = ramp(time[inside], opened + tap_lag, TAP_RISE, 0, VDD)
+    return {entry.RING_OEN: oen, entry.HOLD_S: hold, entry.TAP_S: tap}
+
+
+def expected_margin(hold_lag, tap_lag):
+    hold_cross = hold_lag + HOLD_FALL * (VDD - 0.4 - entry.SWITCH_THRESHOLD) / (VDD - 0.4)
+    return tap_lag + TAP_RISE / 2 - hold_cross
+
+
+def tap_at(hold_lag, tap_lag):
+    hold_cross = hold_lag + HOLD_FALL * (VDD - 0.4 - entry.SWITCH_THRESHOLD) / (VDD - 0.4)
+    return VDD * min(max((hold_cross - tap_lag) / TAP_RISE, 0), 1)
+
+
+def synthetic_run(ratios=(32.0, 32.0, 32.0), f_ref=125e6, step=20e-12, pull=0.0, **release):
+    """MEAS pulses, two sine rings whose beat ratio is set for each measurement, and bank S's release.
 
     pull makes the stressed ring's frequency swing with the rings' phase difference, as two coupled rings do.
     """
@@ -33,7 +66,14 @@ def synthetic_run(ratios=(32.0, 32.0, 32.0), f_ref=125e6, step=20e-12, pull=0.0)
         beat.STRESSED: VDD / 2 * (1 + np.sin(phase_stress)),
         "v(ac)": np.where((time > 475e-9) & (time < 830e-9), VDD, 0.0),
         "v(vstr)": np.where(time < 1080e-9, 1.5, 1.2),
+        **release_waves(time, **release),
     }
+
+
+def write_run(path, waves):
+    names = ["time", *entry.COLUMNS]
+    np.savetxt(path, np.column_stack([waves[name] for name in names]), header=" ".join(names), comments="",
+               fmt="%.6e")
 
 
 def test_equal_measurements_agree():
@@ -94,5 +134,93 @@ def test_command_without_waveforms_fails(tmp_path, monkeypatch):
 def test_garbled_waveforms_fail(tmp_path, monkeypatch):
     (tmp_path / "entry.txt").write_text("time v(meas)\n0 0\n1e-9 zero\n2e-9 1.2\n")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert entry.main([]) == 1
+
+
+def test_release_margin_known_answer():
+    print("HOLD_S released 0.1 ns after RING_OEN, the tap started 8, 5 and 11 ns after it")
+    tap_lags = (8e-9, 5e-9, 11e-9)
+    margins, taps = entry.release_margins(synthetic_run(tap_lags=tap_lags), VDD)
+    assert margins == pytest.approx([expected_margin(0.1e-9, lag) for lag in tap_lags], abs=20e-12)
+    assert taps == pytest.approx([0.0] * 3, abs=1e-6)
+
+
+def test_late_release_is_negative_with_the_tap_moved():
+    print("HOLD_S released 0.1 ns after the tap starts")
+    margins, taps = entry.release_margins(synthetic_run(hold_lags=(8.1e-9,) * 3), VDD)
+    assert margins == pytest.approx([expected_margin(8.1e-9, 8e-9)] * 3, abs=20e-12)
+    assert margins[0] < 0
+    assert taps == pytest.approx([tap_at(8.1e-9, 8e-9)] * 3, abs=0.02)
+
+
+def printed_figure(printed, name):
+    return float(printed.split(f"{name} = ")[1].split()[0])
+
+
+def test_least_margin_and_largest_tap_in_both_orders(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    cases = [((0.1e-9,) * 3, (4e-9, 9e-9, 6e-9)), ((0.1e-9,) * 3, (6e-9, 9e-9, 4e-9)),
+             ((8.05e-9, 0.1e-9, 8.15e-9), (8e-9,) * 3), ((8.15e-9, 0.1e-9, 8.05e-9), (8e-9,) * 3)]
+    for hold_lags, tap_lags in cases:
+        print(f"HOLD_S lags {hold_lags}, tap lags {tap_lags}")
+        write_run(tmp_path / "entry.txt", synthetic_run(hold_lags=hold_lags, tap_lags=tap_lags))
+        assert entry.main([]) == 0
+        printed = capsys.readouterr().out
+        least = min(expected_margin(hold, tap) for hold, tap in zip(hold_lags, tap_lags))
+        largest = max(tap_at(hold, tap) for hold, tap in zip(hold_lags, tap_lags))
+        assert printed_figure(printed, "hold_release_margin_ns") == pytest.approx(least * 1e9, abs=0.02)
+        assert printed_figure(printed, "tap_at_release_mv") == pytest.approx(largest * 1e3, abs=20)
+
+
+def test_rising_hold_fails():
+    waves = synthetic_run()
+    waves[entry.HOLD_S] = VDD - 0.4 - waves[entry.HOLD_S]
+    with pytest.raises(measure.MeasureError, match="HOLD_S never falls"):
+        entry.release_margins(waves, VDD)
+
+
+def test_tap_high_at_the_start_fails():
+    waves = synthetic_run()
+    waves[entry.TAP_S] = VDD - waves[entry.TAP_S]
+    with pytest.raises(measure.MeasureError, match="tap sits at"):
+        entry.release_margins(waves, VDD)
+
+
+def test_swapped_hold_and_tap_fail():
+    waves = synthetic_run()
+    waves[entry.HOLD_S], waves[entry.TAP_S] = waves[entry.TAP_S], waves[entry.HOLD_S]
+    with pytest.raises(measure.MeasureError):
+        entry.release_margins(waves, VDD)
+
+
+def test_inverted_ring_oen_fails():
+    waves = synthetic_run()
+    waves[entry.RING_OEN] = VDD - waves[entry.RING_OEN]
+    with pytest.raises(measure.MeasureError):
+        entry.release_margins(waves, VDD)
+
+
+def test_stopped_ring_fails():
+    waves = synthetic_run()
+    waves[entry.TAP_S][:] = 0
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        entry.release_margins(waves, VDD)
+
+
+def test_missing_ring_oen_rise_fails():
+    waves = synthetic_run()
+    waves[entry.RING_OEN][waves["time"] > 800e-9] = 0
+    with pytest.raises(measure.MeasureError, match="RING_OEN rises 2 times"):
+        entry.release_margins(waves, VDD)
+
+
+def test_run_without_release_columns_fails(tmp_path, monkeypatch):
+    waves = synthetic_run()
+    names = ["time", *entry.COLUMNS[:5]]
+    np.savetxt(tmp_path / "entry.txt", np.column_stack([waves[name] for name in names]),
+               header=" ".join(names), comments="", fmt="%.6e")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert entry.main([]) == 1
