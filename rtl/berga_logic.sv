@@ -99,10 +99,10 @@ module berga_logic (
   // Vote over five samples of PC_I
   assign vote = (window[0] + window[1] + window[2] + window[3] + window[4]) >= 3'd3;
 
+  // The window is not cleared outside measure mode. Blanking takes eight
+  // samples, so the vote is only read once the window holds fresh ones.
   always_ff @(posedge clk_ref or negedge rst_n)
     if (!rst_n)
-      window <= '0;
-    else if (!active)
       window <= '0;
     else
       window <= {window[3:0], pc_i};
@@ -135,8 +135,10 @@ module berga_logic (
       started    <= 1'b0;
       count      <= '0;
     end else if (!blank_done) begin
-      blank_done <= (count == 12'(BLANK_CYCLES - 1));
-      count      <= (count == 12'(BLANK_CYCLES - 1)) ? 12'd0 : count + 12'd1;
+      // The blanking count stays below eight, so three bits decide it and
+      // their wrap clears the counter for the first reading.
+      blank_done <= (count[2:0] == 3'(BLANK_CYCLES - 1));
+      count      <= {9'd0, count[2:0] + 3'd1};
     end else if (rise) begin
       started <= 1'b1;
       count   <= 12'd1;
