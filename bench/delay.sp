@@ -10,7 +10,7 @@ BERGA delay chain
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.param vdd=1.2 vstress=1.5
+.param vdd=1.2 vstress=1.5 off_run=0
 
 * trim bits from the typical code
 .param b4={floor(trim_code/16)}
@@ -33,8 +33,10 @@ vt0 t0 0 pwl(0 0 1n {vdd*b0})
 * sequence EN and the ring
 * the ring stops at least 10 ns before EN falls, so every IN rise of the first run has its CLK rise
 * the second run checks OUT with EN low
-ven_src en_src 0 pwl(0 0 2n 0 2.1n {vdd} 170n {vdd} 170.1n 0)
-vrun_src run_src 0 pwl(0 0 40n 0 40.1n {vdd} 150n {vdd} 150.1n 0 180n 0 180.1n {vdd} 210n {vdd} 210.1n 0)
+* the off run holds EN and the ring low from power-up
+.param en_level={1 - off_run}
+ven_src en_src 0 pwl(0 0 2n 0 2.1n {vdd*en_level} 190n {vdd*en_level} 190.1n 0)
+vrun_src run_src 0 pwl(0 0 60n 0 60.1n {vdd*en_level} 170n {vdd*en_level} 170.1n 0 200n 0 200.1n {vdd*en_level} 230n {vdd*en_level} 230.1n 0)
 xbuf_en en en_src vdd 0 sg13g2_buf_1
 xbuf_run run run_src vdd 0 sg13g2_buf_1
 
@@ -63,7 +65,17 @@ echo "delay: running EN on, ring on and off, EN off, ring on and off"
 set wr_singlescale
 set wr_vecnames
 save v(en) v(ring_en) v(in) v(clk) i(vchain)
-tran 5p 250n 0 20p uic
+tran 5p 270n 0 20p uic
 wrdata delay.txt v(en) v(ring_en) v(in) v(clk) i(vchain)
+
+* settle the chain off
+* The stacked nodes of an off chain charge by leakage alone and take microseconds, so the off
+* current comes from a run of its own with a long step.
+echo "delay: running EN low from power-up for the off current"
+alterparam off_run=1
+reset
+save v(en) i(vchain)
+tran 10n 4u 0 10n uic
+wrdata delay_off.txt v(en) i(vchain)
 .endc
 .end

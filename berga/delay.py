@@ -1,12 +1,16 @@
 """Delay chain bench figures"""
 
+import argparse
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from berga import measure
 
 COLUMNS = ["v(en)", "v(ring_en)", "v(in)", "v(clk)", "i(vchain)"]
+OFF_COLUMNS = ["v(en)", "i(vchain)"]
 
 # The ring's first cycles after it starts are left out of T_ref and the delay.
 SETTLE = 20e-9
@@ -14,9 +18,14 @@ SETTLE = 20e-9
 # Bias current is read over this span before the ring starts.
 BIAS_SPAN = (15e-9, 2e-9)
 
-# OUT must stay low from this long after EN falls, and the off current is read over the run's last span.
+# OUT must stay low from this long after EN falls.
 OFF_SETTLE = 5e-9
-OFF_SPAN = 25e-9
+
+# The off current is the mean over the off run's last span, and it counts as settled when the span
+# before reads the same within a share of it or an absolute floor, whichever is larger.
+OFF_SPAN = 1e-6
+OFF_SHARE = 0.05
+OFF_FLOOR = 0.1e-9
 
 MIN_PAIRS = 5
 
@@ -76,9 +85,6 @@ def analyse(waves, vdd):
     # Read the currents
     bias = measure.average(time, waves["i(vchain)"], ring_start - BIAS_SPAN[0], ring_start - BIAS_SPAN[1])
     running = measure.average(time, waves["i(vchain)"], rises[0], rises[-1])
-    if time[-1] - OFF_SPAN < off_stop:
-        raise measure.MeasureError("the run ends too soon after the ring stops to read the off current")
-    off = measure.average(time, waves["i(vchain)"], time[-1] - OFF_SPAN, time[-1])
 
     # Check OUT with EN low while IN runs
     quiet = (time >= max(enable_fall + OFF_SETTLE, off_start)) & (time <= off_stop)
@@ -94,14 +100,53 @@ def analyse(waves, vdd):
         "delay_frac": t_delay / t_ring,
         "i_bias_ua": -bias * 1e6,
         "i_run_ua": -running * 1e6,
-        "i_off_na": -off * 1e9,
         "out_off_mv": out_off * 1e3,
         "pairs": int(inputs.size),
     }
 
 
+def analyse_off(waves, vdd):
+    """Settled supply current of the chain in the run that holds EN low from power-up."""
+    time = waves["time"]
+    end = time[-1]
+    if end - 2 * OFF_SPAN < time[0]:
+        raise measure.MeasureError(f"the off run lasts {(end - time[0]) * 1e6:.3g} us, under two spans of {OFF_SPAN * 1e6:.3g} us")
+
+    # EN may glitch while the supplies ramp, but must stay low over both spans
+    enable = waves["v(en)"][time >= end - 2 * OFF_SPAN]
+    if np.max(enable) > 0.1 * vdd:
+        raise measure.MeasureError(f"EN reaches {np.max(enable):.3g} V in the off run")
+    last = -measure.average(time, waves["i(vchain)"], end - OFF_SPAN, end)
+    before = -measure.average(time, waves["i(vchain)"], end - 2 * OFF_SPAN, end - OFF_SPAN)
+    if abs(last - before) > max(OFF_SHARE * abs(last), OFF_FLOOR):
+        raise measure.MeasureError(f"the off current is not settled: {before * 1e9:.4g} nA, then {last * 1e9:.4g} nA")
+    return {"i_off_na": abs(last) * 1e9}
+
+
 def main(argv=None):
-    return measure.post_main(argv, __doc__, "delay", "delay.txt", COLUMNS, analyse)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--file", default="delay.txt", help="wrdata file of the delay run, in $SIGNOFF_DIR unless a path is given")
+    parser.add_argument("--off-file", default="delay_off.txt", help="wrdata file of the off run, in $SIGNOFF_DIR unless a path is given")
+    arguments = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if "SIGNOFF_VDD" not in os.environ:
+        print("Error: delay analysis: SIGNOFF_VDD is not set")
+        return 1
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # Read the delay run, then the off run
+    figures = {}
+    try:
+        for name, columns, analysis in ((arguments.file, COLUMNS, analyse), (arguments.off_file, OFF_COLUMNS, analyse_off)):
+            print(f"delay: reading {folder / name} at vdd = {vdd:g} V", flush=True)
+            figures.update(analysis(measure.read_wrdata(folder / name, columns), vdd))
+    except measure.MeasureError as error:
+        print(f"Error: delay analysis: {error}")
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -59,8 +59,15 @@ def bench(delays=0.3, enable=(2e-9, 170e-9), runs=((40e-9, 150e-9), (180e-9, 210
     }
 
 
-def write(path, waves):
-    names = ["time", *delay.COLUMNS]
+def off_bench(current=7.3e-9, drift=0.0, stop=4e-6, step=10e-9, glitch=0.15):
+    """The off run: EN low after a glitch during the supplies' ramp, the chain drawing current plus a linear drift."""
+    time = np.arange(0, stop + step / 2, step)
+    enable = np.where(time < 2e-9, glitch, 1e-5)
+    return {"time": time, "v(en)": enable, "i(vchain)": -(current + drift * time / stop)}
+
+
+def write(path, waves, columns=None):
+    names = ["time", *(columns or delay.COLUMNS)]
     rows = np.column_stack([waves[name] for name in names])
     lines = [" ".join(names)] + [" ".join(f"{number:.9e}" for number in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
@@ -76,7 +83,6 @@ def test_known_delay():
     assert figures["delay_frac"] == pytest.approx(0.3, rel=1e-3)
     assert figures["i_bias_ua"] == pytest.approx(7.0, rel=1e-3)
     assert figures["i_run_ua"] == pytest.approx(10.0, rel=1e-3)
-    assert figures["i_off_na"] == pytest.approx(2.0, rel=1e-3)
     assert figures["out_off_mv"] == pytest.approx(3.0, rel=1e-3)
 
 
@@ -105,6 +111,42 @@ def test_edge_forced_by_the_ring_stop_is_left_out():
     assert figures["t_delay_max_ns"] == pytest.approx(0.3 * 7.6, rel=1e-3)
 
 
+def test_known_off_current():
+    print("a chain that settles at 7.3 nA with EN low")
+    figures = delay.analyse_off(off_bench(), VDD)
+    assert figures["i_off_na"] == pytest.approx(7.3, rel=1e-3)
+
+
+def test_off_current_is_read_at_the_end():
+    print("a drift of 0.2 nA over the run, under the settling tolerance")
+    figures = delay.analyse_off(off_bench(current=10e-9, drift=0.2e-9), VDD)
+    assert figures["i_off_na"] == pytest.approx(10.0 + 0.2 * 0.875, rel=1e-3)
+
+
+def test_current_pushed_back_counts_as_drawn():
+    waves = off_bench()
+    waves["i(vchain)"] = -waves["i(vchain)"]
+    assert delay.analyse_off(waves, VDD)["i_off_na"] == pytest.approx(7.3, rel=1e-3)
+
+
+@pytest.mark.parametrize("drift", [4e-9, -4e-9])
+def test_unsettled_off_current_fails(drift):
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        delay.analyse_off(off_bench(current=10e-9, drift=drift), VDD)
+
+
+def test_en_high_in_the_off_run_fails():
+    waves = off_bench()
+    waves["v(en)"] = np.where(waves["time"] > 3e-6, VDD, waves["v(en)"])
+    with pytest.raises(measure.MeasureError, match="EN reaches"):
+        delay.analyse_off(waves, VDD)
+
+
+def test_short_off_run_fails():
+    with pytest.raises(measure.MeasureError):
+        delay.analyse_off(off_bench(stop=1.5e-6), VDD)
+
+
 # Broken chains and benches
 
 def test_missing_clk_rise_fails():
@@ -131,17 +173,38 @@ def test_missing_second_run_fails():
 
 # Files
 
+def write_both(folder, waves=None):
+    write(folder / "delay.txt", waves or bench(step=20e-12))
+    write(folder / "delay_off.txt", off_bench(), delay.OFF_COLUMNS)
+
+
 def test_file_gives_the_figures(tmp_path, monkeypatch, capsys):
-    print("delay bench through a wrdata file")
-    write(tmp_path / "delay.txt", bench(delays=1.3, step=20e-12))
+    print("delay bench through its two wrdata files")
+    write_both(tmp_path, bench(delays=1.3, step=20e-12))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert delay.main([]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["delay_frac"]) == pytest.approx(1.3, rel=1e-3)
+    assert float(printed["i_off_na"]) == pytest.approx(7.3, rel=1e-3)
 
 
 def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert delay.main([]) == 1
+
+
+def test_missing_off_file_fails(tmp_path, monkeypatch):
+    write(tmp_path / "delay.txt", bench(step=20e-12))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert delay.main([]) == 1
+
+
+def test_garbled_off_file_fails(tmp_path, monkeypatch):
+    write(tmp_path / "delay.txt", bench(step=20e-12))
+    (tmp_path / "delay_off.txt").write_text("time v(en) i(vchain)\n0 0 -1e-9\n1e-8 0 oops\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert delay.main([]) == 1
@@ -155,7 +218,7 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
 
 
 def test_truncated_file_fails(tmp_path, monkeypatch):
-    write(tmp_path / "delay.txt", bench(step=20e-12))
+    write_both(tmp_path)
     text = (tmp_path / "delay.txt").read_text()
     (tmp_path / "delay.txt").write_text(text[: len(text) // 2])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -164,7 +227,7 @@ def test_truncated_file_fails(tmp_path, monkeypatch):
 
 
 def test_missing_supply_fails(tmp_path, monkeypatch):
-    write(tmp_path / "delay.txt", bench(step=20e-12))
+    write_both(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert delay.main([]) == 1
