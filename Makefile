@@ -18,7 +18,7 @@ $(LOGIC)/berga_logic.vvp: rtl/berga_logic.sv
 	mkdir -p $(LOGIC)
 	iverilog -g2012 -o $@ rtl/berga_logic.sv
 
-$(LOGIC)/berga_logic_gates.sp: rtl/berga_logic.sv flow/synth.tcl berga/gates.py
+$(LOGIC)/berga_logic_gates.sp: rtl/berga_logic.sv flow/synth.tcl flow/buffer_to_wire.v berga/gates.py
 	mkdir -p $(LOGIC)
 	LOGIC_DIR=$(LOGIC) yosys -q -c flow/synth.tcl -l $(LOGIC)/synth.log
 	$(PYTHON) -m berga.gates $(LOGIC)/berga_logic_synth.v --subckt berga_logic -o $@

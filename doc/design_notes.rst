@@ -1084,3 +1084,82 @@ CPU time of the benches on the 40 fF core
         - 2412 s
         - 3128 s
         - 2454 s
+
+Leakage in standby
+==================
+
+The runs in this section were made by hand, with ``signoff sim`` at one corner or with the small decks named below, on commit 127ddd0 (before) and on the commits that follow it (after). None was part of a CI run. Leakage breakdowns come from a deck of the gate netlist or the delay chain alone, in which every cell or VDD-side device draws from VDD through its own 0 V source.
+
+Logic
+-----
+
+Where the logic's leakage goes
+   The gate netlist alone, with its inputs held at the levels that the standby deck's logic pins settle to in DC stress and a reset pulse after power-up, draws 39.13 nA at tt and 27 C (mean over 3 to 4 us). A copy of the standby deck with a 0 V source in the logic's supply reads 39.10 nA, so the small deck stands for the macro. The 60 flip-flops (sg13g2_dfrbpq_1) draw 22.08 nA, 368 pA each in their reset state with CLK low. The 12 mux2 cells that load N draw 2.27 nA and the other 163 gates 14.8 nA. A dfrbpq_1 alone reads 342 pA in its least-leaking state (CLK high, D and Q low) and 376 pA with RESET_B low, against 412 pA for dfrbp_1 and 529 pA for sdfrbpq_1, so the flip-flops are already the kit's least-leaking ones and their held state is within 8 % of their best. The 30 nA budget leaves 7.9 nA for the gates, about half of what the leanest mapping below draws.
+
+First attempt: synthesis choices
+   Every cell is already the smallest drive. ABC with a large delay target gave the same 235 cells (39.13 nA), area-oriented scripts (``dch; map -a``) gave 268 and 261 cells (39.15 and 41.86 nA), mapping without mux2 cells 261 cells (39.40 nA), and ``abc -dff`` 229 cells (38.90 nA).
+
+Second attempt: needless terms in the RTL
+   The vote's window is no longer cleared outside measure mode, because blanking takes eight samples and the vote is read only after it. The blanking count decides on its low three bits and clears itself by their wrap, since it never passes seven. The logic then maps to 230 cells and 38.13 nA, and with ``abc -dff`` to 213 cells and 37.57 nA. One of the two kit buffers was ABC's, between the two flip-flops of a synchroniser, and synthesis now turns every buffer back into a connection before insbuf adds the one that the aliased output port (RING_EN_R) needs. That leaves 212 cells and 37.47 nA, the logic that is kept. Every case of the Icarus testbench passes, the gate netlist passes it too, and the naive and unlocked reference copies still fail theirs (pytest). In the standby deck the whole figure reads 53.04 nA at tt and 27 C, against 54.99 nA before the logic and the delay chain below were changed (standby, tt).
+
+Third attempt: asynchronous clear of the measure-only registers
+   Clearing the counter, blank_done and started through their reset pin from RST_N and the synchronised MEAS, in place of a synchronous clear, gave 215 cells and 37.90 nA against 213 cells and 37.57 nA with the same mapping. It saved no gates, and the flip-flops held in reset leak more. Not kept. A switched supply for the beat counter was tried earlier for the 125 C row (see Standby at 125 C), where the whole standby figure read 37.5 nA at 27 C, and it was not kept either.
+
+The logic stays over its 30 nA budget at 37.5 nA, and the item stays open. The standby_dc row (80 nA) is met with 27.0 nA of margin. The sign flag and the scan chain will add flip-flops at about 0.37 nA each.
+
+Delay chain
+-----------
+
+Off current
+   With EN low at ff, 125 C and VDD 1.32 V the chain drew 96.3 nA (chain deck, fast_hot with bcs passives, IN low), and the delay bench read 90.1 nA (delay, fast_hot). The reference leg's 2 um lv switch leaked 27.2 nA through the resistor into the vbn clamp, the PMOS leg's 0.5/0.5 um mirror NMOS 26.1 nA into the vbp clamp, the 1.2 um output PMOS 17.6 nA with OUT held low, the starving PMOS of stages 1 and 3 12.2 nA, and the output NAND, stage clamps and enable inverter the rest. Note that a long lv NMOS leaks more than a short one in this kit (7.1 nA per um at L = 0.13 um, 46.5 at 0.5 um, 40.1 at 1 um, Vgs 0 and Vds 1.32 V at ff and 125 C), while an lv PMOS leaks less (15.1, 2.9 and 1.6 nA per um at 0.13, 0.26 and 0.5 um) and hv devices leak 0.09 (NMOS) and 0.16 nA per um.
+
+Fix
+   The reference switch is a 10/0.4 um hv PMOS, an hv NMOS sits in series with the mirror NMOS under vbp, and the enable inverter's pull-down is hv. An input gate (x = NAND(IN, EN)) holds the stages' input high while EN is low, so every stage sits at the level of its own clamp whatever IN does and leaks only through its small inverter device. The stage inverters are now 0.3/0.13 um NMOS and 0.6/0.26 um PMOS. The output is NOR(d4, enb) with an lv PMOS and a 6 um hv PMOS in series as its pull-up. The chain deck then reads 10.1 nA with IN high or low. With the 2.2 um MIMs this chain read 0.380 T_ref at tt and 0.497 at slow_cold (delay, each corner), so the stage MIMs are now 1.8 um.
+
+Bias window at slow_cold
+   The series switch slows the PMOS leg's start, and at slow_cold vbp settles about 30 ns after EN rises. With IN high the first run's stages flip only once vbp is there, and the bias window (25 to 38 ns) read 11.66 uA where the settled bias is 6.61 uA. The bench now starts the ring at 60 ns and reads the bias from 45 to 58 ns.
+
+Off current in the delay bench
+   The bench read the off current over the last 25 ns of its run, 15 to 40 ns after the ring stopped. The chain's stacked nodes charge by leakage alone and take microseconds to settle when cold (at slow_cold the off run below reads 0.078 nA over its first microsecond and 0.016 nA after 5 us). The same deck now runs a second transient with EN and the ring held low from power-up for 4 us and reads the mean over its last microsecond. The figure counts as settled only when the microsecond before agrees within 5 % or 0.1 nA, and otherwise the bench fails. The delay_off row holds it at 20 nA at every corner of the bench. That is 2 % of the 1 uA stretch row at 125 C, where leakage peaks, and at 27 C the chain draws well under 1 nA of the 40 nA that the standby budget gives the analog blocks. The planted standby fault was moved onto the hv switch, and with it the standby deck reads 10416 nA (standby, tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (delay bench)
+     - delay_frac (T_ref)
+     - i_bias_ua
+     - i_off_na
+   * - tt, before
+     - 0.298
+     - 10.58
+     - 1.89 (last 25 ns)
+   * - tt, after
+     - 0.314
+     - 10.09
+     - 0.146
+   * - slow_cold, before
+     - 0.382
+     - 7.04
+     - 0.42 (last 25 ns)
+   * - slow_cold, after
+     - 0.408
+     - 6.61
+     - 0.018
+   * - fast_hot, before
+     - 0.250
+     - 14.86
+     - 90.1 (last 25 ns)
+   * - fast_hot, after
+     - 0.258
+     - 14.30
+     - 10.08
+   * - ff, 1.08 V, 125 C, after (crossings configuration)
+     - 0.243
+     - 10.89
+     - 8.82
+   * - ff with wcs passives, 1.32 V, 125 C, after (crossings configuration)
+     - 0.289
+     - 12.08
+     - 10.08
+
+Each delay run takes 58 to 78 CPU-seconds. The standby deck at tt and 125 C reads 1540.5 nA against 1598.6 nA before, and at fast_hot 8095 nA with the 213-cell logic, one buffer more than the logic that is kept (standby, each corner). The beat, entry, drift, trim and oxide benches, which hold the chain inside the macro, were not run after this change.

@@ -26,6 +26,12 @@ opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 
+# Remove ABC's buffers
+# Every kit buffer becomes a connection again, because ABC puts one between two flip-flops that
+# are joined directly, where it only adds leakage. insbuf below adds the ones that ports need.
+techmap -map $root/flow/buffer_to_wire.v
+opt_clean -purge
+
 # Buffer ports that alias another net
 # A SPICE subcircuit can't join two of its ports without a device, so each
 # such output gets a kit buffer.
