@@ -1162,4 +1162,4 @@ Off current in the delay bench
      - 12.08
      - 10.08
 
-Each delay run takes 58 to 78 CPU-seconds. The standby deck at tt and 125 C reads 1540.5 nA against 1598.6 nA before, and at fast_hot 8095 nA with the 213-cell logic, one buffer more than the logic that is kept (standby, each corner). The beat, entry, drift, trim and oxide benches, which hold the chain inside the macro, were not run after this change.
+Each delay run takes 58 to 78 CPU-seconds. The standby deck at tt and 125 C reads 1540.5 nA against 1598.6 nA before, and at fast_hot 8095 nA with the 213-cell logic, one buffer more than the logic that is kept (standby, each corner). With the new chain and logic the beat bench at tt reads N = 32 and 33 with n_gap 0.168, start-up in 38.7 ns and 0.629 mA in measure mode (beat, tt, 16.3 CPU-minutes), and the oxide bench at tt reads 1.32055 V of lv gate stress, as before, and 0.27 mV of gate float (oxide, tt). The beat bench at the other corners and the entry, drift, trim and range-end benches, which also hold the chain inside the macro, were not run after this change.
