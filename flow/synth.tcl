@@ -20,9 +20,16 @@ select -assert-none t:$*dlatch* t:$*sr*
 
 # Map to the kit cells
 dfflibmap -liberty $liberty
-abc -liberty $liberty
+# -dff maps this logic to 213 cells against 230 without it, with less leakage
+abc -dff -liberty $liberty
 opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+opt_clean -purge
+
+# Remove ABC's buffers
+# Every kit buffer becomes a connection again, because ABC puts one between two flip-flops that
+# are joined directly, where it only adds leakage. insbuf below adds the ones that ports need.
+techmap -map $root/flow/buffer_to_wire.v
 opt_clean -purge
 
 # Buffer ports that alias another net
