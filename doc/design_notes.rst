@@ -1126,7 +1126,7 @@ Bank S release
    The entries from stress at VSTR 1.2 V start the tap 0.12 to 0.56 ns sooner than those at 1.5 V. That is the third entry at tt and slow_cold and the first two at fast_hot, where VSTR starts at 1.2 V. The runs took 700, 600 and 875 CPU-seconds (entry, tt, slow_cold and fast_hot).
 
 Bank S hold at slow_cold
-   HOLD_S sits a threshold below VDD, at 0.60 V at slow_cold (VDD 1.08 V) against the switches' 0.54 V threshold at ss and -40 C, so bank S is held only weakly there. A deck of bank S alone (the schematic bank, ss, worst-case MIM, -40 C, every bit's gate at one level, the tap driven from 0 to 1.5 V at 92.6 MHz with 100 ps edges, by hand, not committed) shows what that costs in AC stress. With the gates at 0.60 V the plates follow the tap from -0.33 to 1.27 V, at 0.70 V from -0.26 to 1.10 V, and at 1.08 V they stay within -0.10 and 0.14 V. Even at 0.60 V no gate oxide sees more than 0.93 V, because the gate sits between the plates' extremes, so the hold still does what it is there for. Its cost is a bank that half follows ring S in AC stress at slow_cold, which changes only the stressed ring's load while nothing is measured. Ring S stops during the change-over and the plates settle before RING_OEN rises, so the reading entered from AC stress at slow_cold lies within 0.080 count of the other two (the table above). A stronger hold would need a level that tracks the oxide limit and not VDD, and was not tried.
+   HOLD_S sits a threshold below VDD, at 0.60 V at slow_cold (VDD 1.08 V, entry, slow_cold, by hand) against the switches' 0.54 V threshold at ss and -40 C, so bank S is held only weakly there. A deck of bank S alone (the schematic bank, ss, worst-case MIM, -40 C, every bit's gate at one level, the tap driven from 0 to 1.5 V at 92.6 MHz with 100 ps edges, by hand, not committed) shows what that costs in AC stress. With the gates at 0.60 V the plates follow the tap from -0.33 to 1.27 V, at 0.70 V from -0.26 to 1.10 V, and at 1.08 V they stay within -0.10 and 0.14 V. Even at 0.60 V no gate oxide sees more than 0.93 V, because the gate sits between the plates' extremes, so the hold still does what it is there for. Its cost is a bank that half follows ring S in AC stress at slow_cold, which changes only the stressed ring's load while nothing is measured. Ring S stops during the change-over and the plates settle before RING_OEN rises, so the reading entered from AC stress at slow_cold lies within 0.080 count of the other two (the table above). A stronger hold would need a level that tracks the oxide limit and not VDD, and was not tried.
 
 Standby power-up at the equal rails
    The stop described under "Standby power-up at -40 C" came from the bench, not from the circuit. Copies of the standby deck with the rails ramped in 200 ns stopped with "timestep too small" on VDD at 0.727 V with reltol = 1e-4 and at 0.773 V with 1e-3, and the deck itself stopped at 1.60 ns of its 2 ns ramp (0.96 V) with 1e-3 (tt, VDD = VSTR = 1.2 V, -40 C, by hand). At that point the lv devices conduct (0.48 V threshold at -40 C) but the hv devices barely do (0.64 V NMOS, 0.69 V PMOS, both at 100 nA per square). The sense cells' outputs sit between the levels (0.43 V on NOMB_S's sense at 0.73 V of VDD), and the logic's gates and flip-flops resolve from about half of VDD within a few ns.
