@@ -44,7 +44,7 @@ cout_r out_r 0 5f
 * hold bank S at code 0, as in measure mode
 rhold hold_s 0 1k
 
-xdut vdd 0 vvdd_s vvdd_r en_s en_r oen_s oen_r t4 t3 t2 t1 t0 hold_s clkd rstb out_r pc_i pc_q berga_core
+xdut vdd 0 vvdd_s vvdd_r en_s en_r oen_s oen_r t4 t3 t2 t1 t0 hold_s clkd rstb out_r pc_i pc_q 0 berga_core
 
 .options method=gear reltol=1e-4
 

@@ -80,9 +80,10 @@ xls_en vdd vstr vvdd 0 vddlow ring_en ring_en_out ls_enb berga_lshift
 xls_oen vdd vstr vvdd 0 vddlow ring_oen oen ls_oenb berga_lshift
 
 * header S and ring S of the core
-* Ring R stays unpowered, and bank S is held until the ring outputs open, as in the macro.
+* Ring R stays unpowered with its outputs held, and bank S is held until the ring outputs open, as
+* in the macro.
 xdut vdd vstr vstr 0 vvdd strb nomb zero berga_header
-xcore vdd 0 vvdd 0 ring_en_out 0 oen 0 0 0 0 0 0 hold_s 0 0 out_r pc_i pc_q berga_core
+xcore vdd 0 vvdd 0 ring_en_out 0 oen 0 0 0 0 0 0 hold_s 0 0 out_r pc_i pc_q vdd berga_core
 xinv_hold hold_on l_ring_oen vdd 0 sg13g2_inv_1
 xhold_up vdd hold_on hold_s 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhold_down hold_s l_ring_oen 0 0 sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -50,7 +50,7 @@ xbuf_rst rstb rst_src vdd 0 sg13g2_buf_1
 xbuf_clk clk rout vdd 0 sg13g2_buf_1
 xw_clk clk 0 cparasitic c=4f
 
-xdut vcomp 0 vvdd_s vvdd_r en_s en_r oen_s oen_r t4 t3 t2 t1 t0 hold_s clk rstb rout q1 q2 berga_core
+xdut vcomp 0 vvdd_s vvdd_r en_s en_r oen_s oen_r t4 t3 t2 t1 t0 hold_s clk rstb rout q1 q2 0 berga_core
 xbuf_q1 q1_buf q1 vdd 0 sg13g2_buf_1
 xbuf_q2 q2_buf q2 vdd 0 sg13g2_buf_1
 

@@ -7,9 +7,9 @@ from pathlib import Path
 # Wiring to ground of each drawn net in fF, rounded from the extracted core (Magic, parasitics c).
 # n14 carries the feedback row back to the NAND, and each tap net runs across its bank.
 RING = {
-    "n0": 11.1, "n1": 10.3, "n2": 12.2, "n3": 12.1, "n4": 10.2, "n5": 10.2, "n6": 10.2, "n8": 10.2,
-    "n9": 10.3, "n10": 12.2, "n11": 11.9, "n12": 9.9, "n13": 9.8, "n14": 30.4,
-    "t2": 6.9, "t3": 6.9, "t10": 6.9, "t11": 6.8,
+    "n0": 10.8, "n1": 10.1, "n2": 11.9, "n3": 11.9, "n4": 10.0, "n5": 10.0, "n6": 10.0, "n8": 10.0,
+    "n9": 10.1, "n10": 11.9, "n11": 11.7, "n12": 9.7, "n13": 9.7, "n14": 30.2,
+    "t2": 6.8, "t3": 6.8, "t10": 6.8, "t11": 6.7,
 }
 BANK = {
     "bot4_0": 3.8, "bot4_1": 3.8, "bot4_2": 3.8, "bot4_3": 3.8, "bot3_0": 3.8, "bot3_1": 3.8,
@@ -21,8 +21,8 @@ COMPARATOR = {
 # Nets inside the core only: a port's track loads a net that the deck names.
 # tap_r carries the fixed offset's comb as well, so it is heavier than tap_s.
 CORE = {
-    "tap_s": 62.2, "tap_r": 68.9, "out_s": 11.2, "outb_s": 11.3, "outq_s": 11.1, "outqb_s": 11.0,
-    "outb_r": 12.5, "outq_r": 11.8, "outqb_r": 11.2,
+    "tap_s": 62.1, "tap_r": 69.0, "out_s": 11.9, "outb_s": 12.0, "outq_s": 11.8, "outqb_s": 11.7,
+    "outb_r": 13.2, "outq_r": 12.5, "outqb_r": 11.9,
 }
 INSTANCES = [("xring_s", RING), ("xring_r", RING), ("xtrim_s", BANK), ("xtrim_r", BANK),
              ("xcomp_i", COMPARATOR), ("xcomp_q", COMPARATOR), ("xdummy_i", COMPARATOR), ("xdummy_q", COMPARATOR)]

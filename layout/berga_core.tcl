@@ -233,8 +233,8 @@ set x0 5.0
 set pitch 7.0
 set ring_y 0.0
 # The gate tracks of the rings are spread to 1 um, which halves the coupling between ring nodes.
-set stage_wn 1.3
-set stage_wp 2.6
+set stage_wn 1.15
+set stage_wp 2.3
 group ring $ring_y 2 9 5 $stage_wn $stage_wp 1.0
 # Static tracks and the local track sit between ring S's tracks and ring R's. With the two rings'
 # chain and feedback tracks side by side, the extracted rings locked to one frequency.
@@ -412,13 +412,15 @@ set bits {4 4 4 4 3 3 2 10}
 # joined along the switch row that wiring kept a quarter of an off bit's capacitance.
 set unit_switch {4 1.2 3 1.2 2 1.2 1 0.6 0 0.3}
 set switch_y [expr {$bank_y - 20.0}]
-group switch $switch_y 6 6 0 1.2 0
+group switch $switch_y 6 8 0 1.2 0
 track switch M0 T4
 track switch M1 T3
 track switch M2 T2
 track switch M3 T1
 track switch M4 T0
 track switch M5 HOLD_S
+track switch M6 CLOSE_R
+track switch M7 VSS
 set bottom_row [expr {$bank_y - 3 * $row_pitch}]
 set tab_y [expr {$bottom_row - 1.6}]
 set bar_top [expr {$bank_y + 3.9}]
@@ -544,7 +546,7 @@ rect m5 [expr {[lindex $bar_ends 0] - 0.5}] [expr {$shield_low - 0.62}] [expr {[
 foreach xv $bar_ends {
     rect m5 [expr {$xv - 0.5}] [expr {$shield_low - 0.62}] [expr {$xv + 0.5}] $bar_top
     via 4 $xv $tab_y
-    link VSS $xv $tab_y {switch railn}
+    link VSS $xv $tab_y {switch M} {switch railn}
 }
 
 # VSS strips between each bank's strip ends and the other bank's comb bar
@@ -816,8 +818,15 @@ set comp_left [expr {[lindex $comparators 1] - 1.0}]
 set comp_right [expr {[lindex $comparators end-7] + 18.0}]
 ntap comp [expr {$comp_left + 0.6}] [expr {$comp_right - 0.6}] $comp_left $comp_right $comp_left $comp_right
 ptap comp [expr {$x0 - 4.3}] $ring_right
+
+# Output holds and their matching off devices
+# Each sits in the switch row beside its output's line through the array. Ring R's three inner
+# outputs are held by CLOSE_R, and ring S's four outputs carry the same device with its gate on VSS.
 foreach out {out_s outb_s outq_s outqb_s outb_r outq_r outqb_r} {
-    link $out $output_x($out) {ring B} {comp M}
+    track switch B4 $out
+    set gate [expr {[string match *_r $out] ? "CLOSE_R" : "VSS"}]
+    nfet switch [expr {$output_x($out) - 0.9}] 1.0 0.13 $out $gate VSS
+    link $out $output_x($out) {ring B} {switch B} {comp M}
 }
 
 # Ports
@@ -828,7 +837,7 @@ foreach net {OEN_S OEN_R EN_S EN_R} {
 foreach net {VVDD_S VVDD_R} {
     reach ring $net T $left
 }
-foreach net {T4 T3 T2 T1 T0 HOLD_S} {
+foreach net {T4 T3 T2 T1 T0 HOLD_S CLOSE_R} {
     reach switch $net M $left
 }
 foreach net {CLKD RSTB} {
@@ -848,7 +857,7 @@ foreach net {PC_I PC_Q} {
     pin $net m4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 pin VDD m1 $comp_left [expr {$grp(comp,railp) - 0.15}] [expr {$comp_left + 0.3}] [expr {$grp(comp,railp) + 0.15}]
-foreach net {T4 T3 T2 T1 T0 HOLD_S} {
+foreach net {T4 T3 T2 T1 T0 HOLD_S CLOSE_R} {
     set y $trk(switch,$net,M)
     pin $net m3 [expr {$left - 0.145}] [expr {$y - 0.1}] $left [expr {$y + 0.1}]
 }

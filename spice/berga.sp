@@ -4,7 +4,7 @@
 + L_CLK_REF L_PC_I L_PC_Q L_STRB_S L_NOMB_S L_ZERO_S L_NOMB_R L_ZERO_R
 
 * core
-xcore VDD VSS vvdd_s vvdd_r en_s en_r oen_s oen_r t4 t3 t2 t1 t0 hold_s clkd rstb out_r pc_i pc_q berga_core
+xcore VDD VSS vvdd_s vvdd_r en_s en_r oen_s oen_r t4 t3 t2 t1 t0 hold_s clkd rstb out_r pc_i pc_q close_r berga_core
 
 * headers
 * Header R's stress switch has its source on VVDD_R and its gate on VSTR, so it never conducts.
@@ -51,10 +51,11 @@ xinv_hold hold_on L_RING_OEN VDD VSS sg13g2_inv_1
 xhold_up VDD hold_on hold_s VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhold_down hold_s L_RING_OEN VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* hold ring R's output outside measure mode
+* hold ring R's outputs outside measure mode
 * Ring R's drivers sit on VVDD_R, which is 0 V in stress and off, so OUT_R would float into the
-* CLK_REF buffer and the delay chain on VDD. 1 um keeps the dips that ring S couples into OUT_R in AC
-* stress small against the CLK_REF buffer's oxide, and adds about 1 fF to OUT_R in measure mode.
+* CLK_REF buffer and the delay chain on VDD. The core holds ring R's other three outputs on the
+* same close_r. 1 um keeps the dips that ring S couples into OUT_R in AC stress small against the
+* CLK_REF buffer's oxide, and adds about 1 fF to OUT_R in measure mode.
 xinv_close_r close_r L_RING_EN_R VDD VSS sg13g2_inv_1
 xhold_out_r out_r close_r VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

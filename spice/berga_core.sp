@@ -1,5 +1,5 @@
 * BERGA core
-.subckt berga_core VDD VSS VVDD_S VVDD_R EN_S EN_R OEN_S OEN_R T4 T3 T2 T1 T0 HOLD_S CLKD RSTB OUT_R PC_I PC_Q
+.subckt berga_core VDD VSS VVDD_S VVDD_R EN_S EN_R OEN_S OEN_R T4 T3 T2 T1 T0 HOLD_S CLKD RSTB OUT_R PC_I PC_Q CLOSE_R
 
 * rings
 xring_s VVDD_S VSS EN_S OEN_S out_s outb_s outq_s outqb_s tap_s berga_ring
@@ -27,4 +27,18 @@ xcomp_q VDD VSS CLKD RSTB outq_s outqb_s PC_Q berga_pcomp
 * dummy comparators, so both rings' drivers see the same loads
 xdummy_i VDD VSS VSS VSS VSS outb_r dummy_i berga_pcomp
 xdummy_q VDD VSS VSS VSS outq_r outqb_r dummy_q berga_pcomp
+
+* hold ring R's inner outputs outside measure mode
+* VVDD_R is 0 V in stress and off, so these nets would float on the dummies' inputs. The devices
+* match the OUT_R hold in the macro, 1 um at L = 0.13 um.
+xhold_outb_r outb_r CLOSE_R VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_outq_r outq_r CLOSE_R VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_outqb_r outqb_r CLOSE_R VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* matching off devices on ring S's outputs
+* Ring S's drivers see the same drain load as ring R's, whose four outputs carry a hold device each.
+xload_out_s out_s VSS VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_outb_s outb_s VSS VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_outq_s outq_s VSS VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_outqb_s outqb_s VSS VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends berga_core

@@ -2,11 +2,11 @@
 .subckt berga_ring VVDD VSS EN OEN OUT OUTB OUTQ OUTQB TAP
 
 * enable NAND
-* NMOS half the inverter width in series keeps n14's gate load equal to the other stages
-xnand_na n0 EN nand_x VSS sg13_lv_nmos w=1.3u l=0.26u ad=0.442p as=0.124p pd=3.28u ps=0.19u
-xnand_nb nand_x n14 VSS VSS sg13_lv_nmos w=1.3u l=0.26u ad=0.124p as=0.442p pd=0.19u ps=3.28u
-xnand_pa n0 EN VVDD VVDD sg13_lv_pmos w=2.6u l=0.26u as=0.884p ad=0.884p ps=5.88u pd=5.88u
-xnand_pb n0 n14 VVDD VVDD sg13_lv_pmos w=2.6u l=0.26u as=0.884p ad=0.884p ps=5.88u pd=5.88u
+* The NAND's devices have the stage widths, so n14's gate load equals the other stages'.
+xnand_na n0 EN nand_x VSS sg13_lv_nmos w=1.15u l=0.26u ad=0.391p as=0.11p pd=2.98u ps=0.19u
+xnand_nb nand_x n14 VSS VSS sg13_lv_nmos w=1.15u l=0.26u ad=0.11p as=0.391p pd=0.19u ps=2.98u
+xnand_pa n0 EN VVDD VVDD sg13_lv_pmos w=2.3u l=0.26u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+xnand_pb n0 n14 VVDD VVDD sg13_lv_pmos w=2.3u l=0.26u as=0.782p ad=0.782p ps=5.28u pd=5.28u
 
 * inverter stages
 xs1 n0 n1 VVDD VSS berga_ring_stage
@@ -61,9 +61,11 @@ xo_outqb t11 OUTQB VVDD VSS berga_ring_driver
 .ends berga_ring
 
 .subckt berga_ring_stage A Y VVDD VSS
-* 1.3/2.6 um at L = 0.26 um runs the drawn ring at about 129 MHz on its 62 fF nodes (1.0/2.0 um gave 108 MHz)
-xn Y A VSS VSS sg13_lv_nmos w=1.3u l=0.26u as=0.442p ad=0.442p ps=3.28u pd=3.28u
-xp Y A VVDD VVDD sg13_lv_pmos w=2.6u l=0.26u as=0.884p ad=0.884p ps=5.88u pd=5.88u
+* 1.15/2.3 um at L = 0.26 um keeps the pair within 0.35 mA: ring R alone draws 172.9 uA at 117.6 MHz,
+* where 1.3/2.6 um drew 194.3 uA at 129.3 MHz (ring bench, tt, extracted core, code 16, by hand).
+* Narrower stages would raise the pair's mismatch above 0.45 %.
+xn Y A VSS VSS sg13_lv_nmos w=1.15u l=0.26u as=0.391p ad=0.391p ps=2.98u pd=2.98u
+xp Y A VVDD VVDD sg13_lv_pmos w=2.3u l=0.26u as=0.782p ad=0.782p ps=5.28u pd=5.28u
 .ends berga_ring_stage
 
 .subckt berga_ring_tap A OEN Y VVDD VSS

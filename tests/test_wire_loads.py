@@ -38,8 +38,8 @@ def test_every_load_sits_on_an_internal_net(instance, file, name):
 
 def test_known_lines():
     text = wire_loads.lines("xdut.xmacro.xcore")
-    assert text[0] == "xwire0 xdut.xmacro.xcore.tap_s 0 cparasitic c=62.2f"
-    assert "xdut.xmacro.xcore.xring_r.n14 0 cparasitic c=30.4f" in "\n".join(text)
+    assert text[0] == "xwire0 xdut.xmacro.xcore.tap_s 0 cparasitic c=62.1f"
+    assert "xdut.xmacro.xcore.xring_r.n14 0 cparasitic c=30.2f" in "\n".join(text)
     assert len(text) == len(set(line.split()[1] for line in text)) == 9 + 2 * 18 + 2 * 9 + 4 * 8
 
 

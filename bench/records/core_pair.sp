@@ -41,4 +41,4 @@ rhold hold_s 0 1k
 * load OUT_R with about the delay chain's input
 cout_r out_r 0 5f
 
-xdut vdd 0 vvdd_s vvdd_r en_s en_r oen_s oen_r t4 t3 t2 t1 t0 hold_s clkd rstb out_r pc_i pc_q berga_core
+xdut vdd 0 vvdd_s vvdd_r en_s en_r oen_s oen_r t4 t3 t2 t1 t0 hold_s clkd rstb out_r pc_i pc_q 0 berga_core
