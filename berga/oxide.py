@@ -34,6 +34,9 @@ HELD = {
     "xdut.xmacro.hold_s": "bank S hold, a threshold below VDD",
 }
 
+# Ring R's outputs, which CLOSE_R holds at VSS while VVDD_R is off
+HELD_OUTPUTS = ("xdut.xmacro.out_r",) + tuple(CORE + name for name in ("outb_r", "outq_r", "outqb_r"))
+
 # DC stress settles from 30 ns until AC stress starts at 250 ns.
 DC_FROM, DC_STOP = 30e-9, 245e-9
 
@@ -135,6 +138,17 @@ def worst_float(gates, values):
     return value, gate, path
 
 
+def held_measures(nets):
+    """A watching source and a .meas line a net, named ho0, ho1 and on: its largest distance from VSS in both settled stress modes."""
+    return watches("ho", [f"abs({node(net)})*v(settled)" for net in nets], FROM, STOP)
+
+
+def worst_held(nets, values):
+    """The largest distance from VSS of all held nets and the net; every net must have a value."""
+    value, index = largest("ho", list(nets), values)
+    return value, nets[index]
+
+
 def measures(found):
     """A watching source and a .meas line a node pair, named ox0, ox1 and on, in the order of the pairs.
 
@@ -162,7 +176,7 @@ def run(folder, header, netlist_path):
     deck = sim.macro_deck(folder, "BERGA oxide: lv gates in DC and AC stress", stimulus, control, header, netlist_path, extra)
     devices = netlist.devices(netlist.read_deck(deck))
     found, gates = pairs(devices), vdd_gates(devices)
-    lines = measures(found) + float_measures(gates)
+    lines = measures(found) + float_measures(gates) + held_measures(HELD_OUTPUTS)
     text = deck.read_text().replace("\n.control\n", "\n" + "\n".join(lines) + "\n.control\n", 1)
     deck.write_text(text)
     print(f"running {len(found)} node pairs of lv devices outside ring S and {len(gates)} VDD-domain gates", flush=True)
@@ -181,6 +195,7 @@ def main(argv=None):
         found, gates, values = run(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
         volts, path, pair = worst(found, values)
         distance, gate, gate_path = worst_float(gates, values)
+        held, held_net = worst_held(HELD_OUTPUTS, values)
     except (sim.SimulationError, measure.MeasureError, netlist.NetlistError) as error:
         print(f"Error: oxide: {error}")
         return 1
@@ -192,6 +207,11 @@ def main(argv=None):
         print(f"  {name}: {1e3 * values[f'fl{index}']:.4g} mV")
     print(f"vdd_gate_float_mv = {1e3 * distance:.6g}")
     print(f"vdd_gates = {len(gates)}")
+    print("ring R outputs in stress, largest distance from VSS:")
+    for index, name in enumerate(HELD_OUTPUTS):
+        print(f"  {name}: {1e3 * values[f'ho{index}']:.4g} mV")
+    print(f"farthest ring R output from VSS: {held_net}")
+    print(f"ring_r_output_mv = {1e3 * held:.6g}")
     return 0
 
 

@@ -419,8 +419,9 @@ track switch M2 T2
 track switch M3 T1
 track switch M4 T0
 track switch M5 HOLD_S
-track switch M6 CLOSE_R
-track switch M7 VSS
+# A VSS track between HOLD_S and CLOSE_R, which ran side by side with 23.3 fF between them
+track switch M6 VSS
+track switch M7 CLOSE_R
 set bottom_row [expr {$bank_y - 3 * $row_pitch}]
 set tab_y [expr {$bottom_row - 1.6}]
 set bar_top [expr {$bank_y + 3.9}]

@@ -151,3 +151,42 @@ def test_float_measure_known_answers(tmp_path):
     assert values["fl1"] == pytest.approx(0.1, abs=1e-3)
     assert values["fl2"] == pytest.approx(0.05, abs=1e-3)
     assert values["fl3"] == pytest.approx(0.01, abs=1e-3)
+
+
+def test_held_outputs_name_every_ring_r_output():
+    names = {name.split(".")[-1] for name in oxide.HELD_OUTPUTS}
+    assert names == {"out_r", "outb_r", "outq_r", "outqb_r"}
+    lines = oxide.held_measures(["xdut.xmacro.out_r"])
+    assert lines[0] == "bho0 ho0_watch 0 v=abs(v(xdut.xmacro.out_r))*v(settled)"
+    assert lines[1] == ".meas tran ho0 max v(ho0_watch) from=3e-08 to=4.5e-07"
+
+
+def test_worst_held_in_both_orders():
+    assert oxide.worst_held(["a", "b"], {"ho0": 0.3, "ho1": 0.001}) == (0.3, "a")
+    assert oxide.worst_held(["a", "b"], {"ho0": 0.001, "ho1": 0.3}) == (0.3, "b")
+
+
+def test_worst_held_missing_value_fails():
+    with pytest.raises(measure.MeasureError):
+        oxide.worst_held(["a", "b"], {"ho1": 0.1})
+
+
+def test_held_measure_known_answers(tmp_path):
+    print("measuring two held levels in ngspice, outside and across a mode change")
+    nets = ["held", "dip", "change"]
+    deck = tmp_path / "held.sp"
+    deck.write_text("\n".join([
+        "held known answers",
+        "vsettled settled 0 pwl(0 0 30n 0 30.1n 1 245n 1 245.1n 0 280n 0 280.1n 1)",
+        "vheld held 0 0.002",
+        "vdip dip 0 pwl(0 0 300n 0 301n -0.04 302n 0)",
+        # 0.5 V only while the modes change over, so the settled window must leave it out
+        "vchange change 0 pwl(0 0 250n 0 251n 0.5 260n 0.5 261n 0.003)",
+        *oxide.held_measures(nets),
+        ".control", "set num_threads=1", "tran 0.2n 450n", ".endc", ".end", ""]))
+    values = sim.values(sim.run_batch(deck, tmp_path / "held.log"))
+    held, net = oxide.worst_held(nets, values)
+    assert net == "dip"
+    assert held == pytest.approx(0.04, abs=1e-3)
+    assert values["ho0"] == pytest.approx(0.002, abs=1e-4)
+    assert values["ho2"] == pytest.approx(0.003, abs=1e-4)
