@@ -49,8 +49,9 @@ xor_ring ring_en run hold vdd 0 sg13g2_or2_1
 
 * drive IN from ring R of the core
 * Ring S stands still with its enable low, so comparator I sees D high and DB low as in a reset
-* measurement, and the comparators load CLK as they do in the macro.
-xcore vdd 0 vdd vdd 0 ring_en vdd vdd t4 t3 t2 t1 t0 0 clk en in pc_i pc_q berga_core
+* measurement, and the comparators load CLK as they do in the macro. Ring R's supply is VDD
+* throughout, so its outputs are never left floating and CLOSE_R stays at VSS.
+xcore vdd 0 vdd vdd 0 ring_en vdd vdd t4 t3 t2 t1 t0 0 clk en in pc_i pc_q 0 berga_core
 
 * place the chain
 xdut vchain 0 en in clk berga_delay
