@@ -579,35 +579,50 @@ Coupling between the rings
    * - Coupling
      - Core at 665d6f8 (fF)
      - 40 fF core (fF)
+     - Core with 1.15/2.3 um stages (fF)
    * - VVDD_S to VVDD_R
      - 31.56
      - 2.23
+     - 2.19
    * - OEN_S to OEN_R (static in measure mode)
+     - 1.55
      - 1.55
      - 1.55
    * - tap_s to tap_r
      - 1.74
      - 0.44
+     - 0.44
    * - VVDD_S to each output tap net of ring R (t2, t3, t10, t11)
+     - 0.42
      - 0.42
      - 0.42
    * - bank S bit 1 plate to outq_r
      -
      - 0.28
+     - 0.30
    * - outqb_s to outqb_r
      -
      - 0.26
+     - 0.28
+   * - HOLD_S to CLOSE_R (static in measure mode)
+     -
+     -
+     - 0.43
    * - largest pair of ring nodes other than the taps
      - 0.33
      - 0.21
+     - 0.20
    * - every coupling between ring S and ring R nets
      - 57.4
      - 24.9
+     - 25.2
    * - couplings between ring nodes
      - 9.54
      - 4.90
+     - 4.89
    * - coherent sum of the node couplings
      - 2.01
+     - 0.57
      - 0.57
 
 The floating bottom plates of bank S (code 0 in measure mode) follow tap_s through their units, so a coupling from a ring R net to them acts on ring S, at about half its value. Bank plates that the extraction leaves unnamed are not counted in the list.
@@ -975,7 +990,7 @@ OUT_R
    Outside measure mode ring R's drivers sit on VVDD_R at 0 V, and OUT_R floated into the CLK_REF buffer and the delay chain. A 1/0.13 um lv NMOS on OUT_R, driven through a kit inverter from RING_EN_R, holds it at VSS while ring R is off. A 0.3 um NMOS held it too, but OUT_R then dipped about 1 mV below ground in stress, and the CLK_REF buffer's PMOS became the worst device of lv_gate_stress with 1.32099 V (oxide, tt, VDD 1.32 V, by hand). With 1 um the worst device is a comparator's input pair again, at 1.32048 V, as in the CI run of commit 7ed45aa (1.3205 V), and OUT_R stays within 0.01 mV of VSS in DC stress (oxide, tt, VDD 1.32 V, by hand).
 
 Ring R's other outputs
-   outb_r, outq_r and outqb_r drive only the dummy comparators, whose input pairs sit on a tail node that is off with CLK and RSTB at VSS. They are nets inside the core, so they can't be held from the macro, and they still float.
+   outb_r, outq_r and outqb_r drive only the dummy comparators, whose input pairs sit on a tail node that is off with CLK and RSTB at VSS. They are nets inside the core, so they could not be held from the macro, and they floated until the core held them (see Ring R's held outputs in the fifth round).
 
 VDD-domain gates in DC stress
    The oxide bench prints the largest distance of any VDD-domain gate input from its nearest rail (VSS, VDD or VSTR) in settled DC stress. A VDD-domain device is an lv or hv MOS outside both rings with its source or drain on VDD or VSS. HOLD_S is left out, because a source follower holds it a threshold below VDD by design. Its first run read 114 mV at tt on the gate of ring R's output driver inside the extracted core, which the measurement took for a VDD-domain device because the driver's drain is OUT_R and its source VSS. A device with its gate on a ring's own net now counts as part of the ring.
@@ -1039,7 +1054,7 @@ Lock edge of the 40 fF core
    The record of this run printed "locked at a goal of 0.000 %" for each corner, where no point had locked. The record now says so in words.
 
 CPU time of the benches on the 40 fF core
-   The table gives the CPU time of one run of each bench, one ngspice thread, from the runs by hand named above: the figures that the command benches print (cpu_s) for trim, rangeend and lock, and the wall time of ``signoff sim`` on a shared machine for the rest, which for beat, entry, header, oxide and standby were made on the core before the 40 fF one. The clean-clone CI run of commit 5b04576 took 54 min 31 s on 8 cores, with ``make lock`` sharing the machine for its first 10 minutes. The macro's rows took 2260 s of it, after about 13 minutes in which the typical codes were rebuilt.
+   The table gives the CPU time of one run of each bench, one ngspice thread, from the runs by hand named above: the figures that the command benches print (cpu_s) for trim, rangeend and lock, and the wall time of ``signoff sim`` on a shared machine for the rest, which for beat, entry, header, oxide and standby were made on the core before the 40 fF one. The clean-clone CI run of commit 5b04576 took 54 min 31 s on 8 cores, with ``make lock`` sharing the machine for its first 10 minutes. The macro's rows took 2260 s of it, after about 13 minutes in which the typical codes were rebuilt. The rows for trim, rangeend, header at tt and oxide at tt and fast_hot now give the fifth round's runs on the core with 1.15/2.3 um stages, and the header and oxide figures there are the user CPU time of ``signoff sim``.
 
    .. list-table::
       :header-rows: 1
@@ -1049,13 +1064,13 @@ CPU time of the benches on the 40 fF core
         - slow_cold
         - fast_hot
       * - trim (a mismatch sample about the same)
-        - 575 s
+        - 496 s
         -
         -
       * - rangeend
-        - 408 s
-        - 432 s
-        - 551 s
+        - 468 s
+        - 433 s
+        - 472 s
       * - rangeend_macro
         - 915 s
         -
@@ -1069,13 +1084,13 @@ CPU time of the benches on the 40 fF core
         - 514 s
         - 914 s
       * - header (tt with the four crossing points)
-        - 1208 s
+        - 1297 s
         - 1011 s
         - 1235 s
       * - oxide
-        - 162 s
+        - 127 s
         - 169 s
-        - 124 s
+        - 150 s
       * - standby (27 C and 125 C at tt)
         - 228 s
         -
@@ -1084,3 +1099,146 @@ CPU time of the benches on the 40 fF core
         - 2412 s
         - 3128 s
         - 2454 s
+
+Fifth round: held outputs and narrower ring stages
+==================================================
+
+The core now holds all of ring R's outputs outside measure mode, and its ring stages are 1.15/2.3 um at L = 0.26 um in place of 1.3/2.6 um. Every node keeps its 4.1 by 6.35 um MIM. The runs below were made on this core (commit 7ef7b45 for the layout, 89dd65f for the typical codes), each with ``signoff sim`` at one corner by hand unless it names a make target.
+
+Ring R's held outputs
+---------------------
+
+Holds in the core
+   The core has a new port, CLOSE_R, which the macro drives from close_r, the inverse of RING_EN_R that already holds OUT_R. Three 1/0.13 um lv NMOS in the switch row pull outb_r, outq_r and outqb_r to VSS while CLOSE_R is high. Each sits beside its output's line through the array, with its drain on a short Metal3 stub. Ring S's four outputs carry the same device with its gate on VSS, so both rings' drivers see the same loads, and OUT_R's hold stays in the macro. The oxide bench now prints the largest distance of each of ring R's four outputs from VSS in settled DC and AC stress. The outputs stay within 0.29 mV of VSS at tt, VDD 1.32 V, and within 0.32 mV at fast_hot (oxide, each corner).
+
+HOLD_S beside CLOSE_R
+   CLOSE_R first ran on the switch row's gate channel right above HOLD_S, and the coupling list put 23.3 fF between them, the largest coupling between ring S and ring R nets. Both nets are static in measure mode, but their edges would have reached each other at every mode change. A VSS track now runs between them, and the coupling is 0.43 fF (coupling list, by hand).
+
+Oxide after the holds
+   With outqb_r held, the worst device of lv_gate_stress at fast_hot is no longer a dummy comparator input. It reads 1.32042 V on an input device of comparator Q (x33), between ring S's outqb_s and the comparator's node xcomp_q_xn, against 1.32875 V before (oxide, fast_hot). At tt the worst is the PMOS of the kit inverter xinv_nomb_s between VDD and its input sense_nomb_s, at 1.32044 V (oxide, tt, VDD 1.32 V). Both lie less than 0.5 mV above the 1.32 V rail, so the row stays open. slow_cold was not run again.
+
+Ring current
+------------
+
+At a fixed node MIM the ring current follows the stage width, and the pair's mismatch sigma grows as 1/sqrt(W L). The 1.3/2.6 um stages drew 194.3 uA for ring R alone at 129.3 MHz (ring, tt, by hand, with the holds drawn), so the pair took about 0.39 mA against the 0.35 mA share of the analog budget. 1.15/2.3 um stages, with the NAND scaled alike, give the following (ring bench and a copy of it that runs ring S alone, tt, by hand, code 16).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1.3/2.6 um
+     - 1.15/2.3 um
+   * - Ring R alone, frequency and current
+     - 129.34 MHz, 194.3 uA
+     - 117.62 MHz, 172.96 uA
+   * - Ring S alone at code 0, frequency and current
+     - not run
+     - 121.35 MHz, 172.71 uA
+   * - Both rings
+     - about 0.39 mA
+     - 0.346 mA
+   * - Pair mismatch sigma (100 samples)
+     - 0.404 %
+     - 0.331 %
+
+The pair's 0.346 mA meets the 0.35 mA share with 1.2 % to spare. The mismatch row is the pair bench's (``make mismatch``, below).
+
+Trim
+----
+
+``make trim`` chose code 16 on the extracted core: ring S alone at 121.35 MHz, ring R at 117.62 MHz, whole-beat N of the pair 33.33, 31.51 and 30.18 at codes 15, 16 and 17, and the macro read N = 32 (N_ideal 31.71, best_margin 0.835), in 496 CPU-seconds. ``make trim-schematic`` chose code 20 on the schematic core (N = 32, N_ideal 31.60, best_margin 0.475, 513 CPU-seconds), where the estimated wire loads now come from this core. Code 16 lies inside the 14 to 17 window, so the fixed offset stays at four units.
+
+Ring pair mismatch
+------------------
+
+``make mismatch RECORD_JOBS=2`` ran 100 fixed-seed mismatch samples (seeds 2 to 101) of this extracted core at tt, 129 CPU-minutes in all, about 1.3 minutes a sample on one thread. Its nominal run chose code 16 at N = 31.49, with a step of 0.1336 % per LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - Pair mismatch (f_S - f_R)/f at code 0
+     - 1.038 %
+     - 0.331 %
+     - 0.063 %
+     - 1.896 %
+   * - Step of 1/N per LSB
+     - 0.1335 %
+     - 0.0010 %
+     - 0.1307 %
+     - 0.1365 %
+   * - Largest departure of 1/N from its line
+     - 0.21 LSB
+     - 0.03 LSB
+     - 0.16 LSB
+     - 0.32 LSB
+   * - Code whose N lies nearest 32
+     - 15.4
+     - 2.5
+     - 9
+     - 23
+   * - N at that code
+     - 31.95
+     - 0.42
+     - 31.16
+     - 32.84
+
+With the nominal code 16 and the mean step, the bank reaches 6.46 sigma below the typical code and 6.06 sigma above it, against 4 on each side.
+
+Sigma below the estimate
+   The pair's sigma fell from 0.404 % on the 1.3/2.6 um core to 0.331 %, where the kit's 1/sqrt(W L) scaling of its threshold and mobility mismatch predicts about 0.43 %. The new devices change the order in which the kit draws, so the two records hold different samples, and a sigma from 100 samples is known only to about 7 %. Even so the gap is about 2.5 of those errors, and its cause was not found. The stage width was chosen from the 0.404 % record, which puts the 0.45 % budget at about 1.05/2.1 um.
+
+Block benches
+-------------
+
+Each column is one ``signoff sim`` run of the bench at that corner, by hand, with the typical code 16. The pcomp bench holds bank R at code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - fast_hot
+   * - delay, share of T_ref (T_ref)
+     - 0.270 (8.50 ns)
+     - 0.343 (11.91 ns)
+     - 0.227 (6.98 ns)
+   * - delay, bias current
+     - 10.6 uA
+     - 7.0 uA
+     - 14.9 uA
+   * - rangeend, aging MIM and shift
+     - 3.871 um, 2.045 %
+     - 3.754 um, 2.047 %
+     - 4.005 um, 2.045 %
+   * - rangeend, N alone and N of the pair over two slips
+     - 93.86, 94.39
+     - 73.23, 73.41
+     - 119.44, 120.83
+   * - rangeend, pull_pp
+     - 0.0059
+     - 0.0033
+     - 0.0096
+   * - pcomp, decision (clear and near decisions)
+     - 0.053 T_ref (5 clear, 13 near)
+     - 0.113 T_ref (4 clear, 10 near)
+     - 0.044 T_ref (3 clear, 15 near)
+   * - pcomp, wrong-polarity cycles
+     - 0
+     - 1
+     - 0
+   * - header, drop, and forward bias at VDD 1.32 V, VSTR 1.2 V, -40 C
+     - 0.396 %, 145.6 mV
+     -
+     -
+
+range_end_pull holds at every corner. The delay runs used a copy of ``bench/delay.sp`` with CLOSE_R tied to VSS, because the committed deck still instantiates the core without that port and stops at its netlist. The header bench holds ring R off with CLOSE_R at VDD.
+
+Comparator sampled after the guard at slow_cold
+   At slow_cold comparator I flipped Q low at 316.8 ns with D high and DB low at its CLK edge (pcomp, slow_cold). D crossed half of VDD 304 ps after CLK, 4 ps past the bench's 0.3 ns guard, so the bench counted the edge as clear. clki rose about 210 ps after CLK at slow_cold when the clock path was last sized (see Comparator clock path at slow_cold), and the latch was still open when D fell. Q took 1.37 ns to settle, which is the 0.113 T_ref of the decision figure, where the other clear decisions took 0.062 T_ref. The slower reference ring moved the phases at which ring S's edges meet CLK, and this cycle is the first to land in that gap. The fix is a faster clock path in the comparators, which was not made in this round, so comparator_polarity stays open.
+
