@@ -1137,11 +1137,11 @@ At a fixed node MIM the ring current follows the stage width, and the pair's mis
    * - Both rings
      - about 0.39 mA
      - 0.346 mA
-   * - Pair mismatch sigma (100 samples)
+   * - Pair mismatch sigma, 100 samples (make mismatch)
      - 0.404 %
      - 0.331 %
 
-The pair's 0.346 mA meets the 0.35 mA share with 1.2 % to spare. The mismatch row is the pair bench's (``make mismatch``, below).
+The pair's 0.346 mA meets the 0.35 mA share with 1.2 % to spare.
 
 Trim
 ----
