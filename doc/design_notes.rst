@@ -1146,7 +1146,7 @@ The pair's 0.346 mA meets the 0.35 mA share with 1.2 % to spare.
 Trim
 ----
 
-``make trim`` chose code 16 on the extracted core: ring S alone at 121.35 MHz, ring R at 117.62 MHz, whole-beat N of the pair 33.33, 31.51 and 30.18 at codes 15, 16 and 17, and the macro read N = 32 (N_ideal 31.71, best_margin 0.835), in 496 CPU-seconds. ``make trim-schematic`` chose code 20 on the schematic core (N = 32, N_ideal 31.60, best_margin 0.475, 513 CPU-seconds), where the estimated wire loads now come from this core. Code 16 lies inside the 14 to 17 window, so the fixed offset stays at four units.
+``make trim`` chose code 16 on the extracted core: ring S alone at 121.35 MHz, ring R at 117.62 MHz, whole-beat N of the pair 33.33, 31.51 and 30.18 at codes 15, 16 and 17, and the macro read N = 32 (N_ideal 31.71, best_margin 0.835), in 496 CPU-seconds. ``make trim-schematic`` chose code 20 on the schematic core (N = 32, N_ideal 31.60, best_margin 0.475, 513 CPU-seconds), where the estimated wire loads now come from this core. Code 16 lies inside the 14 to 17 window, so the fixed offset stays at four units. With code 16 held, the core bench reads N_ideal 31.51 at tt, 28.54 at slow_cold and 34.01 at fast_hot (``signoff run signoff/core.toml -j 1``, SIGNOFF PASS with DRC clean, LVS matched and the layout fault refused, 200 CPU-seconds).
 
 Ring pair mismatch
 ------------------
