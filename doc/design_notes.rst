@@ -1054,7 +1054,7 @@ Lock edge of the 40 fF core
    The record of this run printed "locked at a goal of 0.000 %" for each corner, where no point had locked. The record now says so in words.
 
 CPU time of the benches on the 40 fF core
-   The table gives the CPU time of one run of each bench, one ngspice thread, from the runs by hand named above: the figures that the command benches print (cpu_s) for trim, rangeend and lock, and the wall time of ``signoff sim`` on a shared machine for the rest, which for beat, entry, header, oxide and standby were made on the core before the 40 fF one. The clean-clone CI run of commit 5b04576 took 54 min 31 s on 8 cores, with ``make lock`` sharing the machine for its first 10 minutes. The macro's rows took 2260 s of it, after about 13 minutes in which the typical codes were rebuilt. The rows for trim, rangeend, header at tt and oxide at tt and fast_hot now give the fifth round's runs on the core with 1.15/2.3 um stages, and the header and oxide figures there are the user CPU time of ``signoff sim``.
+   The table gives the CPU time of one run of each bench, one ngspice thread, from the runs by hand named above: the figures that the command benches print (cpu_s) for trim, rangeend and lock, and the wall time of ``signoff sim`` on a shared machine for the rest, which for beat, entry, header, oxide and standby were made on the core before the 40 fF one. The clean-clone CI run of commit 5b04576 took 54 min 31 s on 8 cores, with ``make lock`` sharing the machine for its first 10 minutes. The macro's rows took 2260 s of it, after about 13 minutes in which the typical codes were rebuilt. The rows for trim, rangeend, header at tt, oxide at tt and fast_hot and the lock record at tt and fast_hot now give the fifth round's runs on the core with 1.15/2.3 um stages, and the header and oxide figures there are the user CPU time of ``signoff sim``.
 
    .. list-table::
       :header-rows: 1
@@ -1096,9 +1096,9 @@ CPU time of the benches on the 40 fF core
         -
         -
       * - lock record (outside CI)
-        - 2412 s
+        - 2759 s
         - 3128 s
-        - 2454 s
+        - 2631 s
 
 Fifth round: held outputs and narrower ring stages
 ==================================================
@@ -1242,3 +1242,26 @@ range_end_pull holds at every corner. The delay runs used a copy of ``bench/dela
 Comparator sampled after the guard at slow_cold
    At slow_cold comparator I flipped Q low at 316.8 ns with D high and DB low at its CLK edge (pcomp, slow_cold). D crossed half of VDD 304 ps after CLK, 4 ps past the bench's 0.3 ns guard, so the bench counted the edge as clear. clki rose about 210 ps after CLK at slow_cold when the clock path was last sized (see Comparator clock path at slow_cold), and the latch was still open when D fell. Q took 1.37 ns to settle, which is the 0.113 T_ref of the decision figure, where the other clear decisions took 0.062 T_ref. The slower reference ring moved the phases at which ring S's edges meet CLK, and this cycle is the first to land in that gap. The fix is a faster clock path in the comparators, which was not made in this round, so comparator_polarity stays open.
 
+Lock edge
+---------
+
+``make build/records/lock/tt.log build/records/lock/fast_hot.log``, the lock record of ``make lock`` at two of its three corners, ran side by side with other runs, and ``python3 -m berga.lock --record build/records/lock --corners tt fast_hot`` wrote ``build/records/lock.txt`` (2759 CPU-seconds at tt, 2631 at fast_hot). slow_cold was not run, because its run of about an hour would not have ended in time. The pair beat at every point, so each search stopped at its goal and the lock edge lies below 0.312 % at tt and 0.311 % at fast_hot. Taken through N_alone/N_pair = sqrt(1 - (e/d)^2), the lowest points put the edge e at about 0.13 % at tt and 0.15 % at fast_hot, against 0.12 and 0.14 % on the 1.3/2.6 um core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Detune alone
+     - N alone
+     - N of the pair
+     - Pull (pp)
+   * - tt
+     - 1.005 %, 0.609 %, 0.312 %
+     - 99.52, 164.31, 320.96
+     - 100.11, 167.21, 351.76
+     - 0.0059, 0.0106, 0.0273
+   * - fast_hot
+     - 1.005 %, 0.608 %, 0.311 %
+     - 99.49, 164.53, 321.67
+     - 100.35, 168.37, 367.51
+     - 0.0086, 0.0139, 0.0388
