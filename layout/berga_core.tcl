@@ -599,7 +599,7 @@ via 4 $vss_x [expr {$cap_y - 2.5}]
 # sit on ring R's outputs with their clocks held at VSS.
 set comp_pitch 1.2
 set comp_nmos {
-    VSS RSTB g1 2.0 | g1 CLK clkb 2.0 | VSS clkb clki 0.6 |
+    VSS RSTB g1 3.0 | g1 CLK clkb 3.0 | VSS clkb clki 0.6 |
     outp outn xp 1.0 | xp D tail 1.0 | xp clki tail 0.3 | tail clki VSS 3.0 |
     tail clki xn 0.3 | tail DB xn 1.0 | xn outp outn 1.0 |
     qb outn r1 0.9 | s1 outp Q 0.6 | VSS qb s1 0.6 | r1 Q r2 0.9 | r2 RSTB VSS 0.9

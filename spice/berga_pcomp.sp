@@ -4,8 +4,10 @@
 * clock gate
 * RSTB forces precharge whatever CLK does, so a held reset leaves every gate input at a rail.
 * The pull-down starts each decision, so it is sized for speed and the pull-ups only for precharge.
-xg_na clkb CLK g1 VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p as=0.19p pd=4.68u ps=0.19u
-xg_nb g1 RSTB VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.19p as=0.68p pd=0.19u ps=4.68u
+* 3.0 um brings clki up about 35 ps sooner at slow_cold (174 against 210 ps after CLK), so that an input
+* edge at the bench's 0.3 ns guard after CLK can no longer tip the latch through the inputs' coupling.
+xg_na clkb CLK g1 VSS sg13_lv_nmos w=3.0u l=0.13u ad=1.02p as=0.285p pd=6.68u ps=0.19u
+xg_nb g1 RSTB VSS VSS sg13_lv_nmos w=3.0u l=0.13u ad=0.285p as=1.02p pd=0.19u ps=6.68u
 xg_pa clkb CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xg_pb clkb RSTB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
