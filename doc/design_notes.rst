@@ -1370,7 +1370,15 @@ Each column is one ``signoff sim`` run of the bench at that corner, by hand, wit
 range_end_pull holds at every corner. The delay runs used a copy of ``bench/delay.sp`` with CLOSE_R tied to VSS, because the committed deck still instantiates the core without that port and stops at its netlist. The header bench holds ring R off with CLOSE_R at VDD.
 
 Comparator sampled after the guard at slow_cold
-   At slow_cold comparator I flipped Q low at 316.8 ns with D high and DB low at its CLK edge (pcomp, slow_cold). D crossed half of VDD 304 ps after CLK, 4 ps past the bench's 0.3 ns guard, so the bench counted the edge as clear. clki rose about 210 ps after CLK at slow_cold when the clock path was last sized (see Comparator clock path at slow_cold), and the latch was still open when D fell. Q took 1.37 ns to settle, which is the 0.113 T_ref of the decision figure, where the other clear decisions took 0.062 T_ref. The slower reference ring moved the phases at which ring S's edges meet CLK, and this cycle is the first to land in that gap. The fix is a faster clock path in the comparators, which was not made in this round, so comparator_polarity stays open.
+   At slow_cold comparator I flipped Q low at 316.8 ns with D high and DB low at its CLK edge (pcomp, slow_cold). D crossed half of VDD 304 ps after CLK, 4 ps past the bench's 0.3 ns guard, so the bench counted the edge as clear. clki rose about 210 ps after CLK at slow_cold when the clock path was last sized (see Comparator clock path at slow_cold), and the latch was still open when D fell. Q took 1.37 ns to settle, which is the 0.113 T_ref of the decision figure, where the other clear decisions took 0.062 T_ref. The slower reference ring moved the phases at which ring S's edges meet CLK, and this cycle is the first to land in that gap. The fix is a faster clock path in the comparators.
+
+   A probe of that cycle (a copy of the pcomp run at slow_cold with the comparator's inner nets saved, by hand) showed clkb falling 135 ps and clki rising 210 ps after CLK, both inner nodes xp and xn starting to fall at 253 ps, and D already on its way down from 222 ps (90 % of VDD). The extracted core couples D (out_s) to comparator I's outn by 0.49 fF and DB (outb_s) to its outp by 0.44 fF, against 0.05 and 0.09 fF to the other side, so a falling D pulls the wrong output down while the latch is still open. Three changes were each run once at slow_cold on a copy of the project (pcomp, slow_cold, by hand):
+
+   * The clock gate's two series pull-downs at 3.0 um instead of 2.0 um: clkb falls 114 ps and clki rises 174 ps after CLK, and the cycle decides correctly (outp falls, Q stays high). No wrong-polarity cycle, decisions within 0.060 T_ref, 3 clear and 11 near cases. The larger gate slows CLK by 7 ps, so that cycle's D edge now lies 290 ps after CLK and counts as near. This change is kept.
+   * D and DB of both real comparators on the second shared input row: the extracted deck stopped with 'timestep too small' at its first time point, and the change was not pursued.
+   * The regenerative pair at 1.5 um instead of 1.0 um: the same cycle still went wrong (0.114 T_ref, one wrong-polarity cycle).
+
+   The couplings themselves are left as drawn. Where in the comparator's tracks they arise was not traced.
 
 Lock edge
 ---------
@@ -1395,3 +1403,62 @@ Lock edge
      - 99.49, 164.53, 321.67
      - 100.35, 168.37, 367.51
      - 0.0086, 0.0139, 0.0388
+
+Crossings on the narrower core
+------------------------------
+
+``make crossings`` ran on the 1.15/2.3 um core with ring R's outputs held, the delay chain with its off switches and the decoupled standby deck (``build/records/crossings.txt``). The comparator and delay-chain runs were made again on commit 4498df6, after the comparator's clock gate was widened, and the rest on the same design before that change, which touches only the comparators. Every level-shifter row (6.9 to 13.8 ns, no rail miss), every delay-chain row (delay_off at most 10.1 nA), every comparator row and every header row was met at every crossing, and the equal-rail standby run at -40 C now runs to its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Ring (MHz)
+     - Comparator (T_ref)
+     - Delay (T_ref)
+     - Header drop, forward bias
+     - Standby (nA)
+   * - ss, 1.08 V, -40 C
+     - 83.99
+     - 0.060, 0 wrong
+     - 0.370
+     - 0.70 %, 20.2 mV
+     - 4.45
+   * - ff, 1.08 V, 125 C
+     - 108.79
+     - 0.045, 0 wrong
+     - 0.225
+     - 0.33 %, 16.2 mV
+     - 6770, over the stretch row
+   * - tt, VDD 1.32 V, VSTR 1.2 V, -40 C
+     - 154.68
+     - 0.053, 0 wrong
+     - 0.337
+     - 0.28 %, 145.6 mV
+     - 24.9
+   * - tt, VDD = VSTR = 1.2 V, 27 C
+     - 117.62
+     - 0.051, 0 wrong
+     - 0.287
+     - 0.30 %, 29.8 mV
+     - 47.6
+   * - tt, VDD = VSTR = 1.2 V, -40 C
+     - 131.23
+     - 0.056, 0 wrong
+     - 0.332
+     - 0.31 %, 32.8 mV
+     - 16.2
+   * - ss with fast passives, -40 C
+     - 94.38
+     - 0.067, 0 wrong
+     - 0.334
+     - 0.71 %, 22.7 mV
+     - 4.45
+   * - ff with slow passives, 125 C
+     - 127.89
+     - 0.037, 0 wrong
+     - 0.265
+     - 0.27 %, 129.0 mV
+     - 12876, over the stretch row
+
+The ring runs at 84 MHz at ss, 1.08 V and -40 C and at 155 MHz at tt, 1.32 V and -40 C. The 100 to 150 MHz window is a budget of the typical corner, where the ring runs at 117.6 MHz. What the ring's frequency sets elsewhere is held in T_ref or in time by other rows: the delay window (0.225 to 0.370 T_ref at the crossings), the comparator's decision (at most 0.067 T_ref), start-up, whose 100 ns covers rings up to 320 MHz, and N with the typical code held (row n_corners). The frequency at the crossings is therefore a record, not an open item.

@@ -2,9 +2,9 @@
 
 BERGA is an aging monitor macro for the digital controller of a power-management chip in IHP SG13G2. It counts the beat between a stressed ring oscillator and a matched, power-gated reference ring. The count N of reference cycles in one beat period is trimmed in production to about 32, where one count stands for about 0.1 % of lost speed, and it grows as the stressed ring slows.
 
-Both rings are 15-stage sg13_lv rings (a NAND enable and 14 inverters of 1.3/2.6 um at L = 0.26 um) with a 4.1 by 6.35 um cap_cmim (about 40 fF, the area of a 5.1 um square) on every node, and they run at about 129 MHz on the drawn core. Ring R's tap also carries a fixed offset of four bank units, so that N = 32 falls near the middle of the bank (code 16 at tt). In stress the stressed ring sits on the stress rail VSTR, stopped (DC stress) or running (AC stress), and the reference ring is unpowered. In measure mode both run from VDD. A 5-bit binary-weighted MIM bank slows the reference ring, a current-starved delay chain delays its output, and that delayed clock drives two precharged StrongARM comparators that sample the stressed ring. The beat logic cleans the comparator output with a 5-sample majority vote and stores the reference count of each beat as N.
+Both rings are 15-stage sg13_lv rings (a NAND enable and 14 inverters of 1.15/2.3 um at L = 0.26 um) with a 4.1 by 6.35 um cap_cmim (about 40 fF, the area of a 5.1 um square) on every node, and they run at about 118 MHz on the drawn core, together drawing about 0.35 mA. Ring R's tap also carries a fixed offset of four bank units, so that N = 32 falls near the middle of the bank (code 16 at tt). In stress the stressed ring sits on the stress rail VSTR, stopped (DC stress) or running (AC stress), and the reference ring is unpowered. In measure mode both run from VDD. A 5-bit binary-weighted MIM bank slows the reference ring, a current-starved delay chain delays its output, and that delayed clock drives two precharged StrongARM comparators that sample the stressed ring. The beat logic cleans the comparator output with a 5-sample majority vote and stores the reference count of each beat as N.
 
-The header switches are hv devices whose wells sit on VSTR, and their level shifters run from VSTR. Each ring's enable and output enable come from shifters whose output stage runs on that ring's own virtual supply, so nothing but VVDD is in a ring's path, and the ring outputs sit at 0 V outside measure mode. Ring R's output OUT_R, which drives the CLK_REF buffer and the delay chain, is also held at VSS from VDD while ring R is off. The logic senses every header switch against its own source rail, so it reads a switch as off only once the switch's gate drive is below the hv threshold: the VDD switches and the clamps through hv inverters on VDD, and header S's VSTR switch through a replica PMOS on VSTR followed by an hv inverter on VDD. A VDD-absent detector on VSTR holds every shifter off while VDD is down.
+The header switches are hv devices whose wells sit on VSTR, and their level shifters run from VSTR. Each ring's enable and output enable come from shifters whose output stage runs on that ring's own virtual supply, so nothing but VVDD is in a ring's path, and the ring outputs sit at 0 V outside measure mode. Ring R's outputs are also held at VSS from VDD while ring R is off: OUT_R, which drives the CLK_REF buffer and the delay chain, in the macro, and the three that reach only the dummy comparators inside the core (port CLOSE_R). The logic senses every header switch against its own source rail, so it reads a switch as off only once the switch's gate drive is below the hv threshold: the VDD switches and the clamps through hv inverters on VDD, and header S's VSTR switch through a replica PMOS on VSTR followed by an hv inverter on VDD. A VDD-absent detector on VSTR holds every shifter off while VDD is down.
 
 ```
  VSTR ──┬─────────────────────────┐
