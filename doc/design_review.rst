@@ -500,10 +500,10 @@ The review of the drawn core (DC1 to DC11) and of the plan changed after it (PC1
    * - DC4
      - The trim read codes inside one transient of the pulled pair.
      - Binary search on single-ring runs of the core, each from rest, the kept code judged against both neighbours over whole beats of the pair, and one macro reading to confirm.
-     - Rows ``n_trimmed``, ``trim_mismatch``, ``trim_best`` and ``trim_best_mismatch``. ``make trim`` at tt: code 16, N 32, best_margin 0.52, 575 CPU-seconds.
+     - Rows ``n_trimmed``, ``trim_mismatch``, ``trim_best`` and ``trim_best_mismatch``. ``make trim`` at tt on the 1.15/2.3 um core: code 16, N 32 (N_ideal 31.71), 496 CPU-seconds.
    * - DC5
      - N on the schematic was judged on the ring-pair deck.
-     - The schematic configuration runs the beat bench of the whole macro on the schematic core with its own code (21).
+     - The schematic configuration runs the beat bench of the whole macro on the schematic core with its own code (20 on the 1.15/2.3 um stages).
      - Row ``n_corners_schematic`` on ``beat.n`` at three corners: N 29 to 34 in the CI run of commit 5b04576.
    * - DC6
      - A second MEAS could enter before header S had changed over.
@@ -527,15 +527,15 @@ The review of the drawn core (DC1 to DC11) and of the plan changed after it (PC1
      - The elapsed time that ``.ci/run`` prints (54 min 31 s for commit 5b04576, over the 50 minutes it aims at, listed as ``cpu_budget``), and the CPU table in the design notes.
    * - DC11
      - Ring R's outputs floated outside measure mode.
-     - A 1.0 um lv NMOS driven from VDD holds OUT_R at VSS outside measure mode. The other three outputs of ring R, which reach only the dummy comparators, are not held yet (``ring_r_inner_outputs`` in the pending list).
-     - Row ``vdd_gate_float`` at every corner.
+     - A 1.0 um lv NMOS driven from VDD holds OUT_R at VSS outside measure mode. The other three outputs of ring R, which reach only the dummy comparators, are held by three drawn 1.0 um NMOS in the core on its port CLOSE_R, and ring S's four outputs carry the same devices with their gates on VSS.
+     - Row ``vdd_gate_float`` at every corner. The oxide bench's ``ring_r_output_mv`` reads ring R's outputs within 0.29 mV (tt) and 0.32 mV (fast_hot) of VSS in DC and AC stress (by hand).
    * - PC1
      - A lock edge held only at tt gives up the range end at the corners.
      - The range end is held at every corner, and N with the typical code at most 40.
      - Rows ``range_end_pull``, ``range_end_shift`` and ``n_corners_margin``.
    * - PC2
      - A typical code of 12 to 19 does not centre the range.
-     - Typical code 16 and sigma 0.404 %.
+     - Typical code 16, sigma 0.331 % and coverage of 6.46 and 6.06 sigma below and above it on the 1.15/2.3 um core.
      - ``make mismatch`` record in the design notes.
    * - PC3
      - Bank R cannot reach the matched pair once ring R carries its offset.
