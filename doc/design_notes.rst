@@ -1462,3 +1462,9 @@ Crossings on the narrower core
      - 12876, over the stretch row
 
 The ring runs at 84 MHz at ss, 1.08 V and -40 C and at 155 MHz at tt, 1.32 V and -40 C. The 100 to 150 MHz window is a budget of the typical corner, where the ring runs at 117.6 MHz. What the ring's frequency sets elsewhere is held in T_ref or in time by other rows: the delay window (0.225 to 0.370 T_ref at the crossings), the comparator's decision (at most 0.067 T_ref), start-up, whose 100 ns covers rings up to 320 MHz, and N with the typical code held (row n_corners). The frequency at the crossings is therefore a record, not an open item.
+
+CI time
+-------
+
+The clean-clone CI run of commit 5b04576 took 54 min 31 s, of which about 13 minutes went to rebuilding the two typical codes one after the other before the macro's sign-off run could start. Each rebuild now stops after the core runs, which choose the code (``python3 -m berga.trim --code-only``), and leaves the confirming macro reading to the trim bench of the sign-off run. The core's rebuild takes 235 to 246 CPU-seconds against about 575. ``make test`` now starts each sign-off run as soon as its own rebuilt code exists, beside pytest and the other runs, and prints each run as one block. The clean-clone CI run of commit 8769dcc took 46 min 16 s on 8 cores with no other jobs, of which the macro's rows took 2438 s and its fault 95 s. It ended with signoff/core.toml and signoff/schematic.toml at SIGNOFF PASS and signoff/berga.toml at SIGNOFF OPEN, 36 of 44 items passed, the 8 failures being the 7 unbuilt model, rtl and flow rows and lv_gate_stress.
+

@@ -524,7 +524,7 @@ The review of the drawn core (DC1 to DC11) and of the plan changed after it (PC1
    * - DC10
      - CI had no room for the model, logic and flow benches.
      - The trim from short core runs (575 against 520 to 810 CPU-seconds a run, with the pair readings added), reltol = 1e-3 in the core pair runs, and the lock search kept outside CI.
-     - The elapsed time that ``.ci/run`` prints (54 min 31 s for commit 5b04576, over the 50 minutes it aims at, listed as ``cpu_budget``), and the CPU table in the design notes.
+     - The elapsed time that ``.ci/run`` prints: 54 min 31 s for commit 5b04576, and 46 min 16 s for commit 8769dcc once the rebuilt trim codes stopped after the core runs and each sign-off run started as soon as its own code existed. The CPU table in the design notes.
    * - DC11
      - Ring R's outputs floated outside measure mode.
      - A 1.0 um lv NMOS driven from VDD holds OUT_R at VSS outside measure mode. The other three outputs of ring R, which reach only the dummy comparators, are held by three drawn 1.0 um NMOS in the core on its port CLOSE_R, and ring S's four outputs carry the same devices with their gates on VSS.

@@ -28,20 +28,20 @@ Change modes with EN, MEAS and AC while the supplies are within their ranges. ME
 
 ## Results
 
-The tables are the sign-off tool's specification tables (spec/table.md) from the full `signoff run` of each configuration, made in a clean clone by `.ci/run` on 2026-12-25, the CI run of commit 5b04576 (54 min 31 s on 8 cores). The macro's configuration (signoff/berga.toml) takes berga_core from its extracted layout and every other block from its schematic, and ended SIGNOFF OPEN. Its rows that are missed or not measured are in `signoff/pending` with their reasons: the model, logic and flow rows are not built yet, lv_gate_stress reads 1.3205 V at best against 1.32 V after three attempts, and standby_hot is a stretch row. "met on the schematic" is the tool's wording for a row whose run had any schematic block in it.
+The tables are the sign-off tool's specification tables (spec/table.md) from the full `signoff run` of each configuration, made in a clean clone by `.ci/run` on 2026-12-25, the CI run of commit 8769dcc (46 min 16 s on 8 cores). The macro's configuration (signoff/berga.toml) takes berga_core from its extracted layout and every other block from its schematic, and ended SIGNOFF OPEN. Its rows that are missed or not measured are in `signoff/pending` with their reasons: the model, logic and flow rows are not built yet, lv_gate_stress reads 1.3204 to 1.3205 V against 1.32 V after three attempts, and standby_hot is a stretch row. "met on the schematic" is the tool's wording for a row whose run had any schematic block in it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| N read by the macro against f_ref/(f_stress - f_ref) of the same run, typical corner | at most 1 | 0.12342 | counts | tt | 0.12342 | 0.12342 | met on the schematic |
-| N read by the macro against f_ref/(f_stress - f_ref) of the same run, every corner | at most 1 | 0.38706 | counts | fast_hot | 0.042885 | 0.38706 | met on the schematic |
-| From measure mode entered out of DC stress to both rings oscillating rail to rail | at most 100 | 68.893 | ns | slow_cold | 38.674 | 68.893 | met on the schematic |
+| N read by the macro against f_ref/(f_stress - f_ref) of the same run, typical corner | at most 1 | 0.31009 | counts | tt | 0.31009 | 0.31009 | met on the schematic |
+| N read by the macro against f_ref/(f_stress - f_ref) of the same run, every corner | at most 1 | 0.31009 | counts | tt | 0.18691 | 0.31009 | met on the schematic |
+| From measure mode entered out of DC stress to both rings oscillating rail to rail | at most 100 | 63.507 | ns | slow_cold | 38.677 | 63.507 | met on the schematic |
 | N after the production trim, confirmed on the whole macro, typical corner | at least 28, at most 36 | 32 | counts | tt | 32 | 32 | met on the schematic |
-| N with the typical trim code held | at least 20, at most 48 | 29 | counts | slow_cold | 29 | 35 | met on the schematic |
-| N after the production trim, every fixed-seed mismatch sample | at least 28, at most 36 | 31 | counts | tt sample 1 | 31 | 33 | met on the schematic |
-| N after a 0.5 % emulated slow-down against 1/(1/N0 - s), s from a single-ring transient | at most 10 | 1.5354 | % | fast_hot | 0.022742 | 1.5354 | met on the schematic |
-| DC-stress standby current at a 1.5 V stress rail, typical corner, 27 C | at most 80 | 54.99 | nA | tt vstress=1.5 | 54.99 | 54.99 | met on the schematic |
-| DC-stress standby current at a 1.5 V stress rail and 125 C | at most 1000 | 8367.4 | nA | fast_hot temp=125 vstress=1.5 | 258.02 | 8367.4 | missed on the schematic (stretch) |
-| Measure-mode supply current of the whole macro, its logic included as kit-cell transistors, typical corner, 27 C | at most 0.8 | 0.63211 | mA | tt | 0.63211 | 0.63211 | met on the schematic |
+| N with the typical trim code held | at least 20, at most 48 | 29 | counts | slow_cold | 29 | 34 | met on the schematic |
+| N after the production trim, every fixed-seed mismatch sample | at least 28, at most 36 | 33 | counts | tt sample 3 | 31 | 33 | met on the schematic |
+| N after a 0.5 % emulated slow-down against 1/(1/N0 - s), s from a single-ring transient | at most 10 | 1.0509 | % | tt | 0.37531 | 1.0509 | met on the schematic |
+| DC-stress standby current at a 1.5 V stress rail, typical corner, 27 C | at most 80 | 52.228 | nA | tt vstress=1.5 | 52.228 | 52.228 | met on the schematic |
+| DC-stress standby current at a 1.5 V stress rail and 125 C | at most 1000 | 8030.4 | nA | fast_hot temp=125 vstress=1.5 | 245.37 | 8030.4 | missed on the schematic (stretch) |
+| Measure-mode supply current of the whole macro, its logic included as kit-cell transistors, typical corner, 27 C | at most 0.8 | 0.56709 | mA | tt | 0.56709 | 0.56709 | met on the schematic |
 | Drift inferred from N against the applied drift over a 0 to 2 % ramp from N = 32 (model) | at most 0.1 |  | pp |  |  |  | not measured |
 | Model N against transistor N with the typical trim code held | at most 2 |  | counts |  |  |  | not measured |
 | Self-checking bench of the beat logic around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -49,40 +49,42 @@ The tables are the sign-off tool's specification tables (spec/table.md) from the
 | Worst setup slack of the routed logic at the slow and fast Liberty corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic at the slow and fast Liberty corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and design-rule violations left by the flow | at most 0 |  | violations |  |  |  | not measured |
-| Spread of N_ideal, each over a whole beat, between measurements entered from off, from AC stress, and from DC stress at the other end of the stress rail's range | at most 0.25 | 0.079874 | counts | slow_cold | 0.046562 | 0.079874 | met on the schematic |
-| N read by the macro with ring S slowed by 2 % against N of the rings run alone, as 100 \|1/N_macro - 1/N_alone\|, typical corner | at most 0.05 | 0.024705 | pp | tt | 0.024705 | 0.024705 | met on the schematic |
-| N of the ring pair over two whole slips with ring S slowed by 2 % against N of the rings run alone, as 100 \|1/N_pair - 1/N_alone\| | at most 0.05 | 0.010539 | pp | fast_hot | 0.0030633 | 0.010539 | met |
-| Slow-down of ring S that the range-end bench's aging MIM emulates, counted on ring S alone, so that the pair is read at the end of the 0 to 2 % range | at least 2 | 2.0435 | % | fast_hot | 2.0435 | 2.0469 | met |
-| N with the typical trim code held, at most 40 so that 2 % of drift still leaves at least 0.45 % of detune between the rings | at most 40 | 35 | counts | fast_hot | 29 | 35 | met on the schematic |
-| Largest gate-to-source or gate-to-drain voltage of any lv device outside ring S in DC and AC stress | at most 1.32 | 1.3288 | V | fast_hot vdd=1.32 vstress=1.5 | 1.3205 | 1.3288 | missed on the schematic |
-| Whole-beat N of the ring pair at the chosen trim code against 32, no farther than at either neighbouring code, typical corner | at least 0 | 0.5167 | counts | tt | 0.5167 | 0.5167 | met on the schematic |
-| Whole-beat N of the ring pair at the chosen trim code against 32, no farther than at either neighbouring code, every fixed-seed mismatch sample | at least 0 | 0.31399 | counts | tt sample 6 | 0.31399 | 1.1114 | met on the schematic |
-| Largest distance from its nearest rail of any VDD-domain gate input in settled DC stress | at most 50 | 0.85032 | mV | slow_cold vdd=1.32 vstress=1.5 | 0.26874 | 0.85032 | met on the schematic |
-| VVDD below VDD in measure mode with a ring as the load | at most 1 | 0.79024 | % | slow_cold | 0.30866 | 0.79024 | met on the schematic |
+| Spread of N_ideal, each over a whole beat, between measurements entered from off, from AC stress, and from DC stress at the other end of the stress rail's range | at most 0.25 | 0.037287 | counts | slow_cold | 0.0044587 | 0.037287 | met on the schematic |
+| Time from HOLD_S falling through 0.3 V, where bank S's switches are off, to ring S's tap first crossing half of VDD after RING_OEN rises, least of the entry bench's three entries | at least 1 | 2.39 | ns | fast_hot | 2.39 | 4.857 | met on the schematic |
+| N read by the macro with ring S slowed by 2 % against N of the rings run alone, as 100 \|1/N_macro - 1/N_alone\|, typical corner | at most 0.05 | 0.02372 | pp | tt | 0.02372 | 0.02372 | met on the schematic |
+| N of the ring pair over two whole slips with ring S slowed by 2 % against N of the rings run alone, as 100 \|1/N_pair - 1/N_alone\| | at most 0.05 | 0.0094722 | pp | fast_hot | 0.0033261 | 0.0094722 | met |
+| Slow-down of ring S that the range-end bench's aging MIM emulates, counted on ring S alone, so that the pair is read at the end of the 0 to 2 % range | at least 2 | 2.0449 | % | fast_hot | 2.0449 | 2.0469 | met |
+| N with the typical trim code held, at most 40 so that 2 % of drift still leaves at least 0.45 % of detune between the rings | at most 40 | 34 | counts | fast_hot | 29 | 34 | met on the schematic |
+| Largest gate-to-source or gate-to-drain voltage of any lv device outside ring S in DC and AC stress | at most 1.32 | 1.3205 | V | slow_cold vdd=1.32 vstress=1.5 | 1.3204 | 1.3205 | missed on the schematic |
+| Whole-beat N of the ring pair at the chosen trim code against 32, no farther than at either neighbouring code, typical corner | at least 0 | 0.83503 | counts | tt | 0.83503 | 0.83503 | met on the schematic |
+| Whole-beat N of the ring pair at the chosen trim code against 32, no farther than at either neighbouring code, every fixed-seed mismatch sample | at least 0 | 0.031584 | counts | tt sample 3 | 0.031584 | 1.0144 | met on the schematic |
+| Largest distance from its nearest rail of any VDD-domain gate input in settled DC stress | at most 50 | 0.84896 | mV | slow_cold vdd=1.32 vstress=1.5 | 0.27001 | 0.84896 | met on the schematic |
+| VVDD below VDD in measure mode with a ring as the load | at most 1 | 0.6981 | % | slow_cold | 0.2742 | 0.6981 | met on the schematic |
 | Time during which two switches of header S conduct together, over 20 mode changes | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| Largest forward bias of a header PMOS p+ node over its well on VSTR, over 20 mode changes | at most 150 | 129.28 | mV | fast_hot | 20.188 | 129.28 | met on the schematic |
-| Header forward bias over 20 mode changes with VSTR at 1.2 V, VDD at 1.2 and 1.32 V, 27 and -40 C | at most 150 | 145.53 | mV | tt temp=-40 vdd=1.32 vstress=1.2 | 29.709 | 145.53 | met on the schematic |
-| Comparator decision, CLK to Q settled at a rail, as a share of the reference period | at most 0.15 | 0.067952 | T_ref | slow_cold | 0.047945 | 0.067952 | met on the schematic |
+| Largest forward bias of a header PMOS p+ node over its well on VSTR, over 20 mode changes | at most 150 | 129.39 | mV | fast_hot | 20.249 | 129.39 | met on the schematic |
+| Header forward bias over 20 mode changes with VSTR at 1.2 V, VDD at 1.2 and 1.32 V, 27 and -40 C | at most 150 | 145.63 | mV | tt temp=-40 vdd=1.32 vstress=1.2 | 29.828 | 145.63 | met on the schematic |
+| Comparator decision, CLK to Q settled at a rail, as a share of the reference period | at most 0.15 | 0.059932 | T_ref | slow_cold | 0.041702 | 0.059932 | met on the schematic |
 | Comparator cycles whose Q is not at a rail by the next CLK edge | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
 | Comparator cycles away from a D edge whose Q disagrees with D at the CLK edge | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
-| Frequency of one ring with its output loads, within the 100 to 150 MHz window of the typical corner | at least 100, at most 150 | 129.39 | MHz | tt | 129.39 | 129.39 | met |
-| Stress-rail current of the macro with VSTR up and VDD held at 0 V, settled | at most 1 | 0.03681 | uA | fast_hot | 7.886e-07 | 0.03681 | met on the schematic |
-| Largest virtual supply of either header with VSTR up and VDD held at 0 V, settled | at most 10 | 0.011897 | mV | fast_hot | 4.6586e-07 | 0.011897 | met on the schematic |
-| Largest distance of any header gate below VSTR with VSTR up and VDD held at 0 V, settled | at most 50 | 0.00047871 | mV | fast_hot | 4.2226e-09 | 0.00047871 | met on the schematic |
+| Frequency of one ring with its output loads, within the 100 to 150 MHz window of the typical corner | at least 100, at most 150 | 117.62 | MHz | tt | 117.62 | 117.62 | met |
+| Stress-rail current of the macro with VSTR up and VDD held at 0 V, settled | at most 1 | 0.03681 | uA | fast_hot | 7.875e-07 | 0.03681 | met on the schematic |
+| Largest virtual supply of either header with VSTR up and VDD held at 0 V, settled | at most 10 | 0.011898 | mV | fast_hot | 4.6715e-07 | 0.011898 | met on the schematic |
+| Largest distance of any header gate below VSTR with VSTR up and VDD held at 0 V, settled | at most 50 | 0.00047873 | mV | fast_hot | 4.216e-09 | 0.00047873 | met on the schematic |
 | Level-shifter delay from IN to either output at half of VSTR, driving a VDD switch gate, so that a break-before-make mode change stays within half of the 8-cycle blanking | at most 15 | 12.27 | ns | fast_hot | 6.5154 | 12.27 | met on the schematic |
 | Level-shifter outputs, header gate and ring enable, that settle more than 5 % away from their own rail | at most 0 | 0 | outputs | tt | 0 | 0 | met on the schematic |
-| Delay chain delay as a share of the reference ring's period of the same run | at least 0.15, at most 0.5 | 0.2497 | T_ref | fast_hot | 0.2497 | 0.38165 | met on the schematic |
-| Delay chain bias current with EN high | at most 20 | 14.86 | uA | fast_hot | 7.0429 | 14.86 | met on the schematic |
-| Stress-rail current in measure mode, so that no VSTR switch conducts while both rings run from VDD | at most 1 | 0.47493 | uA | fast_hot | 0.0050623 | 0.47493 | met on the schematic |
-| Slow-down of ring S that the aging capacitor emulates, counted on the macro's own ring S | at least 0.4, at most 0.6 | 0.44636 | % | fast_hot | 0.44636 | 0.52372 | met on the schematic |
+| Delay chain delay as a share of the reference ring's period of the same run | at least 0.15, at most 0.5 | 0.23821 | T_ref | fast_hot | 0.23821 | 0.36956 | met on the schematic |
+| Delay chain bias current with EN high | at most 20 | 14.296 | uA | fast_hot | 6.6147 | 14.296 | met on the schematic |
+| Delay chain supply current with EN held low from power-up, settled | at most 20 | 10.082 | nA | fast_hot | 0.018017 | 10.082 | met on the schematic |
+| Stress-rail current in measure mode, so that no VSTR switch conducts while both rings run from VDD | at most 1 | 0.4853 | uA | fast_hot | 0.0055596 | 0.4853 | met on the schematic |
+| Slow-down of ring S that the aging capacitor emulates, counted on the macro's own ring S | at least 0.4, at most 0.6 | 0.46092 | % | fast_hot | 0.46092 | 0.53378 | met on the schematic |
 
 The drawn core alone (signoff/core.toml, extracted layout, DRC clean and LVS matched, SIGNOFF PASS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| N_ideal = f_ref/(f_stress - f_ref) of the drawn ring pair with the typical trim code held | at least 20, at most 48 | 29.323 | counts | slow_cold | 29.323 | 35.115 | met |
+| N_ideal = f_ref/(f_stress - f_ref) of the drawn ring pair with the typical trim code held | at least 20, at most 48 | 28.538 | counts | slow_cold | 28.538 | 34.005 | met |
 
-The whole macro on the core's schematic, with its estimated wire loads and its own typical code, 21 (signoff/schematic.toml, SIGNOFF PASS):
+The whole macro on the core's schematic, with its estimated wire loads and its own typical code, 20 (signoff/schematic.toml, SIGNOFF PASS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
