@@ -972,7 +972,7 @@ Start-up
    Header S now waits for ring R's first CLK_REF edge, so start-up from DC stress takes 62.5 ns at slow_cold against 35.0 ns before, and 38.9 ns at fast_hot (beat, each corner, by hand), within the 100 ns row.
 
 Entry after a 20 ns gap
-   The beat run's parameter ``meas_gap`` drops MEAS 250 ns after it rises and raises it again ``meas_gap`` later. With 20 ns at tt (``signoff sim signoff/berga.toml beat --corner tt --at meas_gap=2e-8``) ring S stops at 333 ns, 23 ns after MEAS falls and 3 ns after it rises again, VVDD_S sits above 1.4 V, on its way to and back from VSTR, from 349 to 386 ns, ring R runs throughout, and ring S restarts at 389 ns. The readings are 32 and 31 with N_ideal 31.52 (a gap of 0.021 count). Note that the times of a measurement window follow ``meas_gap`` only because they refer to it ahead of its default, since ngspice evaluates a parameter where it is defined.
+   The beat run's parameter ``meas_gap`` drops MEAS 250 ns after it rises and raises it again ``meas_gap`` later. With 20 ns at tt (``signoff sim signoff/berga.toml beat --corner tt --at meas_gap=2e-8``) ring S stops at 333 ns, 23 ns after MEAS falls and 3 ns after it rises again, VVDD_S sits above 1.4 V, on its way to and back from VSTR, from 349 to 386 ns, ring R runs throughout, and ring S restarts at 389 ns. The readings are 32 and 31 with N_ideal 31.52 (a gap of 0.021 count). On the 1.15/2.3 um core the same run reads 31 and 32 against N_ideal 31.68 (n_gap 0.176 count), with 0.567 mA in measure mode (beat, tt, meas_gap = 20 ns, by hand on commit d1c64a0). Note that the times of a measurement window follow ``meas_gap`` only because they refer to it ahead of its default, since ngspice evaluates a parameter where it is defined.
 
 Start-up at the low stress rail
    At slow_cold with VSTR at 1.2 V the entry bench's third measurement saw ring R's first edge 47 ns after MEAS and ring S's 90 ns after it, later than the bench's 80 ns of settling, so its window held less than one beat (entry, slow_cold, by hand). Raising RING_EN_R with the request instead of after header R's VDD switch is sensed on changed neither this nor the beat bench's start-up (62.4 against 62.5 ns at slow_cold). The entry bench now settles for 110 ns and its schedule is 90 ns longer. slow_cold then reads 27.318, 27.279 and 27.288, a spread of 0.039 count, tt a spread of 0.056 and fast_hot one of 0.008 count (entry, each corner, by hand). The startup row (100 ns) is held at VSTR 1.5 V only.

@@ -508,7 +508,7 @@ The review of the drawn core (DC1 to DC11) and of the plan changed after it (PC1
    * - DC6
      - A second MEAS could enter before header S had changed over.
      - A clocked lock keeps ring R and CLK_REF running after MEAS falls until header S's VDD switch is sensed off (NC3).
-     - Logic testbench case ``meas_gaps`` (the earlier logic fails it 66 times); beat bench with a 20 ns gap at tt, N 32 and 31 against N_ideal 31.52 (by hand, before the 40 fF core). ``meas_reentry`` left the pending list.
+     - Logic testbench case ``meas_gaps`` (the earlier logic fails it 66 times); beat bench with a 20 ns gap at tt, N 31 and 32 against N_ideal 31.68 on commit d1c64a0 (by hand), as N 32 and 31 against 31.52 before the 40 fF core. ``meas_reentry`` left the pending list.
    * - DC7
      - The power-up bench's VVDD and header-gate figures were held by no row.
      - Rows on both.
