@@ -1383,7 +1383,7 @@ Comparator sampled after the guard at slow_cold
 Lock edge
 ---------
 
-``make build/records/lock/tt.log build/records/lock/fast_hot.log``, the lock record of ``make lock`` at two of its three corners, ran side by side with other runs, and ``python3 -m berga.lock --record build/records/lock --corners tt fast_hot`` wrote ``build/records/lock.txt`` (2759 CPU-seconds at tt, 2631 at fast_hot). slow_cold was not run, because its run of about an hour would not have ended in time. The pair beat at every point, so each search stopped at its goal and the lock edge lies below 0.312 % at tt and 0.311 % at fast_hot. Taken through N_alone/N_pair = sqrt(1 - (e/d)^2), the lowest points put the edge e at about 0.13 % at tt and 0.15 % at fast_hot, against 0.12 and 0.14 % on the 1.3/2.6 um core.
+``make build/records/lock/tt.log build/records/lock/fast_hot.log``, the lock record of ``make lock`` at two of its three corners, ran side by side with other runs, and ``python3 -m berga.lock --record build/records/lock --corners tt fast_hot`` wrote ``build/records/lock.txt`` (2759 CPU-seconds at tt, 2631 at fast_hot). slow_cold was started later on commit d1c64a0 alone (``make build/records/lock/slow_cold.log``, by hand) and stopped during its last point, so it wrote no record. Its first two points beat: N of the pair 99.93 against 99.46 alone at 1.0 % of detune (0.0047 pp of pull) and 166.57 against 164.42 at 0.6 % (0.0078 pp), with ring R alone at 83.99 MHz. The 0.3 % point (N alone 321.8) was not read. The pair beat at every point, so each search stopped at its goal and the lock edge lies below 0.312 % at tt and 0.311 % at fast_hot. Taken through N_alone/N_pair = sqrt(1 - (e/d)^2), the lowest points put the edge e at about 0.13 % at tt and 0.15 % at fast_hot, against 0.12 and 0.14 % on the 1.3/2.6 um core.
 
 .. list-table::
    :header-rows: 1
